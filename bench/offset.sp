@@ -22,7 +22,7 @@ xdut VIN 0 VREF VOUT 0 0 CMP T0 T1 T2 T3 T4 T5 ldo_top
 save v(VREF) v(xdut.inn)
 
 * code 32
-optran 0 0 0 100n 1m 0
+optran 0 0 0 1u 1m 0
 op
 let offset = v(xdut.inn) - v(VREF)
 set os32 = $&offset
@@ -30,7 +30,7 @@ set os32 = $&offset
 * code 33
 alterparam b0=1
 reset
-optran 0 0 0 100n 1m 0
+optran 0 0 0 1u 1m 0
 op
 let offset = v(xdut.inn) - v(VREF)
 set os33 = $&offset
@@ -42,7 +42,7 @@ alterparam b3=1
 alterparam b4=1
 alterparam b5=0
 reset
-optran 0 0 0 100n 1m 0
+optran 0 0 0 1u 1m 0
 op
 let offset = v(xdut.inn) - v(VREF)
 set os31 = $&offset

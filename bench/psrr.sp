@@ -19,7 +19,7 @@ xdut VIN 0 VREF VOUT 0 0 CMP T0 T1 T2 T3 T4 T5 ldo_top
 .control
 * The operating point is found by a 1 ms transient from a zero state (optran): Newton from a zero
 * guess can drive a res_xhigh_po segment out of the kit model's range ("out of range for sqrt").
-optran 0 0 0 100n 1m 0
+optran 0 0 0 1u 1m 0
 save v(VOUT)
 ac dec 20 100 1meg
 meas ac gain_10k find vdb(VOUT) at=10k

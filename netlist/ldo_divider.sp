@@ -31,9 +31,9 @@ xbottom11 bottom10 bottom11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=357
 xbottom12 bottom11 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=357
 
 * capacitive divider
-* Trim the lower capacitor for about 0.19 pF already at FB: the resistors' poly to substrate as seen from 10 to 100 kHz, 50 fF of amplifier input, the switches and wiring.
+* Trim the lower capacitor for about 0.73 pF already at FB: the amplifier's input pair, the resistors' poly to substrate as seen from 10 to 100 kHz, the switches and wiring.
 xctop VOUT FB sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21 $ 2.5 pF
-xcbottom FB VSS sky130_fd_pr__cap_mim_m3_1 w=33.86 l=33.86 $ 2.31 pF: 2.5 pF less what FB already carries
+xcbottom FB VSS sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6 $ 1.77 pF: 2.5 pF less what FB already carries; FB stays within 1.3% of VOUT/2 to 300 kHz at ff_1v95_70C
 
 * wire estimates
 Cw1 FB VSS 5f
