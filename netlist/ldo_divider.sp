@@ -31,9 +31,14 @@ xbottom11 bottom10 bottom11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=357
 xbottom12 bottom11 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=357
 
 * capacitive divider
-* Trim the lower capacitor for about 0.73 pF already at FB: the amplifier's input pair, the resistors' poly to substrate as seen from 10 to 100 kHz, the switches and wiring.
+* Trim the lower capacitor for the 0.14 pF that the resistors' poly, the switches and wiring put on FB,
+* but not for the 0.59 pF of the amplifier input. That input sits at REF through the search and is
+* joined to FB when the loop closes, and with this trim the charge it brings matches what the divider
+* needs at 1.2 V, so FB starts at its resistive level. Counting it as well left a 50 mV error at VOUT
+* that decayed with the resistors' 100 us time constant (start-up 543 us at ss_1v50_0C). The feedback
+* is then 10% lower above a few kHz, which the compensation capacitor accounts for.
 xctop VOUT FB sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21 $ 2.5 pF
-xcbottom FB VSS sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6 $ 1.77 pF: 2.5 pF less what FB already carries; FB stays within 1.3% of VOUT/2 to 300 kHz at ff_1v95_70C
+xcbottom FB VSS sky130_fd_pr__cap_mim_m3_1 w=33.86 l=33.86 $ 2.31 pF: 2.5 pF less the 0.14 pF and a little margin
 
 * wire estimates
 Cw1 FB VSS 5f

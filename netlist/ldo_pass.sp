@@ -6,9 +6,9 @@
 xpass VIN GATE VOUT VSS sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=29 as=29 pd=200.58 ps=200.58 $ GATE 1.07 V at 50 uA, 0.31 V headroom at ss
 
 * compensation, met3 plate on VSS
-xcc1 GATE VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 3 x 3.9 pF: settles a load step in 36 us at ss_1v50_0C and keeps 53 degrees at ff_1v95_70C, 1 uA
-xcc2 GATE VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-xcc3 GATE VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xcc1 GATE VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3 x 3.55 pF: settles a load step in 36 us at ss_1v50_0C and keeps 52 degrees at ff_1v95_70C, 1 uA
+xcc2 GATE VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+xcc3 GATE VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 * wire estimates
 Cw1 GATE VSS 10f $ gate strap along the ten fingers
