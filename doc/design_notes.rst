@@ -12,13 +12,14 @@ The bias is eight res_xhigh_po segments (37 MOhm in all) into a diode-connected 
 DAC unit current, and a PMOS diode branch for the tail and cascode bias. A resistor into a diode has no
 zero-current state, so no start-up circuit is used.
 
-The OTA has an lvt PMOS input pair of 140 um2 per device, a tail of 80 nA, mirrors of ratio 3 into cascoded
-outputs, and a class-AB boost. The boost rectifies the difference between a copy of each input-pair load current
+The OTA has an lvt PMOS input pair of 560 um2 per side (four fingers of 35 um by 4 um), a tail of 80 nA, mirrors
+of ratio 3 into cascoded outputs, and a class-AB boost. The boost rectifies the difference between a copy of each input-pair load current
 and a copy of the output pull-up current and feeds it back with a loop gain below one, so that the output current
 grows about threefold only when the amplifier is far from balance. The trim DAC has 63 units and one balancing
 unit of 26 um2 each, mirrored from the bias diode and steered by long switches.
 
-Block figures with OUT held at 1.1 V by a servo and 14 pF on OUT, trim code 32:
+Block figures of the first amplifier (140 um2 input devices, 1 um by 8 um NMOS and 2 um by 8 um PMOS mirror units)
+with OUT held at 1.1 V by a servo and 14 pF on OUT, trim code 32:
 
 ============================== ============ ============ ============
 Figure                          tt 1.8 V 27 C ss 1.5 V 0 C ff 1.95 V 70 C
@@ -59,41 +60,125 @@ Failures met
 * With OUT 150 mV below VIN the gain falls to 45 dB to 47 dB, since the PMOS output leaves saturation. At the
   closed-loop level (OUT 1.05 V to 1.15 V) it is 64 dB to 67 dB. This stays open for the corner work.
 
+Margin at the corners
+---------------------
+
+The figures in this section come from single `signoff sim` runs of the schematic at one corner, nominal sample
+unless a sample count is given. The whole sign-off run behind the README supersedes them.
+
+Load-step settling
+~~~~~~~~~~~~~~~~~~
+
+The recovery after a load step is a plain exponential set by the loop's crossover at the lowest bias, so the
+crossover at ss_1v50_0C was raised, with the light load at ff_1v95_70C (output pole near 44 kHz) as the limit.
+The limit is 40 us at ss_1v50_0C, and under 50 us with the bias resistor 10% long.
+
+========================================================= ============ ============================
+Attempt                                                     settle_us ss  pm_deg ff_1v95_70C, 1 uA
+========================================================= ============ ============================
+First landing, four 42 um MIM units (14.2 pF)                46.5 us      64.5 (inductor break)
+Three 42 um units (10.6 pF), first amplifier                  35.9 us      57.7 (inductor break)
+Three units, amplifier with 3 x 8 um NMOS and 4 x 8 um PMOS   34.0 us      49.1
+  mirror units
+Same with 2 x 8 um NMOS units and three 44 um MIM units       39.5 us      54.9
+Same with the divider flattened for the input pair            36.1 us      52.8
+Divider trimmed for no charge step, three 42 um units         35.5 us      52.4
+Same with the pass device at w = 300 um, l = 0.59 um          34.6 us      55.2
+========================================================= ============ ============================
+
+With the bias resistor 10% long (its eight segments at l = 693 um in a copy of the run deck), settle_us at
+ss_1v50_0C is 37.7 us, and 31.5 us with it 10% short. At tt and ff the settling is 34.2 us and 32.6 us.
+
+Untrimmed offset
+~~~~~~~~~~~~~~~~
+
+The offset before trim was 1.5 mV sigma (eight tt samples from -2.43 mV to 2.29 mV), and a part at 3 sigma
+trimmed at 0 C would drift about 1.15 mV by 70 C. In weak inversion the matching area costs no current, so the
+matched devices grew. Per device, the kit gives 10.89 mV um (pfet_01v8_lvt), 5.86 mV um (pfet_01v8) and
+3.36 mV um (nfet_01v8) of threshold sigma, and a mirror's threshold error reaches the input multiplied by the
+ratio of the input pair's slope factor to the mirror's (about 1.65 to 1.3 for the NMOS mirrors).
+
+========================= ======================= ===================== ================
+Devices                    first landing           now                   at the input
+========================= ======================= ===================== ================
+Input pair, a side         140 um2                 560 um2 (4 fingers)   0.65 mV
+DP and DN mirrors          4 + 12 units of 8 um2   4 + 12 units of 16    0.61 mV each
+PU mirror                  15 + 15 units of 16     15 + 15 units of 32   0.45 mV
+Total (root sum square)    1.9 mV                  1.17 mV
+========================= ======================= ===================== ================
+
+On eight tt samples the offset bench now reads -1.95 mV to 1.56 mV (1.08 mV sigma). Mirror units of 3 um by
+8 um would give 1.06 mV, but they cost 3.5 degrees of phase margin at ff_1v95_70C, 1 uA (49.1 against 52.4
+degrees), so the NMOS units are 2 um by 8 um.
+
+The trim follows n Vt and the threshold mismatch does not, so a code found at 0 C trims 26% more at 70 C and
+one found at 70 C 21% less at 0 C. The residual offset budget therefore carries a drift term of 0.26 times the
+untrimmed offset. With 1.17 mV sigma a part at 3 sigma (3.5 mV) drifts 0.91 mV, which with the 1 mV static
+budget gives 1.9 mV against the specification's 2 mV. The trim-drift bench holds the 2 mV limit on eight
+samples at each corner, and the model's 10,000 draws are to give the figure at 3 sigma.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+The stretch row asks for 30 dB at 10 kHz and 50 uA at tt. Three attempts were made at the cause.
+
+1. Finding the path. In a copy of the psrr deck the supply was split into four sources, each driven alone: the
+   pass device's drain gave -27.2 dB at VOUT and -23.1 dB at GATE, the amplifier's supply -8.9 dB and the bias
+   supply -9.4 dB, and these two cancel each other (all four together -28.1 dB). PU follows VIN because its
+   capacitance is mostly to the n-well. The cause is the pass device's own drain conductance: gm/gds of
+   nfet_03v3_nvt at 50 uA is only 13 at tt and 7.8 at ss for w = 100 um, l = 0.5 um. The loop gain at 10 kHz,
+   about 1.5 with 110 degrees of lag, recovers only a few dB, and GATE moves against the supply by 4 dB more
+   than VOUT. A longer channel cannot leave the 0.5 um to 0.6 um model bin, because the next bin puts GATE
+   0.27 V higher.
+2. l = 0.55 um at w = 100 um: gm/gds 14.3, 28.86 dB against 28.09 dB on the same amplifier, with GATE 0.08 V
+   higher at ss.
+3. w = 300 um, l = 0.59 um (gm/gds 16.7, the highest in the bin): 29.83 dB against 28.64 dB on the same
+   circuit, GATE 0.11 V higher at tt and 0.09 V higher at ss (1.277 V at 1.5 V and 50 uA). A first try of this
+   size showed a 15 mV output error at ss_1v50_0C, but that run still had the divider flattened for the input
+   pair, whose start-up fault is described under ldo_divider; with the divider as now the calibration at
+   ss_1v50_0C gives 3.05 mV and 395 us.
+
 ldo_pass
 --------
 
-The pass device is nfet_03v3_nvt, w = 100 um in ten fingers at l = 0.5 um, with four MIM capacitors of
-42 um by 42 um (14.2 pF nominal, 12.6 pF at cap low) from GATE to VSS. MIM was chosen over a MOS capacitor
+The pass device is nfet_03v3_nvt, w = 300 um in thirty fingers at l = 0.59 um, with three MIM capacitors of
+42 um by 42 um (10.6 pF nominal, 9.5 pF at cap low) from GATE to VSS. MIM was chosen over a MOS capacitor
 because it stays linear over the whole swing of GATE, leaks nothing, and follows the kit's cap corners.
 
-================================== ============ ============
-Figure, tt, VOUT = 1.2 V            1 uA         50 uA
-================================== ============ ============
-GATE, l = 0.5 um                    0.924 V      1.070 V
-GATE, l = 0.6 um (model bin check)  1.201 V      1.340 V
-Output pole with 100 pF             51 kHz       2.16 MHz
-================================== ============ ============
+Figures of the device alone with VOUT at 1.2 V (scratch DC runs on the kit's tt, ss and ff sections):
 
-At ss_1v50_0C GATE is 1.187 V at 50 uA, which leaves 0.31 V of headroom. With GATE held at VSS during the
-search, VOUT rests at 0.38 V at 1 uA and 0.25 V at 50 uA (tt). The output pole at 1 uA is 51 kHz at 27 C and
-44 kHz at ff 70 C, below the planned 62 kHz and 54 kHz, because the model's source conductance at 1 uA is only
-about 0.83 Id/Vt.
+================================== ============ ============ ============
+Figure                              tt 1.8 V     ss 1.5 V 0 C ff 1.95 V 70 C
+================================== ============ ============ ============
+GATE at 1 uA                        1.051 V      1.156 V      0.926 V
+GATE at 50 uA                       1.181 V      1.277 V      1.074 V
+gm/gds at 50 uA                     16.7         10.4         18.0
+Output pole with 100 pF, 1 uA       50 kHz       55 kHz       44 kHz
+================================== ============ ============ ============
+
+At ss_1v50_0C GATE leaves 0.22 V of headroom at 50 uA, which the amplifier's PMOS output needs about half of.
+The output pole at 1 uA is below the planned 62 kHz and 54 kHz, because the model's source conductance at 1 uA
+is only about 0.83 Id/Vt.
 
 Failures met
 ~~~~~~~~~~~~
 
 * With w = 50 um the headroom at ss_1v50_0C was 0.28 V, since the ss threshold is about 0.09 V above tt. The
   width was doubled to 100 um (0.31 V). The planned 0.35 V would need several hundred micrometres.
-* GATE also rises by 0.16 V from l = 0.5 um to l = 0.59 um inside the same model bin, so l stays at 0.5 um.
+* GATE also rises by 0.16 V from l = 0.5 um to l = 0.59 um inside the same model bin, so l first stayed at
+  0.5 um. The supply rejection then missed its stretch row by 1.4 dB because of the device's drain conductance
+  (see Margin at the corners), and w = 300 um, l = 0.59 um was taken, which gives back 0.03 V of the rise by
+  width and leaves 0.22 V of headroom at ss_1v50_0C.
 
 ldo_divider
 -----------
 
 Each leg is twelve res_xhigh_po segments of w = 0.35 um, l = 357 um (1500 um2 a leg), so the two legs can
 interleave in one common-centroid row and every segment takes its own mismatch draw. C_top is 2.5 pF and
-C_bottom 2.31 pF, which is C_top less the 0.19 pF that the resistors, the switches and the amplifier input
-already put on FB. The ratio at tt is 0.500079, the divider draws 19.0 nA, and the transfer from VOUT to FB
-stays within 0.1% from 1 Hz to 100 kHz with 50 fF of amplifier input on FB.
+C_bottom 2.31 pF, which is C_top less the 0.14 pF that the resistors and the switches put on FB. The larger input
+pair adds 0.59 pF at FB, which is left out of the trim on purpose (see the failures below), so the transfer from
+VOUT to FB falls from 0.5 at DC to about 0.45 above a few kilohertz. The ratio at tt is 0.500079 and the divider
+draws 19.0 nA.
 
 Failures met
 ~~~~~~~~~~~~
@@ -101,6 +186,13 @@ Failures met
 * With equal 1.5 pF capacitors the transfer dipped 4.6% at 30 kHz, because the poly-to-substrate capacitance
   of the resistors and the amplifier input load FB with about 0.19 pF. C_top was raised to 2.5 pF and C_bottom
   cut by 0.19 pF.
+* With the input pair at 560 um2 a side, C_bottom was first cut to 1.77 pF so that FB stayed within 1.3% of
+  VOUT/2 up to 300 kHz (loop bench netlist, ff_1v95_70C). Start-up at ss_1v50_0C then took 543 us. The
+  amplifier input sits at REF through the search and is joined to FB when the loop closes, and its 0.59 pF
+  carried enough charge to leave FB about 25 mV above its resistive level, which decayed with the divider's
+  time constant of about 100 us. C_bottom went back to 2.31 pF, for which the charge that the input brings
+  matches what the divider needs at 1.2 V, and start-up became 392 us (single nominal calibration runs of the
+  schematic, signoff sim).
 
 ldo_calsw
 ---------
@@ -133,6 +225,15 @@ Testbenches
 * The first loop bench held the dummy amplifier's output to OUT through the break inductor alone, so at low
   frequency the dummy fed the returned signal back into OUT and the loop gain read 17 dB at 1 Hz. The dummy's
   output now has 1 F to ground, and the loop gain at 1 Hz reads 59.7 dB (tt, 1 uA, scratch run).
+* With the larger input pair the loop bench's operating point failed at ff_1v95_70C, 1 uA ("out of range for
+  sqrt" in a divider segment), because its 1 GH break inductor rules out a transient operating point and the
+  .nodeset guess no longer held. The loop is now broken by a series source between VOUT and the divider input,
+  where the follower drives about 1 pF and 63 MOhm, so the voltage ratio alone is the loop gain, and each
+  trim code takes one optran operating point. On the first amplifier this bench read 64.8 degrees at
+  ff_1v95_70C, 1 uA, against 64.5 from the inductor break. A series source at INN instead read about 2 degrees
+  high, since the divider's capacitance there is only a few times the amplifier input's.
+* An optran step of 1 us gives the same operating point as 100 ns (untrimmed offset within 3 uV on eight tt
+  samples, phase margin within 0.004 degrees) in a quarter of the time, so every bench uses it.
 
 ldo_sense
 ---------
