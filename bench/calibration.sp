@@ -82,4 +82,14 @@ echo "unknown TRIM or CAL bits after the ramp: $&unknown_bits"
 if unknown_bits gt 0
   echo "Error: $&unknown_bits TRIM or CAL bits unknown after the ramp"
 end
+
+* check that the logic ran
+* A co-simulation image that fails to load only warns and leaves every logic output low, so a
+* low DONE at the end voids the run.
+meas tran done_end find v(DONE) at=1000u
+let done_high = done_end gt vhalf
+echo "DONE at the end of the run: $&done_high"
+if done_high eq 0
+  echo "Error: DONE is low at the end of the run, so the calibration logic did not run"
+end
 .endc
