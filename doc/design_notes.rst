@@ -198,8 +198,9 @@ ldo_calsw
 ---------
 
 The INN switches are single NMOS devices (w = 0.42 um, l = 1 um), which pass 0.6 V with 0.3 V of overdrive at
-a 1.5 V supply and put no p+ junction on FB. OUT reaches GATE and SENSE through transmission gates, and the
-GATE pull-down is an NMOS of l = 4 um.
+a 1.5 V supply and put no p+ junction on FB. Their gates come from two cross-coupled NOR gates, so that the switch
+to FB closes only after the switch to REF has opened when CAL falls, and the reverse when CAL rises. OUT reaches
+GATE and SENSE through transmission gates, and the GATE pull-down is an NMOS of l = 4 um.
 
 ================================ ========= ============ =============
 Figure                            tt        ss_1v50_0C   ff_1v95_70C
@@ -208,7 +209,12 @@ INN to FB or REF at 0.6 V         23 kOhm   77 kOhm      18 kOhm
 OUT to GATE at GATE = 1.07 V      287 kOhm  0.55 MOhm    39 kOhm
 Leakage into GATE and OUT         0.11 pA   0.013 pA     2.2 pA
 Leakage into FB and INN           0.004 pA  0.002 pA     0.21 pA
+NOR threshold of the INN gates    0.68 V    0.56 V       0.72 V
+INN switch at that gate voltage   16 GOhm   16 GOhm      12 GOhm
 ================================ ========= ============ =============
+
+The last two rows come from a scratch DC sweep of one NOR and one switch (source at 0.6 V) with the kit's
+combined tt, ss and ff sections at 1.8 V 27 C, 1.5 V 0 C and 1.95 V 70 C.
 
 Failures met
 ~~~~~~~~~~~~
@@ -218,6 +224,19 @@ Failures met
   capacitance at OUT, above 1 MHz.
 * Leakage first read 1.8 pA at every corner. That was ngspice's default gmin across each junction, so leakage
   was measured with gmin = 1e-15 S.
+* When CAL fell at the end of the search, VREF dipped by 130 mV (56 mV before the input pair grew to 560 um2 a
+  side) and was back within 1 mV 2.5 us later (calibration bench at tt_1v80_27C, schematic, near 336 us). The INN
+  switches were not the cause. The waveform shows the switch to REF open about 1 ns before the switch to FB
+  closed, because CAL falls faster through its kit buffer than CALB rises through the inverter. The dip comes from
+  the amplifier. INN moves from REF down to FB (0.6 V to 0.12 V, since VOUT rests near 0.25 V during the search),
+  the tail follows it down by 0.27 V, and the gate capacitance of the INP side couples that step into VREF, which
+  the bench feeds through 100 kOhm. On the rising edge of CAL the switches did overlap, by about 0.3 ns, because
+  CAL rises before CALB falls (scratch transient of the whole regulator with CAL stepped by a bench source at tt).
+  With INN, REF and FB all near 0.6 V in closed loop, VREF moved by only 1 mV there. The INN gates now come from
+  the cross-coupled NORs. On the falling edge the switch to FB starts to conduct 1.4 ns after the switch to REF
+  has stopped, and on the rising edge the switch to REF starts 2.4 ns after the switch to FB has stopped, taking
+  100 MOhm as the limit (same runs). The dip is unchanged at 130.7 mV, with the same recovery and about 0.37 pC
+  drawn through the 100 kOhm source, because it does not come from the switches.
 
 Testbenches
 -----------
