@@ -319,6 +319,12 @@ Failures met
   bits and its error line, and the unpatched RTL printed 0.
 * ngspice's control language has no round(), and ">" inside a let is taken as an output redirect. The bench
   uses floor(x + 0.5) and gt.
+* A co-simulation image of the wrong top module (ldo_cal instead of ldo_cal_cosim) loaded without any message,
+  every logic output stayed low, and the calibration deck printed its figures (scratch copy of the project with
+  the image path changed, tt_1v80_27C). signoff rejects a missing image file before the run, and an image that
+  Icarus cannot read gives the "mismatched XSPICE/co-simulator input counts" warning, which voids the run. The
+  calibration bench now also prints an error line when DONE is low at the end of the run, and signoff voided
+  the run with the wrong image and with the unreadable one. The unchanged project passed with DONE high.
 
 Operating points
 ----------------
@@ -336,3 +342,12 @@ Operating points
 * The loop bench cannot use a transient, since its break is a 1 GH inductor. It gives every node of the two
   resistor strings and the loop nodes their closed-loop levels with .nodeset; at tt the error was then gone and
   two of the three operating points converged without stepping.
+* The trim drift bench needs 17 operating points a run, with only the trim sources, CAL and the temperature
+  changed between them by alter and option temp. An op in ngspice does not start from the last solution,
+  because Newton restarts every transistor from its default bias. From there Newton failed on 9 of the 17 ops of
+  one tt run, on every closed-loop op of another, and on a circuit already at its solution. The fallback was a
+  further 1 ms transient at the 100 ns step, about 25 s each on a shared machine, and the first version of the
+  bench took 5 minutes a run. Each op is now a 1 ms transient from a zero state with Gear and steps of at most
+  20 us, about 0.5 s. Its residual offsets agreed within 0.02 uV, and every SENSE level of the search within
+  6 uV, with the solutions that dynamic gmin stepping found for the same states (scratch copies of the tt run).
+  A run takes 11 s to 14 s. Gmin stepping itself is not used, for the reason given above.
