@@ -22,8 +22,8 @@ xdut VIN 0 VREF VOUT CAL 0 CMP T0 T1 T2 T3 T4 T5 ldo_top
 .control
 * Find every operating point by a 1 ms transient from a zero state (optran) with Gear steps of at
 * most 20 us, about 0.5 s each. An op does not start from the last solution, since Newton restarts
-* every transistor from its default bias, and from there it fails on this circuit. Gmin and source
-* stepping can drive a res_xhigh_po segment out of the kit model's range.
+* every transistor from its default bias, and from there it fails on about half of these ops. Gmin
+* and source stepping can drive a res_xhigh_po segment out of the kit model's range.
 save v(VIN) v(VREF) v(xdut.inn) v(CMP)
 optran 0 0 0 20u 1m 0
 option method=gear
