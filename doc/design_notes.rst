@@ -224,19 +224,19 @@ Failures met
   capacitance at OUT, above 1 MHz.
 * Leakage first read 1.8 pA at every corner. That was ngspice's default gmin across each junction, so leakage
   was measured with gmin = 1e-15 S.
-* When CAL fell at the end of the search, VREF dipped by 132 mV (56 mV before the input pair grew to 560 um2 a
-  side) and was back within 1 mV 2.5 us later (calibration bench at tt_1v80_27C, schematic, near 336 us). The INN
+* When CAL fell at the end of the search, VREF dipped by 143 mV (56 mV before the input pair grew to 560 um2 a
+  side) and was back within 1 mV 2.4 us later (calibration bench at tt_1v80_27C, schematic, near 336 us). The INN
   switches were not the cause. The waveform shows the switch to REF open about 1 ns before the switch to FB
   closed, because CAL falls faster through its kit buffer than CALB rises through the inverter. The dip comes from
-  the amplifier. INN moves from REF down to FB (0.6 V to 0.17 V, since VOUT rests near 0.25 V during the search),
-  the tail follows it down by 0.27 V, and the gate capacitance of the INP side couples that step into VREF, which
+  the amplifier. INN moves from REF down to FB (0.6 V to 0.14 V, since VOUT rests near 0.18 V during the search),
+  the tail follows it down by 0.29 V, and the gate capacitance of the INP side couples that step into VREF, which
   the bench feeds through 100 kOhm. On the rising edge of CAL the switches did overlap, by about 0.3 ns, because
   CAL rises before CALB falls (scratch transient of the whole regulator with CAL stepped by a bench source at tt).
   With INN, REF and FB all near 0.6 V in closed loop, VREF moved by only 1 mV there. The INN gates now come from
   the cross-coupled NORs. On the falling edge the switch to FB starts to conduct 1.4 ns after the switch to REF
   has stopped, and on the rising edge the switch to REF starts 2.4 ns after the switch to FB has stopped, taking
-  100 MOhm as the limit (same runs). The dip is unchanged at 132.2 mV against 132.1 mV before, with the same
-  recovery and about 0.37 pC drawn through the 100 kOhm source, because it does not come from the switches.
+  100 MOhm as the limit (same runs). The dip is unchanged at 142.6 mV against 142.7 mV before, with the same
+  recovery and about 0.39 pC drawn through the 100 kOhm source, because it does not come from the switches.
 
 Testbenches
 -----------
