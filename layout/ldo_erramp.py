@@ -1,0 +1,316 @@
+# Error amplifier layout
+
+import argparse
+import os
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5), "met3_pin": (70, 16),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "boundary": (235, 4),
+}
+
+# Device rules in um
+SOURCE_DRAIN = 0.29
+CONTACT = 0.17
+LICON_PITCH = 0.34
+MCON_PITCH = 0.36
+ENDCAP = 0.13
+IMPLANT = 0.125
+WELL = 0.18
+LVTN = 0.18
+TAP = 0.41
+GAP = 0.30
+
+# Channel and spine rules in um
+TRACK_PITCH = 0.48
+TRACK = 0.26
+SPINE = 0.40
+SPINE_PITCH = 0.80
+CHANNEL_BELOW = 0.63
+CHANNEL_ABOVE = 1.0
+WELL_GAP = 2.2
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        self.top.shapes(self.index[layer]).insert(box)
+
+    def label(self, text, x, y):
+        self.top.shapes(self.index["met3_label"]).insert(db.DText(text, snap(x), snap(y)))
+
+
+class Device:
+    """One drawn finger: kind n, p or lvt, terminals drain, gate, source."""
+
+    def __init__(self, kind, w, l, drain, gate, source):
+        self.kind, self.w, self.l = kind, w, l
+        self.drain, self.gate, self.source = drain, gate, source
+
+    @property
+    def width(self):
+        return 2 * SOURCE_DRAIN + self.l
+
+
+class Tap:
+    def __init__(self, net):
+        self.net = net
+        self.width = TAP
+
+
+class Row:
+    def __init__(self, kind, elements, well=None):
+        self.kind = kind
+        self.elements = elements
+        self.well = well
+        self.height = max(e.w for e in elements if isinstance(e, Device))
+
+    def up_nets(self):
+        nets = []
+        for e in self.elements:
+            for net in ([e.source, e.drain] if isinstance(e, Device) else [e.net]):
+                if net not in nets:
+                    nets.append(net)
+        return nets
+
+    def down_nets(self):
+        nets = []
+        for e in self.elements:
+            if isinstance(e, Device) and e.gate not in nets:
+                nets.append(e.gate)
+        return nets
+
+
+def column(span_start, span_end, size, pitch):
+    count = int((span_end - span_start - size) / pitch + 1e-9) + 1
+    used = (count - 1) * pitch + size
+    start = snap(span_start + (span_end - span_start - used) / 2)
+    return [start + i * pitch for i in range(count)]
+
+
+def contact_column(canvas, x0, y0, y1, enclosure):
+    """Licon, li and mcon along a vertical strip from y0 to y1 whose left edge is x0."""
+    licons = column(y0 + enclosure, y1 - enclosure, CONTACT, LICON_PITCH)
+    for y in licons:
+        canvas.rect("licon", x0, y, x0 + CONTACT, y + CONTACT)
+    low, high = licons[0], licons[-1] + CONTACT
+    canvas.rect("li", x0, low - 0.08, x0 + CONTACT, high + 0.08)
+    mcons = column(low, high, CONTACT, MCON_PITCH)
+    for y in mcons:
+        canvas.rect("mcon", x0, y, x0 + CONTACT, y + CONTACT)
+    return mcons[0] - 0.06, mcons[-1] + CONTACT + 0.06
+
+
+def draw_device(canvas, device, x, y):
+    """Draws the finger with its diffusion at (x, y) and returns its stubs."""
+    w, l = device.w, device.l
+    right = x + device.width
+    canvas.rect("diff", x, y, right, y + w)
+    gate_x = x + SOURCE_DRAIN
+    centre = gate_x + l / 2
+    canvas.rect("poly", gate_x, y - 0.485, gate_x + l, y + w + ENDCAP)
+
+    # Contact the source and drain
+    stubs = []
+    for left, net in ((x + 0.06, device.source), (right - 0.06 - CONTACT, device.drain)):
+        low, high = contact_column(canvas, left, y, y + w, 0.06)
+        stubs.append((left + CONTACT / 2, low, "up", net))
+
+    # Contact the gate below the diffusion
+    # Magic wants 0.235 um from a poly contact to p diffusion (licon.9 with psdm.5a), so every head keeps it.
+    pad = max(l, 0.27)
+    canvas.rect("poly", centre - pad / 2, y - 0.485, centre + pad / 2, y)
+    canvas.rect("licon", centre - 0.085, y - 0.405, centre + 0.085, y - 0.235)
+    canvas.rect("npc", centre - 0.185, y - 0.505, centre + 0.185, y - 0.135)
+    canvas.rect("li", centre - 0.085, y - 0.485, centre + 0.085, y - 0.155)
+    canvas.rect("mcon", centre - 0.085, y - 0.405, centre + 0.085, y - 0.235)
+    stubs.append((centre, y - 0.175, "down", device.gate))
+    return stubs
+
+
+def draw_tap(canvas, tap, x, y, height):
+    kind = "tap"
+    canvas.rect(kind, x, y, x + TAP, y + height)
+    low, high = contact_column(canvas, x + 0.12, y, y + height, 0.12)
+    return [(x + TAP / 2, low, "up", tap.net)]
+
+
+class Floorplan:
+    def __init__(self, name, rows, spine_order):
+        self.canvas = Canvas(name)
+        self.rows = rows
+        self.spine_order = spine_order
+
+    def build(self):
+        canvas = self.canvas
+        rows = self.rows
+
+        # Size each channel from the nets it carries
+        channels = []
+        for index in range(len(rows) + 1):
+            lower = rows[index - 1].up_nets() if index > 0 else []
+            upper = rows[index].down_nets() if index < len(rows) else []
+            channels.append((lower, upper))
+        widths = [sum(e.width for e in row.elements) + GAP * (len(row.elements) - 1) for row in rows]
+        spines = [n for n in self.spine_order]
+        left = len(spines) * SPINE_PITCH + 1.0
+        centre = left + max(widths) / 2
+
+        # Stack rows and channels from the bottom
+        y = 0.0
+        track_y = []
+        row_y = []
+        for index, (lower, upper) in enumerate(channels):
+            base = y + CHANNEL_BELOW if index > 0 else y + 0.5
+            tracks = {}
+            for i, net in enumerate(lower):
+                tracks[("up", net)] = base + i * TRACK_PITCH
+            for j, net in enumerate(upper):
+                tracks[("down", net)] = base + (len(lower) + j) * TRACK_PITCH
+            track_y.append(tracks)
+            count = len(lower) + len(upper)
+            top = base + (count - 1) * TRACK_PITCH + CHANNEL_ABOVE
+            if 0 < index < len(rows) and rows[index - 1].well != rows[index].well:
+                top = max(top, y + WELL_GAP)
+            y = snap(top)
+            if index < len(rows):
+                row_y.append(y)
+                y += rows[index].height + ENDCAP
+
+        # Draw rows
+        wires = {}
+        self.extent = {}
+        for index, row in enumerate(rows):
+            x = snap(centre - widths[index] / 2)
+            self.extent[id(row)] = (x, x + widths[index])
+            y0 = row_y[index]
+            diffs, taps = [], []
+            for element in row.elements:
+                if isinstance(element, Device):
+                    stubs = draw_device(canvas, element, x, y0)
+                    diffs.append((x, y0, x + element.width, y0 + element.w))
+                else:
+                    stubs = draw_tap(canvas, element, x, y0, row.height)
+                    taps.append((x, y0, x + TAP, y0 + row.height))
+                for sx, sy, direction, net in stubs:
+                    channel = index + 1 if direction == "up" else index
+                    ty = track_y[channel][(direction, net)]
+                    canvas.rect("met1", sx - 0.115, sy, sx + 0.115, ty)
+                    canvas.rect("met1", sx - 0.13, ty - 0.16, sx + 0.13, ty + 0.16)
+                    canvas.rect("via", sx - 0.075, ty - 0.075, sx + 0.075, ty + 0.075)
+                    wires.setdefault((channel, direction, net), []).append(sx)
+                x += element.width + GAP
+            self.implants(row, diffs, taps)
+        self.wells(row_y)
+
+        # Tracks run left to their spine
+        spine_x = {net: 0.5 + i * SPINE_PITCH for i, net in enumerate(spines)}
+        reach = {}
+        for (channel, direction, net), xs in wires.items():
+            ty = track_y[channel][(direction, net)]
+            start = spine_x[net] - 0.185 if net in spine_x else min(xs) - 0.16
+            canvas.rect("met2", start, ty - TRACK / 2, max(xs) + 0.16, ty + TRACK / 2)
+            if net in spine_x:
+                sx = spine_x[net]
+                canvas.rect("met2", sx - 0.185, ty - 0.14, sx + 0.185, ty + 0.14)
+                canvas.rect("via2", sx - 0.1, ty - 0.1, sx + 0.1, ty + 0.1)
+                reach.setdefault(net, []).append(ty)
+
+        # Spines on met3
+        self.top_y = y
+        for net, ys in reach.items():
+            sx = spine_x[net]
+            low, high = min(ys) - 0.2, max(ys) + 0.2
+            if high - low < 1.0:
+                high = low + 1.0
+            canvas.rect("met3", sx - SPINE / 2, low, sx + SPINE / 2, high)
+            canvas.label(net, sx, (low + high) / 2)
+        self.width = left + max(widths) + 1.0
+        canvas.rect("boundary", 0, 0, self.width, self.top_y)
+        return self
+
+    def implants(self, row, diffs, taps):
+        canvas = self.canvas
+        device_implant, tap_implant = ("nsdm", "psdm") if row.kind == "n" else ("psdm", "nsdm")
+        x0 = min(d[0] for d in diffs) - IMPLANT
+        x1 = max(d[2] for d in diffs) + IMPLANT
+        y0 = min(d[1] for d in diffs) - IMPLANT
+        y1 = max(d[3] for d in diffs) + IMPLANT
+        canvas.rect(device_implant, x0, y0, x1, y1)
+        for t in taps:
+            if t[0] < x0:
+                canvas.rect(tap_implant, t[0] - IMPLANT, y0, x0, y1)
+            else:
+                canvas.rect(tap_implant, x1, y0, t[2] + IMPLANT, y1)
+        if row.kind == "lvt":
+            grow = LVTN - IMPLANT
+            canvas.rect("lvtn", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+
+    def wells(self, row_y):
+        groups = {}
+        for row, y in zip(self.rows, row_y):
+            if row.kind == "n":
+                continue
+            groups.setdefault(row.well, []).append((row, y))
+        for members in groups.values():
+            x0 = min(self.row_left(r) for r, _ in members) - WELL
+            x1 = max(self.row_right(r) for r, _ in members) + WELL
+            y0 = min(y for _, y in members) - WELL
+            y1 = max(y + r.height for r, y in members) + WELL
+            self.canvas.rect("nwell", x0, y0, x1, y1)
+
+    def row_left(self, row):
+        return self.extent[id(row)][0]
+
+    def row_right(self, row):
+        return self.extent[id(row)][1]
+
+    def save(self, path):
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        self.canvas.layout.write(path)
+
+
+def nfet(w, l, drain, gate, source="VSS"):
+    return Device("n", w, l, drain, gate, source)
+
+
+def pfet(w, l, drain, gate, source="VIN"):
+    return Device("p", w, l, drain, gate, source)
+
+
+def test_rows():
+    return [
+        Row("n", [Tap("VSS"), nfet(3, 8, "A", "B"), nfet(0.42, 4, "C", "T", "A"), nfet(3, 8, "VSS", "VSS"),
+                  Tap("VSS")]),
+        Row("p", [Tap("VIN"), pfet(4, 8, "B", "B"), pfet(1, 8, "VIN", "VIN"), Tap("VIN")], well="VIN"),
+        Row("lvt", [Tap("TAIL"), Device("lvt", 35, 4, "C", "INP", "TAIL"), Tap("TAIL")], well="TAIL"),
+    ]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("output")
+    parser.add_argument("--test", action="store_true")
+    args = parser.parse_args()
+    if args.test:
+        plan = Floorplan("ldo_test", test_rows(), ["VSS", "VIN", "A", "B", "C", "T", "INP", "TAIL"])
+    plan.build()
+    plan.save(args.output)
+    print(f"wrote {args.output}: {plan.width:.2f} um x {plan.top_y:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
