@@ -197,14 +197,14 @@ class Floorplan:
             x = snap(centre - widths[index] / 2)
             self.extent[id(row)] = (x, x + widths[index])
             y0 = row_y[index]
-            diffs, taps = [], []
+            spans = []
             for element in row.elements:
                 if isinstance(element, Device):
                     stubs = draw_device(canvas, element, x, y0)
-                    diffs.append((x, y0, x + element.width, y0 + element.w))
+                    spans.append((x, y0, x + element.width, y0 + element.w, False))
                 else:
                     stubs = draw_tap(canvas, element, x, y0, row.height)
-                    taps.append((x, y0, x + TAP, y0 + row.height))
+                    spans.append((x, y0, x + TAP, y0 + row.height, True))
                 for sx, sy, direction, net in stubs:
                     channel = index + 1 if direction == "up" else index
                     ty = track_y[channel][(direction, net)]
@@ -213,7 +213,7 @@ class Floorplan:
                     canvas.rect("via", sx - 0.075, ty - 0.075, sx + 0.075, ty + 0.075)
                     wires.setdefault((channel, direction, net), []).append(sx)
                 x += element.width + GAP
-            self.implants(row, diffs, taps)
+            self.implants(row, spans)
         self.wells(row_y)
 
         # Tracks run left to their spine
@@ -242,22 +242,19 @@ class Floorplan:
         canvas.rect("boundary", 0, 0, self.width, self.top_y)
         return self
 
-    def implants(self, row, diffs, taps):
+    def implants(self, row, spans):
+        """Each element's implant reaches halfway to its neighbours, so the boxes abut."""
         canvas = self.canvas
         device_implant, tap_implant = ("nsdm", "psdm") if row.kind == "n" else ("psdm", "nsdm")
-        x0 = min(d[0] for d in diffs) - IMPLANT
-        x1 = max(d[2] for d in diffs) + IMPLANT
-        y0 = min(d[1] for d in diffs) - IMPLANT
-        y1 = max(d[3] for d in diffs) + IMPLANT
-        canvas.rect(device_implant, x0, y0, x1, y1)
-        for t in taps:
-            if t[0] < x0:
-                canvas.rect(tap_implant, t[0] - IMPLANT, y0, x0, y1)
-            else:
-                canvas.rect(tap_implant, x1, y0, t[2] + IMPLANT, y1)
+        y0 = min(span[1] for span in spans) - IMPLANT
+        y1 = max(span[3] for span in spans) + IMPLANT
+        for x0, _, x1, _, is_tap in spans:
+            layer = tap_implant if is_tap else device_implant
+            canvas.rect(layer, x0 - GAP / 2, y0, x1 + GAP / 2, y1)
         if row.kind == "lvt":
             grow = LVTN - IMPLANT
-            canvas.rect("lvtn", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+            devices = [span for span in spans if not span[4]]
+            canvas.rect("lvtn", devices[0][0] - LVTN, y0 - grow, devices[-1][2] + LVTN, y1 + grow)
 
     def wells(self, row_y):
         groups = {}
@@ -283,6 +280,34 @@ class Floorplan:
         self.canvas.layout.write(path)
 
 
+def chunks(count, most):
+    """Group sizes of at most `most` that read the same from both ends."""
+    groups = -(-count // most)
+    while True:
+        base, extra = divmod(count, groups)
+        sizes = [base] * groups
+        if extra % 2 and not groups % 2:
+            groups += 1
+            continue
+        if extra % 2:
+            sizes[groups // 2] += 1
+            extra -= 1
+        for i in range(extra // 2):
+            sizes[i] += 1
+            sizes[-1 - i] += 1
+        return sizes
+
+
+def tapped(kind, devices, net, most, well=None):
+    """A row with a tap at each end and between groups, so every diffusion is within 15 um of a tap."""
+    elements = [Tap(net)]
+    start = 0
+    for size in chunks(len(devices), most):
+        elements += devices[start:start + size] + [Tap(net)]
+        start += size
+    return Row(kind, elements, well)
+
+
 def nfet(w, l, drain, gate, source="VSS"):
     return Device("n", w, l, drain, gate, source)
 
@@ -300,6 +325,121 @@ def test_rows():
     ]
 
 
+# Device sizes in um
+INPUT = (35, 4)
+NMOS_UNIT = (3, 8)
+PMOS_UNIT = (4, 8)
+DAC_UNIT = (1.3, 20)
+SWITCH = (0.42, 4)
+INVERTER = (0.42, 1)
+CASCODE = (8, 0.5)
+CASCODE_DIODE = (0.6, 20)
+CASCODE_SOURCE = (1, 8)
+
+# Trim DAC array: 13 rows by 5 columns about XDUH, in a ring of dummies
+DAC_ROWS = 13
+DAC_COLUMNS = 5
+DAC_PITCH = (21.0, 6.5)
+
+# Steering pairs: drain, gate and source of the DN and DP switch of each bit
+STEERING = [
+    (("X0", "T0", "DN"), ("X0", "TB0", "DP")),
+    (("X1", "T1", "DN"), ("X1", "TB1", "DP")),
+    (("X2", "T2", "DN"), ("X2", "TB2", "DP")),
+    (("X3", "T3", "DN"), ("X3", "TB3", "DP")),
+    (("X4", "T4", "DN"), ("X4", "TB4", "DP")),
+    (("X5", "T5", "DN"), ("X5", "TB5", "DP")),
+]
+
+SPINES = ["VSS", "NBIAS", "XH", "X0", "X1", "X2", "X3", "X4", "X5",
+          "T0", "T1", "T2", "T3", "T4", "T5", "TB0", "TB1", "TB2", "TB3", "TB4", "TB5",
+          "DP", "DN", "OC", "UC", "RU", "RD", "PU", "VCN", "OUT", "VIN", "PBIAS", "TAIL", "INP", "INN"]
+
+
+def dac_map():
+    """Bit of each core position (row, column) about the centre; -1 is a dummy."""
+    half = [(r, c) for r in range(-(DAC_ROWS // 2), DAC_ROWS // 2 + 1)
+            for c in range(-(DAC_COLUMNS // 2), DAC_COLUMNS // 2 + 1) if r > 0 or (r == 0 and c > 0)]
+    half.sort(key=lambda rc: ((rc[1] * DAC_PITCH[0]) ** 2 + (rc[0] * DAC_PITCH[1]) ** 2, rc[0], rc[1]))
+    bits = {(0, 0): "H"}
+
+    # Pair bit 0 with a dummy and bit 1 with itself next to the centre
+    r, c = half[0]
+    bits[(r, c)], bits[(-r, -c)] = 0, -1
+    r, c = half[1]
+    bits[(r, c)] = bits[(-r, -c)] = 1
+
+    # Spread bits 2 to 5 over the other pairs in a ruler sequence
+    for k, (r, c) in enumerate(half[2:], start=1):
+        zeros = (k & -k).bit_length() - 1
+        bit = 5 if k == 16 else max(2, 5 - zeros)
+        bits[(r, c)] = bits[(-r, -c)] = bit
+    return bits
+
+
+def dac_rows():
+    bits = dac_map()
+    dummy = nfet(*DAC_UNIT, "VSS", "VSS")
+    rows = [tapped("n", [dummy] * (DAC_COLUMNS + 2), "VSS", 1)]
+    for r in range(-(DAC_ROWS // 2), DAC_ROWS // 2 + 1):
+        units = []
+        for c in range(-(DAC_COLUMNS // 2), DAC_COLUMNS // 2 + 1):
+            bit = bits[(r, c)]
+            units.append(dummy if bit == -1 else nfet(*DAC_UNIT, f"X{bit}", "NBIAS"))
+        rows.append(tapped("n", [dummy] + units + [dummy], "VSS", 1))
+    rows.append(tapped("n", [dummy] * (DAC_COLUMNS + 2), "VSS", 1))
+    return rows
+
+
+def amplifier_rows():
+    n_dummy = nfet(*NMOS_UNIT, "VSS", "VSS")
+    p_dummy = pfet(*PMOS_UNIT, "VIN", "VIN")
+
+    # Switches, trim inverters and the cascode diode
+    switches = []
+    for on, off in STEERING:
+        switches += [nfet(*SWITCH, *on), nfet(*SWITCH, *off)]
+    switches.append(nfet(*SWITCH, "XH", "VIN", "DP"))
+    inverters = [nfet(*INVERTER, f"TB{bit}", f"T{bit}") for bit in range(6)]
+    switch_row = tapped("n", switches + inverters + [nfet(*CASCODE_DIODE, "VCN", "VCN")], "VSS", 5)
+
+    # Input-pair loads interdigitated with their mirror copies
+    units = {
+        "LDP": nfet(*NMOS_UNIT, "DP", "DP"), "LDN": nfet(*NMOS_UNIT, "DN", "DN"),
+        "MO": nfet(*NMOS_UNIT, "OC", "DP"), "MU": nfet(*NMOS_UNIT, "UC", "DN"),
+        "RUN": nfet(*NMOS_UNIT, "RU", "DP"), "RDN": nfet(*NMOS_UNIT, "RD", "DP"),
+        "RUD": nfet(*NMOS_UNIT, "RU", "RU"), "BU": nfet(*NMOS_UNIT, "PU", "RU"),
+    }
+    half = ["LDP", "MU", "MO", "LDN", "MO", "MU", "MO", "MU"]
+    mirror_rows = []
+    for centre in ("RUN", "RDN"):
+        names = half[::-1] + [centre] + half
+        mirror_rows.append(tapped("n", [n_dummy] + [units[n] for n in names] + [n_dummy], "VSS", 3))
+    boost = [units["BU"]] * 5 + [units["RUD"]] + [units["BU"]] * 5
+    cascodes = [nfet(*CASCODE, "OUT", "VCN", "OC"), nfet(*CASCODE, "PU", "VCN", "UC")]
+    mirror_rows.append(tapped("n", [n_dummy] + boost + [n_dummy] + cascodes, "VSS", 3))
+
+    # PMOS mirrors, pull-down boost, tail and cascode source
+    pd = pfet(*PMOS_UNIT, "PU", "PU")
+    po = pfet(*PMOS_UNIT, "OUT", "PU")
+    p1 = [pd, po] * 4 + [pfet(*PMOS_UNIT, "RU", "PU")] + [po, pd] * 4
+    p2 = [pfet(*PMOS_UNIT, "RD", "PU")] + [po, pd] * 7 + [pfet(*PMOS_UNIT, "RD", "PU")]
+    rdd = pfet(*PMOS_UNIT, "RD", "RD")
+    bd = pfet(*PMOS_UNIT, "DP", "RD")
+    tail = pfet(*PMOS_UNIT, "TAIL", "PBIAS")
+    p3 = [bd, bd, rdd, bd, rdd, bd, bd, tail, pfet(*CASCODE_SOURCE, "VCN", "PBIAS"), tail]
+    p3 += [pfet(*INVERTER, f"TB{bit}", f"T{bit}") for bit in range(6)]
+    pmos_rows = [tapped("p", [p_dummy] + devices + [p_dummy], "VIN", 3, "VIN") for devices in (p1, p2, p3)]
+
+    # Input pair: cross-quad of four fingers a side with dummies, in its own well at TAIL
+    a = Device("lvt", *INPUT, "DP", "INP", "TAIL")
+    b = Device("lvt", *INPUT, "DN", "INN", "TAIL")
+    d = Device("lvt", *INPUT, "TAIL", "TAIL", "TAIL")
+    pair_rows = [tapped("lvt", [d] + order + [d], "TAIL", 3, "TAIL") for order in ([a, b, b, a], [b, a, a, b])]
+
+    return dac_rows() + [switch_row] + mirror_rows + pmos_rows + pair_rows
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("output")
@@ -307,6 +447,8 @@ def main():
     args = parser.parse_args()
     if args.test:
         plan = Floorplan("ldo_test", test_rows(), ["VSS", "VIN", "A", "B", "C", "T", "INP", "TAIL"])
+    else:
+        plan = Floorplan("ldo_erramp", amplifier_rows(), SPINES)
     plan.build()
     plan.save(args.output)
     print(f"wrote {args.output}: {plan.width:.2f} um x {plan.top_y:.2f} um")
