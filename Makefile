@@ -5,9 +5,11 @@ CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RTL := rtl/ldo_cal_cosim.sv rtl/ldo_cal.sv
 IVERILOG_FLAGS := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
-.PHONY: all rtl test clean
+GDS := build/gds/ldo_erramp.gds
 
-all: rtl
+.PHONY: all rtl layout png test clean
+
+all: rtl layout
 
 rtl: build/ldo_cal.vvp
 
@@ -18,6 +20,19 @@ build/ldo_cal.vvp: $(RTL)
 	@echo "compiling $@"
 	iverilog $(IVERILOG_FLAGS) -s ldo_cal_cosim -o $@ $(RTL) \
 		-l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v
+
+layout: $(GDS)
+
+# Draw the error amplifier
+$(GDS): layout/ldo_erramp.py
+	@echo "drawing $@"
+	python3 layout/ldo_erramp.py $@
+
+# Render the datasheet picture of the layout
+png: doc/ldo_erramp_layout.png
+
+doc/ldo_erramp_layout.png: $(GDS) layout/render.py
+	python3 layout/render.py $(GDS) $@
 
 # The project's own tests (the README names this command)
 test: all
