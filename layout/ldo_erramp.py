@@ -327,7 +327,7 @@ def test_rows():
 
 # Device sizes in um
 INPUT = (35, 4)
-NMOS_UNIT = (3, 8)
+NMOS_UNIT = (2, 8)
 PMOS_UNIT = (4, 8)
 DAC_UNIT = (1.3, 20)
 SWITCH = (0.42, 4)

@@ -219,15 +219,4 @@ XSN5 X5 T5 DN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1
 XSP5 X5 TB5 DP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSH XH VIN DP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always on; copy of the steering switches so the half unit sees the same drop
 
-* wire estimates
-Cw1 TAIL VSS 2f
-Cw2 DP VSS 5f
-Cw3 DN VSS 5f
-Cw4 PU VSS 2f
-Cw5 OUT VSS 5f
-Cw6 RU VSS 2f
-Cw7 RD VSS 2f
-Cw8 OC VSS 2f
-Cw9 UC VSS 2f
-Cw10 VCN VSS 2f
 .ends
