@@ -36,14 +36,15 @@ save v(VREF) v(xdut.inn)
 
 * Find the operating point at code 0 by a 1 ms transient from a zero state, as the offset bench does.
 optran 0 0 0 100n 1m 0
-tran 200n 5.12m
+let tstop = 64 * tcode
+tran 200n $&tstop
 
 * offset over the settled last 20 us of each code
 let offset = v(xdut.inn) - v(VREF)
 let average = vector(64)
 let code = 0
 while code < 64
-  let t1 = code * tcode + 60u
+  let t1 = (code + 1) * tcode - 20u
   let t2 = (code + 1) * tcode - 0.1u
   meas tran window avg offset from=$&t1 to=$&t2
   let average[code] = window
