@@ -276,7 +276,7 @@ class Floorplan:
         return self.extent[id(row)][1]
 
     def save(self, path):
-        os.makedirs(os.path.dirname(path), exist_ok=True)
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         self.canvas.layout.write(path)
 
 
