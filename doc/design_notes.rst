@@ -59,6 +59,98 @@ Failures met
 * With OUT 150 mV below VIN the gain falls to 45 dB to 47 dB, since the PMOS output leaves saturation. At the
   closed-loop level (OUT 1.05 V to 1.15 V) it is 64 dB to 67 dB. This stays open for the corner work.
 
+ldo_erramp layout
+-----------------
+
+The amplifier and its trim DAC are drawn by layout/ldo_erramp.py, a klayout.db script that `make layout` runs to
+write build/gds/ldo_erramp.gds. The script draws every finger from its layers: diffusion, a poly gate with its
+contact head below the channel, licon, li and mcon columns on the source and drain, the implants, an n-well over
+the PMOS rows, and lvtn over the input pair, so that Magic extracts nfet_01v8, pfet_01v8 and pfet_01v8_lvt by
+name. Each schematic instance is one drawn finger or unit, and netlist/ldo_erramp.sp carries no wire estimates,
+since the extraction gives them.
+
+Floorplan
+~~~~~~~~~
+
+All gates are vertical and the devices stand in rows. Between two rows lies a routing channel of met2 tracks:
+the source and drain of each finger rise on met1 to a track in the channel above, and its gate falls to a track
+in the channel below. The source and drain tracks take the lower half of a channel and the gate tracks the upper
+half, so a rising and a falling stub never meet. Every track runs left to a met3 spine of its net, and each
+port is labelled on its spine. Taps stand at both ends of each row and between groups of devices, so that no
+diffusion lies more than 15 um from a tap. The rows are, from the bottom:
+
+====== ==========================================================================================
+Rows   Contents
+====== ==========================================================================================
+15     trim DAC: 13 by 5 units of w = 1.3 um, l = 20 um in a ring of dummies
+1      steering switches, the NMOS of the trim inverters, cascode bias diode
+3      input-pair loads with their mirror copies, boost NMOS, output cascodes
+3      PMOS mirrors, pull-down boost, tail, cascode bias source, PMOS of the trim inverters
+2      input pair in its own n-well at TAIL
+====== ==========================================================================================
+
+The cell is 204.1 um by 233.7 um (47,694 um2). The 35 um fingers of the input pair set the height of its two
+rows, and the DAC's 21 um units set the width of the array, so about a quarter of the area beside the input pair
+is empty.
+
+Matching
+~~~~~~~~
+
+* Input pair: each side is four fingers of w = 35 um, l = 4 um in a cross-quad, ABBA over BAAB, with a dummy at
+  both ends of each row and a tap at the centre of each row. The dummies are tied to TAIL.
+* Input-pair loads: each of the two mirror rows holds two DP loads, two DN loads, six OC copies and six UC copies,
+  placed symmetrically about the row's centre, which holds one boost copy (XMRUN in one row, XMRDN in the other).
+  In the boost row XMRUD stands between two groups of five XMBU units. Each mirror row ends in a dummy.
+* PMOS mirrors: the PU diodes and the OUT copies alternate along two rows, with XMRUP at the centre of the first.
+* Trim DAC: the 64 units fill a 13 by 5 core whose centre is XDUH. Every other position is paired with its mirror
+  image through the centre, and both positions of a pair belong to the same bit, so each bit's centroid is the
+  array's centre. Bit 1 takes the pair next to the centre. Bit 0 has one unit, so it sits next to XDUH and the
+  other position of its pair is a dummy. Bits 2 to 5 share the other 30 pairs in a ruler sequence ordered by
+  distance from the centre, so that each bit is spread over the array. A ring of dummies surrounds the core.
+
+Failures met
+~~~~~~~~~~~~
+
+* Magic's full rules flagged every gate contact of a PMOS: a poly contact must be 0.235 um from p diffusion
+  (licon.9 with psdm.5a), where the first head kept 0.19 um. The contact head now sits 0.235 um below the
+  diffusion on every device.
+* With taps only at the row ends, Magic reported 265 N-diffusion and 73 P-diffusion places more than 15 um from a
+  tap (LU.2 and LU.3). Taps now stand between groups of at most three 8.6 um units, five switches, or one DAC unit.
+* DAC dummies with their gates on NBIAS and source and drain on VSS failed LVS: netgen drops a dummy only when all
+  its terminals are shorted, so the merged dummies remained as one extra nfet_01v8. The DAC dummies have their
+  gates on VSS.
+* After a code change the input offset of the extracted amplifier swung by up to 4 mV and took about 50 us to
+  come within 0.05 mV of its final value (tt_1v80_27C, written waveform of a scratch rerun). With the offset
+  averaged from 50 us to 80 us of each code, the ss_1v50_0C steps read 0.31 mV to 0.60 mV, alternating
+  between the steps that set bit 0 and those that carry, against 0.42 mV to 0.47 mV with 160 us a code. The loop was then made faster, and with the average taken
+  over the last 20 us of each 80 us code the ss_1v50_0C steps read 0.40 mV to 0.48 mV (scratch runs of the sweep
+  at ss_1v50_0C on the extracted layout).
+
+Sign-off figures
+~~~~~~~~~~~~~~~~
+
+The figures below come from `signoff run signoff/ldo_erramp.toml -j 2` on the extracted layout, at the commit
+"Average each trim code over its last 20 us and size the sweep from the code time". The run took 5 min 47 s with two ngspice processes on a shared machine, and its
+verdict was SIGNOFF PASS.
+
+================================================== ============================================================
+Check                                              Result
+================================================== ============================================================
+DRC (the kit's KLayout deck, Magic's full rules)   no violation
+LVS                                                188 devices and 13 ports match
+Extracted wiring capacitance                       3.93 pF
+Trim step, 63 steps, tt_1v80_27C                   0.439 mV to 0.471 mV
+Trim step, 63 steps, ss_1v50_0C                    0.404 mV to 0.484 mV
+Trim step, 63 steps, ff_1v95_70C                   0.456 mV to 0.487 mV
+Trim range, code 0 and code 63, tt_1v80_27C        +14.51 mV and -14.18 mV
+Planted fault dac_wrong_half                       caught by trim_step at every corner: odd steps -0.43 mV
+                                                   to -0.48 mV, even steps 1.31 mV to 1.44 mV
+================================================== ============================================================
+
+The trim sweep is one transient of 5.12 ms with the loop closed at 50 uA, the other blocks as schematic, and the
+trim code stepped from 0 to 63 every 80 us by bench sources with 100 ns edges through 1 kOhm. Mismatch was not
+simulated in this row.
+
 ldo_pass
 --------
 
