@@ -8,7 +8,7 @@ import klayout.db as db
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5), "met3_pin": (70, 16),
+    "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "boundary": (235, 4),
 }
 
@@ -142,8 +142,7 @@ def draw_device(canvas, device, x, y):
 
 
 def draw_tap(canvas, tap, x, y, height):
-    kind = "tap"
-    canvas.rect(kind, x, y, x + TAP, y + height)
+    canvas.rect("tap", x, y, x + TAP, y + height)
     low, high = contact_column(canvas, x + 0.12, y, y + height, 0.12)
     return [(x + TAP / 2, low, "up", tap.net)]
 
@@ -165,7 +164,7 @@ class Floorplan:
             upper = rows[index].down_nets() if index < len(rows) else []
             channels.append((lower, upper))
         widths = [sum(e.width for e in row.elements) + GAP * (len(row.elements) - 1) for row in rows]
-        spines = [n for n in self.spine_order]
+        spines = list(self.spine_order)
         left = len(spines) * SPINE_PITCH + 1.0
         centre = left + max(widths) / 2
 
@@ -316,15 +315,6 @@ def pfet(w, l, drain, gate, source="VIN"):
     return Device("p", w, l, drain, gate, source)
 
 
-def test_rows():
-    return [
-        Row("n", [Tap("VSS"), nfet(3, 8, "A", "B"), nfet(0.42, 4, "C", "T", "A"), nfet(3, 8, "VSS", "VSS"),
-                  Tap("VSS")]),
-        Row("p", [Tap("VIN"), pfet(4, 8, "B", "B"), pfet(1, 8, "VIN", "VIN"), Tap("VIN")], well="VIN"),
-        Row("lvt", [Tap("TAIL"), Device("lvt", 35, 4, "C", "INP", "TAIL"), Tap("TAIL")], well="TAIL"),
-    ]
-
-
 # Device sizes in um
 INPUT = (35, 4)
 NMOS_UNIT = (2, 8)
@@ -337,6 +327,7 @@ CASCODE_DIODE = (0.6, 20)
 CASCODE_SOURCE = (1, 8)
 
 # Trim DAC array: 13 rows by 5 columns about XDUH, in a ring of dummies
+# The pitch only orders the pairs by distance from the centre; the drawn one is about 21.6 um by 5 um to 6 um.
 DAC_ROWS = 13
 DAC_COLUMNS = 5
 DAC_PITCH = (21.0, 6.5)
@@ -443,12 +434,8 @@ def amplifier_rows():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("output")
-    parser.add_argument("--test", action="store_true")
     args = parser.parse_args()
-    if args.test:
-        plan = Floorplan("ldo_test", test_rows(), ["VSS", "VIN", "A", "B", "C", "T", "INP", "TAIL"])
-    else:
-        plan = Floorplan("ldo_erramp", amplifier_rows(), SPINES)
+    plan = Floorplan("ldo_erramp", amplifier_rows(), SPINES)
     plan.build()
     plan.save(args.output)
     print(f"wrote {args.output}: {plan.width:.2f} um x {plan.top_y:.2f} um")

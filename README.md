@@ -75,6 +75,7 @@ Run the tests:
 | netlist/ | one SPICE subcircuit a block, and ldo_top, which joins them |
 | rtl/ | the calibration logic and its co-simulation wrapper |
 | bench/ | ngspice testbenches |
+| layout/ | the klayout.db script that draws ldo_erramp, and the script that renders its picture |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
 | doc/ | design review table and design notes |
 | tests/ | the project's own tests, with cases/ and fixtures/ |
