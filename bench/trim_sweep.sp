@@ -14,7 +14,7 @@ rref VREF0 VREF 100k
 iload 0 IREF 50u
 xload VOUT 0 IREF ldo_load
 
-* trim code counts up from 0 every tcode, bit b toggling every 2^b codes
+* Count the trim code up from 0, one code every tcode
 vb0 B0 0 pulse(0 {vdd} {tcode} {tedge} {tedge} {tcode - tedge} {2*tcode})
 vb1 B1 0 pulse(0 {vdd} {2*tcode} {tedge} {tedge} {2*tcode - tedge} {4*tcode})
 vb2 B2 0 pulse(0 {vdd} {4*tcode} {tedge} {tedge} {4*tcode - tedge} {8*tcode})
@@ -39,19 +39,19 @@ optran 0 0 0 100n 1m 0
 let tstop = 64 * tcode
 tran 200n $&tstop
 
-* offset over the settled last 20 us of each code
+* Average the offset over the settled last 20 us of each code
 let offset = v(xdut.inn) - v(VREF)
 let average = vector(64)
 let code = 0
 while code < 64
   let t1 = (code + 1) * tcode - 20u
   let t2 = (code + 1) * tcode - 0.1u
-  meas tran window avg offset from=$&t1 to=$&t2
-  let average[code] = window
+  meas tran code_offset avg offset from=$&t1 to=$&t2
+  let average[code] = code_offset
   let code = code + 1
 end
 
-* step between adjacent codes, positive when the higher code lowers the output
+* Print each step, positive when the higher code lowers the output
 let code = 0
 while code < 63
   let step_mv = 1000 * (average[code] - average[code + 1])

@@ -164,9 +164,6 @@ class Floorplan:
             upper = rows[index].down_nets() if index < len(rows) else []
             channels.append((lower, upper))
         widths = [sum(e.width for e in row.elements) + GAP * (len(row.elements) - 1) for row in rows]
-        spines = list(self.spine_order)
-        left = len(spines) * SPINE_PITCH + 1.0
-        centre = left + max(widths) / 2
 
         # Stack rows and channels from the bottom
         y = 0.0
@@ -188,6 +185,27 @@ class Floorplan:
             if index < len(rows):
                 row_y.append(y)
                 y += rows[index].height + ENDCAP
+
+        # Share a spine column between nets whose spans do not overlap
+        span = {}
+        for tracks in track_y:
+            for (_, net), ty in tracks.items():
+                low, high = span.get(net, (ty, ty))
+                span[net] = (min(low, ty), max(high, ty))
+        columns = []
+        spine_x = {}
+        for net in self.spine_order:
+            low, high = span[net][0] - 1.0, span[net][1] + 1.0
+            for i, taken in enumerate(columns):
+                if all(high < a or low > b for a, b in taken):
+                    break
+            else:
+                i = len(columns)
+                columns.append([])
+            columns[i].append((low, high))
+            spine_x[net] = 0.5 + i * SPINE_PITCH
+        left = len(columns) * SPINE_PITCH + 1.0
+        centre = left + max(widths) / 2
 
         # Draw rows
         wires = {}
@@ -216,7 +234,6 @@ class Floorplan:
         self.wells(row_y)
 
         # Tracks run left to their spine
-        spine_x = {net: 0.5 + i * SPINE_PITCH for i, net in enumerate(spines)}
         reach = {}
         for (channel, direction, net), xs in wires.items():
             ty = track_y[channel][(direction, net)]
