@@ -147,15 +147,15 @@ def draw_tap(canvas, tap, x, y, height):
     return [(x + TAP / 2, low, "up", tap.net)]
 
 
-class Floorplan:
-    def __init__(self, name, rows, spine_order):
-        self.canvas = Canvas(name)
+class Stack:
+    """Rows with their channels, and the spines that their tracks run to on one side."""
+
+    def __init__(self, rows, spine_order, spines_on):
         self.rows = rows
         self.spine_order = spine_order
-
-    def build(self):
-        canvas = self.canvas
-        rows = self.rows
+        self.spines_on = spines_on
+        self.widths = [sum(e.width for e in row.elements) + GAP * (len(row.elements) - 1) for row in rows]
+        self.width = max(self.widths)
 
         # Size each channel from the nets it carries
         channels = []
@@ -163,12 +163,11 @@ class Floorplan:
             lower = rows[index - 1].up_nets() if index > 0 else []
             upper = rows[index].down_nets() if index < len(rows) else []
             channels.append((lower, upper))
-        widths = [sum(e.width for e in row.elements) + GAP * (len(row.elements) - 1) for row in rows]
 
         # Stack rows and channels from the bottom
         y = 0.0
-        track_y = []
-        row_y = []
+        self.track_y = []
+        self.row_y = []
         for index, (lower, upper) in enumerate(channels):
             base = y + CHANNEL_BELOW if index > 0 else y + 0.5
             tracks = {}
@@ -176,87 +175,160 @@ class Floorplan:
                 tracks[("up", net)] = base + i * TRACK_PITCH
             for j, net in enumerate(upper):
                 tracks[("down", net)] = base + (len(lower) + j) * TRACK_PITCH
-            track_y.append(tracks)
+            self.track_y.append(tracks)
             count = len(lower) + len(upper)
             top = base + (count - 1) * TRACK_PITCH + CHANNEL_ABOVE
             if 0 < index < len(rows) and rows[index - 1].well != rows[index].well:
                 top = max(top, y + WELL_GAP)
             y = snap(top)
             if index < len(rows):
-                row_y.append(y)
+                self.row_y.append(y)
                 y += rows[index].height + ENDCAP
+        self.height = y
 
-        # Share a spine column between nets whose spans do not overlap
-        span = {}
-        for tracks in track_y:
+        self.spans = {}
+        for tracks in self.track_y:
             for (_, net), ty in tracks.items():
-                low, high = span.get(net, (ty, ty))
-                span[net] = (min(low, ty), max(high, ty))
-        columns = []
-        spine_x = {}
+                low, high = self.spans.get(net, (ty, ty))
+                self.spans[net] = (min(low, ty), max(high, ty))
+
+    def assign_columns(self):
+        """Shares a spine column between nets whose spans do not overlap."""
+        taken = []
+        self.column = {}
         for net in self.spine_order:
-            low, high = span[net][0] - 1.0, span[net][1] + 1.0
-            for i, taken in enumerate(columns):
-                if all(high < a or low > b for a, b in taken):
+            low, high = self.spans[net][0] - 1.0, self.spans[net][1] + 1.0
+            for i, used in enumerate(taken):
+                if all(high < a or low > b for a, b in used):
                     break
             else:
-                i = len(columns)
-                columns.append([])
-            columns[i].append((low, high))
-            spine_x[net] = 0.5 + i * SPINE_PITCH
-        left = len(columns) * SPINE_PITCH + 1.0
-        centre = left + max(widths) / 2
+                i = len(taken)
+                taken.append([])
+            taken[i].append((low, high))
+            self.column[net] = i
+        self.columns = len(taken)
 
-        # Draw rows
-        wires = {}
+    def row_spans(self, offset):
+        return [(offset + y, offset + y + row.height) for row, y in zip(self.rows, self.row_y)]
+
+
+class Floorplan:
+    """Stacks placed left to right: one with its spines on its right, then one with its spines on its left."""
+
+    def __init__(self, name, stacks):
+        self.canvas = Canvas(name)
+        self.stacks = stacks
         self.extent = {}
-        for index, row in enumerate(rows):
-            x = snap(centre - widths[index] / 2)
-            self.extent[id(row)] = (x, x + widths[index])
-            y0 = row_y[index]
+
+    def build(self):
+        left_stack, right_stack = self.stacks
+        height = max(left_stack.height, right_stack.height)
+        offsets = [height - left_stack.height, 0.0]
+
+        # Find where the spines of a net that both stacks carry can be joined
+        shared = [net for net in left_stack.spine_order if net in right_stack.spans]
+        band = self.quiet_band(offsets, len(shared))
+        joins = {net: band + i * 0.6 for i, net in enumerate(shared)}
+        for stack, offset in zip(self.stacks, offsets):
+            for net, jy in joins.items():
+                low, high = stack.spans[net]
+                stack.spans[net] = (min(low, jy - offset), max(high, jy - offset))
+            stack.assign_columns()
+
+        # Place the stacks and their spine columns
+        left_x = 1.0
+        left_spines = left_x + left_stack.width + 1.0
+        right_spines = left_spines + left_stack.columns * SPINE_PITCH
+        right_x = right_spines + right_stack.columns * SPINE_PITCH + 1.0
+        placements = [
+            (left_stack, left_x, offsets[0], left_spines),
+            (right_stack, right_x, offsets[1], right_spines),
+        ]
+
+        reach = {}
+        spine_x = {}
+        for stack, x0, y0, spine0 in placements:
+            for net, column in stack.column.items():
+                spine_x[(id(stack), net)] = spine0 + 0.5 + column * SPINE_PITCH
+            wires = self.draw_stack(stack, x0, y0)
+            self.draw_tracks(stack, y0, wires, spine_x, reach)
+
+        # Join the spines of a net that both stacks carry inside rows, where no track runs
+        for net, jy in joins.items():
+            x0 = spine_x[(id(left_stack), net)]
+            x1 = spine_x[(id(right_stack), net)]
+            self.canvas.rect("met2", x0 - 0.185, jy - 0.14, x1 + 0.185, jy + 0.14)
+            for x, stack in ((x0, left_stack), (x1, right_stack)):
+                self.canvas.rect("via2", x - 0.1, jy - 0.1, x + 0.1, jy + 0.1)
+                reach[(id(stack), net)].append(jy)
+
+        # Draw the spines on met3 and label each net once
+        labelled = set()
+        for (key, net), ys in reach.items():
+            x = spine_x[(key, net)]
+            low, high = min(ys) - 0.2, max(ys) + 0.2
+            if high - low < 1.0:
+                high = low + 1.0
+            self.canvas.rect("met3", x - SPINE / 2, low, x + SPINE / 2, high)
+            if net not in labelled:
+                self.canvas.label(net, x, (low + high) / 2)
+                labelled.add(net)
+        self.width = right_x + right_stack.width + 1.0
+        self.top_y = height
+        self.canvas.rect("boundary", 0, 0, self.width, self.top_y)
+        return self
+
+    def draw_stack(self, stack, x0, y0):
+        canvas = self.canvas
+        centre = x0 + stack.width / 2
+        wires = {}
+        for index, row in enumerate(stack.rows):
+            x = snap(centre - stack.widths[index] / 2)
+            self.extent[id(row)] = (x, x + stack.widths[index])
+            ry = y0 + stack.row_y[index]
             spans = []
             for element in row.elements:
                 if isinstance(element, Device):
-                    stubs = draw_device(canvas, element, x, y0)
-                    spans.append((x, y0, x + element.width, y0 + element.w, False))
+                    stubs = draw_device(canvas, element, x, ry)
+                    spans.append((x, ry, x + element.width, ry + element.w, False))
                 else:
-                    stubs = draw_tap(canvas, element, x, y0, row.height)
-                    spans.append((x, y0, x + TAP, y0 + row.height, True))
+                    stubs = draw_tap(canvas, element, x, ry, row.height)
+                    spans.append((x, ry, x + TAP, ry + row.height, True))
                 for sx, sy, direction, net in stubs:
                     channel = index + 1 if direction == "up" else index
-                    ty = track_y[channel][(direction, net)]
+                    ty = y0 + stack.track_y[channel][(direction, net)]
                     canvas.rect("met1", sx - 0.115, sy, sx + 0.115, ty)
                     canvas.rect("met1", sx - 0.13, ty - 0.16, sx + 0.13, ty + 0.16)
                     canvas.rect("via", sx - 0.075, ty - 0.075, sx + 0.075, ty + 0.075)
                     wires.setdefault((channel, direction, net), []).append(sx)
                 x += element.width + GAP
             self.implants(row, spans)
-        self.wells(row_y)
+        self.wells(stack, y0)
+        return wires
 
-        # Tracks run left to their spine
-        reach = {}
+    def draw_tracks(self, stack, y0, wires, spine_x, reach):
+        """Each track runs from its stubs to its net's spine."""
         for (channel, direction, net), xs in wires.items():
-            ty = track_y[channel][(direction, net)]
-            start = spine_x[net] - 0.185 if net in spine_x else min(xs) - 0.16
-            canvas.rect("met2", start, ty - TRACK / 2, max(xs) + 0.16, ty + TRACK / 2)
-            if net in spine_x:
-                sx = spine_x[net]
-                canvas.rect("met2", sx - 0.185, ty - 0.14, sx + 0.185, ty + 0.14)
-                canvas.rect("via2", sx - 0.1, ty - 0.1, sx + 0.1, ty + 0.1)
-                reach.setdefault(net, []).append(ty)
+            ty = y0 + stack.track_y[channel][(direction, net)]
+            x = spine_x[(id(stack), net)]
+            if stack.spines_on == "left":
+                self.canvas.rect("met2", x - 0.185, ty - TRACK / 2, max(xs) + 0.16, ty + TRACK / 2)
+            else:
+                self.canvas.rect("met2", min(xs) - 0.16, ty - TRACK / 2, x + 0.185, ty + TRACK / 2)
+            self.canvas.rect("met2", x - 0.185, ty - 0.14, x + 0.185, ty + 0.14)
+            self.canvas.rect("via2", x - 0.1, ty - 0.1, x + 0.1, ty + 0.1)
+            reach.setdefault((id(stack), net), []).append(ty)
 
-        # Spines on met3
-        self.top_y = y
-        for net, ys in reach.items():
-            sx = spine_x[net]
-            low, high = min(ys) - 0.2, max(ys) + 0.2
-            if high - low < 1.0:
-                high = low + 1.0
-            canvas.rect("met3", sx - SPINE / 2, low, sx + SPINE / 2, high)
-            canvas.label(net, sx, (low + high) / 2)
-        self.width = left + max(widths) + 1.0
-        canvas.rect("boundary", 0, 0, self.width, self.top_y)
-        return self
+    def quiet_band(self, offsets, count):
+        """Lowest y inside a row of both stacks with room for `count` joins."""
+        need = count * 0.6 + 0.4
+        left, right = self.stacks
+        for a0, a1 in right.row_spans(offsets[1]):
+            for b0, b1 in left.row_spans(offsets[0]):
+                low, high = max(a0, b0), min(a1, b1)
+                if high - low >= need:
+                    return snap(low + 0.5)
+        raise SystemExit("no band inside rows of both stacks for the spine joins")
 
     def implants(self, row, spans):
         """Each element's implant reaches halfway to its neighbours, so the boxes abut."""
@@ -272,24 +344,18 @@ class Floorplan:
             devices = [span for span in spans if not span[4]]
             canvas.rect("lvtn", devices[0][0] - LVTN, y0 - grow, devices[-1][2] + LVTN, y1 + grow)
 
-    def wells(self, row_y):
+    def wells(self, stack, y0):
         groups = {}
-        for row, y in zip(self.rows, row_y):
+        for row, y in zip(stack.rows, stack.row_y):
             if row.kind == "n":
                 continue
-            groups.setdefault(row.well, []).append((row, y))
+            groups.setdefault(row.well, []).append((row, y0 + y))
         for members in groups.values():
-            x0 = min(self.row_left(r) for r, _ in members) - WELL
-            x1 = max(self.row_right(r) for r, _ in members) + WELL
-            y0 = min(y for _, y in members) - WELL
-            y1 = max(y + r.height for r, y in members) + WELL
-            self.canvas.rect("nwell", x0, y0, x1, y1)
-
-    def row_left(self, row):
-        return self.extent[id(row)][0]
-
-    def row_right(self, row):
-        return self.extent[id(row)][1]
+            x0 = min(self.extent[id(r)][0] for r, _ in members) - WELL
+            x1 = max(self.extent[id(r)][1] for r, _ in members) + WELL
+            low = min(y for _, y in members) - WELL
+            high = max(y + r.height for r, y in members) + WELL
+            self.canvas.rect("nwell", x0, low, x1, high)
 
     def save(self, path):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
@@ -361,7 +427,8 @@ STEERING = [
 
 SPINES = ["VSS", "NBIAS", "XH", "X0", "X1", "X2", "X3", "X4", "X5",
           "T0", "T1", "T2", "T3", "T4", "T5", "TB0", "TB1", "TB2", "TB3", "TB4", "TB5",
-          "DP", "DN", "OC", "UC", "RU", "RD", "PU", "VCN", "OUT", "VIN", "PBIAS", "TAIL", "INP", "INN"]
+          "DP", "DN", "OC", "UC", "RU", "RD", "PU", "VCN", "OUT", "VIN", "PBIAS", "TAIL"]
+PAIR_SPINES = ["INP", "INN", "TAIL", "DP", "DN"]
 
 
 def dac_map():
@@ -400,6 +467,7 @@ def dac_rows():
 
 
 def amplifier_rows():
+    """The input pair's rows, and the rows of everything else from the bottom up."""
     n_dummy = nfet(*NMOS_UNIT, "VSS", "VSS")
     p_dummy = pfet(*PMOS_UNIT, "VIN", "VIN")
 
@@ -445,14 +513,16 @@ def amplifier_rows():
     d = Device("lvt", *INPUT, "TAIL", "TAIL", "TAIL")
     pair_rows = [tapped("lvt", [d] + order + [d], "TAIL", 3, "TAIL") for order in ([a, b, b, a], [b, a, a, b])]
 
-    return dac_rows() + [switch_row] + mirror_rows + pmos_rows + pair_rows
+    return pair_rows, dac_rows() + [switch_row] + mirror_rows + pmos_rows
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("output")
     args = parser.parse_args()
-    plan = Floorplan("ldo_erramp", amplifier_rows(), SPINES)
+    pair_rows, main_rows = amplifier_rows()
+    stacks = [Stack(pair_rows, PAIR_SPINES, "right"), Stack(main_rows, SPINES, "left")]
+    plan = Floorplan("ldo_erramp", stacks)
     plan.build()
     plan.save(args.output)
     print(f"wrote {args.output}: {plan.width:.2f} um x {plan.top_y:.2f} um")
