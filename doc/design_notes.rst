@@ -75,9 +75,14 @@ Floorplan
 All gates are vertical and the devices stand in rows. Between two rows lies a routing channel of met2 tracks:
 the source and drain of each finger rise on met1 to a track in the channel above, and its gate falls to a track
 in the channel below. The source and drain tracks take the lower half of a channel and the gate tracks the upper
-half, so a rising and a falling stub never meet. Every track runs left to a met3 spine of its net, and each
-port is labelled on its spine. Taps stand at both ends of each row and between groups of devices, so that no
-diffusion lies more than 15 um from a tap. The rows are, from the bottom:
+half, so a rising and a falling stub never meet. Each track runs sideways to a vertical met3 spine of its net,
+and nets whose spans do not overlap share a spine column. Taps stand at both ends of each row and between
+groups of devices, so that no diffusion lies more than 15 um from a tap.
+
+The rows form two stacks with the spines between them. The input pair stands alone on the left, top-aligned,
+and its tracks run right. Every other row is in the right stack, whose tracks run left. DP, DN and TAIL have a
+spine on each side, joined by met2 at a height where both stacks have a row and so no track. Each port is
+labelled once, on a spine. The rows of the right stack are, from the bottom:
 
 ====== ==========================================================================================
 Rows   Contents
@@ -86,12 +91,11 @@ Rows   Contents
 1      steering switches, the NMOS of the trim inverters, cascode bias diode
 3      input-pair loads with their mirror copies, boost NMOS, output cascodes
 3      PMOS mirrors, pull-down boost, tail, cascode bias source, PMOS of the trim inverters
-2      input pair in its own n-well at TAIL
 ====== ==========================================================================================
 
-The cell is 204.1 um by 233.7 um (47,694 um2). The 35 um fingers of the input pair set the height of its two
-rows, and the DAC's 21 um units set the width of the array, so about a quarter of the area beside the input pair
-is empty.
+The left stack holds the input pair's two rows in their own n-well at TAIL. The cell is 232.4 um by 155.4 um
+(36,107 um2). With the input pair on top of the other rows it was 204.1 um by 233.7 um (47,694 um2), because the
+35 um fingers of the pair left most of the width of their rows empty.
 
 Matching
 ~~~~~~~~
@@ -119,6 +123,9 @@ Failures met
 * DAC dummies with their gates on NBIAS and source and drain on VSS failed LVS: netgen drops a dummy only when all
   its terminals are shorted, so the merged dummies remained as one extra nfet_01v8. The DAC dummies have their
   gates on VSS.
+* The first layout with two stacks shorted VSS and PBIAS (LVS and extraction), because the joins of the DP, DN
+  and TAIL spines stretched the right-hand spines into columns already shared with other nets. The join heights
+  now count in the spans from which the columns are shared.
 * After a code change the input offset of the extracted amplifier swung by up to 4 mV and took about 50 us to
   come within 0.05 mV of its final value (tt_1v80_27C, written waveform of a scratch rerun). With the offset
   averaged from 50 us to 80 us of each code, the ss_1v50_0C steps read 0.31 mV to 0.60 mV, alternating
@@ -126,25 +133,50 @@ Failures met
   over the last 20 us of each 80 us code the ss_1v50_0C steps read 0.40 mV to 0.48 mV (scratch runs of the sweep
   at ss_1v50_0C on the extracted layout).
 
+The extracted amplifier in the system benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff/ldo.toml gives ldo_erramp its layout, so every system bench simulates the extracted amplifier. The
+calibration and offset benches pass at tt_1v80_27C with it (figures below), but the calibration at ss_1v50_0C does
+not, and that is open. There the search ends at code 15 with 7.19 mV of residual input offset, and in all eight
+mismatch samples at 6.45 mV to 8.74 mV, where the schematic ends at code 31 with 0.73 mV. Written waveforms of
+both nominal runs show why. DP and DN stay near 0.1 V to 0.2 V, far below their working level of about 0.48 V,
+until about 145 us on the schematic and about 160 us on the extracted amplifier, so the search begins on an
+amplifier that is still starting. On the extracted one the first trial then drives OUT to VSS one clock later,
+and PU, the gate of the 15 pull-up diodes, has not come back from VIN when bit 4 is tried, so bit 4 is rejected
+with the input 7 mV on the side that keeps it. The extracted wiring adds little to PU (0.25 pF against several
+picofarads of gate), so the amplifier's start-up at ss_1v50_0C, not the layout, sets the margin.
+
+============================================== ================= ============== ============
+Figure, extracted ldo_erramp                   tt_1v80_27C       ss_1v50_0C     Time a run
+============================================== ================= ============== ============
+Calibration, output error                      4.77 mV           13.30 mV       about 60 s
+Calibration, residual input offset             0.40 mV           7.19 mV
+Calibration, start-up                          467 us            478 us
+Offset bench, untrimmed, 8 samples             -1.89 to 2.39 mV  not run        about 13 s
+Offset bench, DAC step at code 32, 8 samples   0.435 to 0.460 mV not run
+============================================== ================= ============== ============
+
 Sign-off figures
 ~~~~~~~~~~~~~~~~
 
 The figures below come from `signoff run signoff/ldo_erramp.toml -j 2` on the extracted layout, at the commit
-"Average each trim code over its last 20 us and size the sweep from the code time". The run took 5 min 47 s with two ngspice processes on a shared machine, and its
-verdict was SIGNOFF PASS.
+"Follow the layout script in the layout fault". The run took 5 min 34 s with two ngspice processes on a shared
+machine, and its verdict was SIGNOFF PASS.
 
 ================================================== ============================================================
 Check                                              Result
 ================================================== ============================================================
 DRC (the kit's KLayout deck, Magic's full rules)   no violation
 LVS                                                188 devices and 13 ports match
-Extracted wiring capacitance                       3.93 pF
-Trim step, 63 steps, tt_1v80_27C                   0.439 mV to 0.471 mV
-Trim step, 63 steps, ss_1v50_0C                    0.404 mV to 0.484 mV
-Trim step, 63 steps, ff_1v95_70C                   0.456 mV to 0.487 mV
+Area                                               36,107 um2
+Extracted wiring capacitance                       3.76 pF
+Trim step, 63 steps, tt_1v80_27C                   0.437 mV to 0.472 mV
+Trim step, 63 steps, ss_1v50_0C                    0.409 mV to 0.478 mV
+Trim step, 63 steps, ff_1v95_70C                   0.454 mV to 0.488 mV
 Trim range, code 0 and code 63, tt_1v80_27C        +14.51 mV and -14.18 mV
 Planted fault dac_wrong_half                       caught by trim_step at every corner: odd steps -0.43 mV
-                                                   to -0.48 mV, even steps 1.31 mV to 1.44 mV
+                                                   to -0.48 mV, even steps 1.31 mV to 1.43 mV
 ================================================== ============================================================
 
 The trim sweep is one transient of 5.12 ms with the loop closed at 50 uA, the other blocks as schematic, and the
