@@ -138,6 +138,130 @@ The stretch row asks for 30 dB at 10 kHz and 50 uA at tt. Three attempts were ma
    pair, whose start-up fault is described under ldo_divider; with the divider as now the calibration at
    ss_1v50_0C gives 3.05 mV and 395 us.
 
+ldo_erramp layout
+-----------------
+
+The amplifier and its trim DAC are drawn by layout/ldo_erramp.py, a klayout.db script that `make layout` runs to
+write build/gds/ldo_erramp.gds. The script draws every finger from its layers: diffusion, a poly gate with its
+contact head below the channel, licon, li and mcon columns on the source and drain, the implants, an n-well over
+the PMOS rows, and lvtn over the input pair, so that Magic extracts nfet_01v8, pfet_01v8 and pfet_01v8_lvt by
+name. Each schematic instance is one drawn finger or unit, and netlist/ldo_erramp.sp carries no wire estimates,
+since the extraction gives them.
+
+Floorplan
+~~~~~~~~~
+
+All gates are vertical and the devices stand in rows. Between two rows lies a routing channel of met2 tracks:
+the source and drain of each finger rise on met1 to a track in the channel above, and its gate falls to a track
+in the channel below. The source and drain tracks take the lower half of a channel and the gate tracks the upper
+half, so a rising and a falling stub never meet. Each track runs sideways to a vertical met3 spine of its net,
+and nets whose spans do not overlap share a spine column. Taps stand at both ends of each row and between
+groups of devices, so that no diffusion lies more than 15 um from a tap.
+
+The rows form two stacks with the spines between them. The input pair stands alone on the left, top-aligned,
+and its tracks run right. Every other row is in the right stack, whose tracks run left. DP, DN and TAIL have a
+spine on each side, joined by met2 at a height where both stacks have a row and so no track. Each port is
+labelled once, on a spine. The rows of the right stack are, from the bottom:
+
+====== ==========================================================================================
+Rows   Contents
+====== ==========================================================================================
+15     trim DAC: 13 by 5 units of w = 1.3 um, l = 20 um in a ring of dummies
+1      steering switches, the NMOS of the trim inverters, cascode bias diode
+3      input-pair loads with their mirror copies, boost NMOS, output cascodes
+3      PMOS mirrors, pull-down boost, tail, cascode bias source, PMOS of the trim inverters
+====== ==========================================================================================
+
+The left stack holds the input pair's two rows in their own n-well at TAIL. The cell is 232.4 um by 155.4 um
+(36,107 um2). With the input pair on top of the other rows it was 204.1 um by 233.7 um (47,694 um2), because the
+35 um fingers of the pair left most of the width of their rows empty.
+
+Matching
+~~~~~~~~
+
+* Input pair: each side is four fingers of w = 35 um, l = 4 um in a cross-quad, ABBA over BAAB, with a dummy at
+  both ends of each row and a tap at the centre of each row. The dummies are tied to TAIL.
+* Input-pair loads: each of the two mirror rows holds two DP loads, two DN loads, six OC copies and six UC copies,
+  placed symmetrically about the row's centre, which holds one boost copy (XMRUN in one row, XMRDN in the other).
+  In the boost row XMRUD stands between two groups of five XMBU units. Each mirror row ends in a dummy.
+* PMOS mirrors: the PU diodes and the OUT copies alternate along two rows, with XMRUP at the centre of the first.
+* Trim DAC: the 64 units fill a 13 by 5 core whose centre is XDUH. Every other position is paired with its mirror
+  image through the centre, and both positions of a pair belong to the same bit, so each bit's centroid is the
+  array's centre. Bit 1 takes the pair next to the centre. Bit 0 has one unit, so it sits next to XDUH and the
+  other position of its pair is a dummy. Bits 2 to 5 share the other 30 pairs in a ruler sequence ordered by
+  distance from the centre, so that each bit is spread over the array. A ring of dummies surrounds the core.
+
+Failures met
+~~~~~~~~~~~~
+
+* Magic's full rules flagged every gate contact of a PMOS: a poly contact must be 0.235 um from p diffusion
+  (licon.9 with psdm.5a), where the first head kept 0.19 um. The contact head now sits 0.235 um below the
+  diffusion on every device.
+* With taps only at the row ends, Magic reported 265 N-diffusion and 73 P-diffusion places more than 15 um from a
+  tap (LU.2 and LU.3). Taps now stand between groups of at most three 8.6 um units, five switches, or one DAC unit.
+* DAC dummies with their gates on NBIAS and source and drain on VSS failed LVS: netgen drops a dummy only when all
+  its terminals are shorted, so the merged dummies remained as one extra nfet_01v8. The DAC dummies have their
+  gates on VSS.
+* The first layout with two stacks shorted VSS and PBIAS (LVS and extraction), because the joins of the DP, DN
+  and TAIL spines stretched the right-hand spines into columns already shared with other nets. The join heights
+  now count in the spans from which the columns are shared.
+* After a code change the input offset of the extracted amplifier swung by up to 4 mV and took about 50 us to
+  come within 0.05 mV of its final value (tt_1v80_27C, written waveform of a scratch rerun). With the offset
+  averaged from 50 us to 80 us of each code, the ss_1v50_0C steps read 0.31 mV to 0.60 mV, alternating
+  between the steps that set bit 0 and those that carry, against 0.42 mV to 0.47 mV with 160 us a code. The loop was then made faster, and with the average taken
+  over the last 20 us of each 80 us code the ss_1v50_0C steps read 0.40 mV to 0.48 mV (scratch runs of the sweep
+  at ss_1v50_0C on the extracted layout).
+
+The extracted amplifier in the system benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff/ldo.toml gives ldo_erramp its layout, so every system bench simulates the extracted amplifier. The
+calibration and offset benches pass at tt_1v80_27C with it (figures below), but the calibration at ss_1v50_0C does
+not, and that is open. There the search ends at code 15 with 7.19 mV of residual input offset, and in all eight
+mismatch samples at 6.45 mV to 8.74 mV, where the schematic ends at code 31 with 0.73 mV. Written waveforms of
+both nominal runs show why. DP and DN stay near 0.1 V to 0.2 V, far below their working level of about 0.48 V,
+until about 145 us on the schematic and about 160 us on the extracted amplifier, so the search begins on an
+amplifier that is still starting. On the extracted one the first trial then drives OUT to VSS one clock later,
+and PU, the gate of the 15 pull-up diodes, has not come back from VIN when bit 4 is tried, so bit 4 is rejected
+with the input 7 mV on the side that keeps it. The extracted wiring adds little to PU (0.25 pF against several
+picofarads of gate), so the amplifier's start-up at ss_1v50_0C, not the layout, sets the margin.
+
+============================================== ================= ============== ============
+Figure, extracted ldo_erramp                   tt_1v80_27C       ss_1v50_0C     Time a run
+============================================== ================= ============== ============
+Calibration, output error                      4.77 mV           13.30 mV       about 60 s
+Calibration, residual input offset             0.40 mV           7.19 mV
+Calibration, start-up                          467 us            478 us
+Offset bench, untrimmed, 8 samples             -1.89 to 2.39 mV  not run        about 13 s
+Offset bench, DAC step at code 32, 8 samples   0.435 to 0.460 mV not run
+============================================== ================= ============== ============
+
+Sign-off figures
+~~~~~~~~~~~~~~~~
+
+The figures below come from `signoff run signoff/ldo_erramp.toml -j 2` on the extracted layout, at the commit
+"Follow the layout script in the layout fault". The run took 5 min 34 s with two ngspice processes on a shared
+machine, and its verdict was SIGNOFF PASS.
+
+================================================== ============================================================
+Check                                              Result
+================================================== ============================================================
+DRC (the kit's KLayout deck, Magic's full rules)   no violation
+LVS                                                188 devices and 13 ports match
+Area                                               36,107 um2
+Extracted wiring capacitance                       3.76 pF
+Trim step, 63 steps, tt_1v80_27C                   0.437 mV to 0.472 mV
+Trim step, 63 steps, ss_1v50_0C                    0.409 mV to 0.478 mV
+Trim step, 63 steps, ff_1v95_70C                   0.454 mV to 0.488 mV
+Trim range, code 0 and code 63, tt_1v80_27C        +14.51 mV and -14.18 mV
+Planted fault dac_wrong_half                       caught by trim_step at every corner: odd steps -0.43 mV
+                                                   to -0.48 mV, even steps 1.31 mV to 1.43 mV
+================================================== ============================================================
+
+The trim sweep is one transient of 5.12 ms with the loop closed at 50 uA, the other blocks as schematic, and the
+trim code stepped from 0 to 63 every 80 us by bench sources with 100 ns edges through 1 kOhm. Mismatch was not
+simulated in this row.
+
 ldo_pass
 --------
 
