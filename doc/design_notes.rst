@@ -215,26 +215,15 @@ Failures met
 The extracted amplifier in the system benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/ldo.toml gives ldo_erramp its layout, so every system bench simulates the extracted amplifier. The
-calibration and offset benches pass at tt_1v80_27C with it (figures below), but the calibration at ss_1v50_0C does
-not, and that is open. There the search ends at code 15 with 7.19 mV of residual input offset, and in all eight
-mismatch samples at 6.45 mV to 8.74 mV, where the schematic ends at code 31 with 0.73 mV. Written waveforms of
-both nominal runs show why. DP and DN stay near 0.1 V to 0.2 V, far below their working level of about 0.48 V,
-until about 145 us on the schematic and about 160 us on the extracted amplifier, so the search begins on an
-amplifier that is still starting. On the extracted one the first trial then drives OUT to VSS one clock later,
-and PU, the gate of the 15 pull-up diodes, has not come back from VIN when bit 4 is tried, so bit 4 is rejected
-with the input 7 mV on the side that keeps it. The extracted wiring adds little to PU (0.25 pF against several
-picofarads of gate), so the amplifier's start-up at ss_1v50_0C, not the layout, sets the margin.
-
-============================================== ================= ============== ============
-Figure, extracted ldo_erramp                   tt_1v80_27C       ss_1v50_0C     Time a run
-============================================== ================= ============== ============
-Calibration, output error                      4.77 mV           13.30 mV       about 60 s
-Calibration, residual input offset             0.40 mV           7.19 mV
-Calibration, start-up                          467 us            478 us
-Offset bench, untrimmed, 8 samples             -1.89 to 2.39 mV  not run        about 13 s
-Offset bench, DAC step at code 32, 8 samples   0.435 to 0.460 mV not run
-============================================== ================= ============== ============
+signoff/ldo.toml gives ldo_erramp its layout, so every system bench simulates the extracted amplifier. The first
+calibration runs with it passed at tt_1v80_27C (output error 4.77 mV, residual offset 0.40 mV) but not at
+ss_1v50_0C, where the search ended at code 15 with 7.19 mV of residual input offset, and 6.45 mV to 8.74 mV in all
+eight mismatch samples. The schematic ended at code 31 there. Written waveforms showed that DP and DN stay near
+0.1 V to 0.2 V until about 145 us on the schematic and about 160 us on the extracted amplifier, and that PU then
+takes until about 206 us to come down from VIN, so the first decisions were made on an amplifier that was still
+starting. The extracted wiring adds little to PU (0.25 pF against several picofarads of gate), so the start-up of
+the amplifier, not the layout, set the margin. The fix is in the logic (three settle cycles, under ldo_cal), and
+the whole sign-off run behind the README gives the figures with the extracted amplifier at every corner.
 
 Sign-off figures
 ~~~~~~~~~~~~~~~~
@@ -407,17 +396,18 @@ amplifier output in calibration, so the amplifier is trimmed near the output lev
 ldo_cal and the co-simulation
 -----------------------------
 
-rtl/ldo_cal.sv holds a two-stage reset synchroniser, a settle cycle, a six-cycle search from bit 5 down to bit
+rtl/ldo_cal.sv holds a two-stage reset synchroniser, three settle cycles, a six-cycle search from bit 5 down to bit
 0, and the last cycle that drops CAL and raises DONE. The trim code is offset binary and starts at 32. A trial bit
 is kept when CMP is low (the amplifier output above the trip point), since a higher code moves the output down.
 A kit clock gate (sky130_fd_sc_hd__dlclkp_1) stops the register clock once DONE is high, and a second one makes
-PRESET from the gated clock, so PRESET is high in the high half of the settle cycle and of each search cycle and
+PRESET from the gated clock, so PRESET is high in the high half of the settle cycles and of each search cycle and
 cannot glitch.
 
 A scratch Icarus bench ran the search against a comparator model (CMP high while the code is above a target) for
 every target from 0 to 63, with RST_N released 0.3 us after a rising edge: the final code equalled the target in
-all 64 cases, and DONE was high by the tenth rising edge after the release. By the sequence in the RTL, DONE
-rises on the ninth edge, which is 336 us into the calibration bench. This scratch bench is not the project's logic bench, which is not
+all 64 cases, and DONE was high by the tenth rising edge after the release. That bench ran the first RTL, with
+one settle cycle. By the sequence in the RTL as it is now, DONE rises on the eleventh edge after the release,
+which is 397 us into the calibration bench. This scratch bench is not the project's logic bench, which is not
 built yet.
 
 In the system decks the logic runs through d_cosim (Icarus). One adc_bridge with a single threshold at VIN/2
@@ -428,6 +418,16 @@ the count and voids the run on any.
 Failures met
 ~~~~~~~~~~~~
 
+* With the drawn amplifier in the calibration bench, the search at ss_1v50_0C ended at code 15 with 7.2 mV of
+  residual offset, on the nominal sample and all eight mismatch samples. The amplifier was still starting when
+  bit 5 was tried: the 1,120 um2 input pair loads TAIL with several picofarads while the tail rises past the
+  gates, so TAIL reached its level about 150 us into the run, and PU, the gate of the pull-up mirror, came down
+  from VIN only by about 206 us. The first decision came at 183 us. The search now waits three settle cycles
+  instead of one. With two, sample 1 still ended 2.6 mV off. With three, every sample at ss_1v50_0C calibrates
+  (residual at most 0.70 mV), and start-up takes 464 us to 479 us, and 480 us with the bias resistor 10% long
+  (calibration runs with the extracted amplifier, signoff sim). After the hand-over VOUT overshoots to about
+  1.34 V at ss_1v50_0C, because PU turns the pull-up off slowly, and the overshoot takes most of the
+  start-up margin that is left.
 * With the default d_cosim output delay of 1 ns, the calibration bench printed "time reversal ... in Icarus
   Shim VPI" three times at tt (on clock edges near 244 us, 290 us and 305 us) and up to 15 times in the mismatch
   samples. An output that arrived more than 1 ns after the analog step began forced the step back, and a

@@ -14,11 +14,13 @@ module ldo_cal (
 );
 
     localparam logic [5:0] NO_TRIM = 6'b100000;
+    localparam logic [1:0] SETTLE_LAST = 2'd2;
 
     logic       gated_clock;
     logic [1:0] reset_sync;
     logic       reset_n;
     logic [5:0] trial;
+    logic [1:0] settle;
     logic       preset_enable;
 
     // Gate the register clock after the search
@@ -37,17 +39,20 @@ module ldo_cal (
     assign reset_n = reset_sync[1];
 
     // Search one bit a cycle, MSB first
-    // The cycle after the release, with trial empty, is the settle cycle.
+    // Three settle cycles, with trial empty, come first: at ss_1v50_0C the amplifier's tail and
+    // pull-up mirror need about 160 us after the end of the supply ramp to reach their working levels.
     // A decided bit is kept while CMP is low: OUT is then above the trip point.
     always_ff @(posedge gated_clock or negedge reset_n) begin
         if (!reset_n) begin
-            TRIM  <= NO_TRIM;
-            trial <= 6'b000000;
-            CAL   <= 1'b1;
-            DONE  <= 1'b0;
+            TRIM   <= NO_TRIM;
+            trial  <= 6'b000000;
+            settle <= 2'd0;
+            CAL    <= 1'b1;
+            DONE   <= 1'b0;
         end else if (!DONE) begin
             if (trial == 6'b000000) begin
-                trial <= NO_TRIM;
+                if (settle == SETTLE_LAST) trial <= NO_TRIM;
+                else                       settle <= settle + 2'd1;
             end else begin
                 TRIM  <= (TRIM & ~(trial & {6{CMP}})) | (trial >> 1);
                 trial <= trial >> 1;
