@@ -8,6 +8,7 @@
 .param vfar={vdd < 1.725 ? 1.95 : 1.5}
 .param tclk=30.517578u
 .param trelease={2*tclk + 0.3u}
+.param istartup=50u
 
 * supply: 50 us ramp, moved to the far end of its range at 850 us
 vin VIN 0 pwl(0 0 50u {vdd} 850u {vdd} 860u {vfar})
@@ -25,8 +26,8 @@ rclk CLK0 CLK 1k
 vrst RST0 0 pwl(0 0 {trelease} 0 {trelease + 100n} {vdd})
 rrst RST0 RST_N 1k
 
-* load: 50 uA through start-up, 1 uA from 650 us
-iload 0 IREF pwl(0 50u 650u 50u 650.1u 1u)
+* load: istartup through start-up, 1 uA from 650 us
+iload 0 IREF pwl(0 {istartup} 650u {istartup} 650.1u 1u)
 xload VOUT 0 IREF ldo_load
 
 xdut VIN 0 VREF VOUT CAL PRESET CMP T0 T1 T2 T3 T4 T5 ldo_top
