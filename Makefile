@@ -7,7 +7,7 @@ IVERILOG_FLAGS := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
 GDS := build/gds/ldo_erramp.gds
 
-.PHONY: all rtl layout png test clean
+.PHONY: all rtl layout png test clean crossings
 
 all: rtl layout
 
@@ -37,6 +37,12 @@ doc/ldo_erramp_layout.png: $(GDS) layout/render.py
 # The project's own tests (the README names this command)
 test: all
 	python3 -m pytest -v tests
+
+# Run each block's shortest bench at the crossings of the ranges, outside CI
+# Two simulations at a time. The table is printed whether or not every row is met.
+crossings: all
+	@status=0; signoff run bench/crossings.toml --only spec -j 2 || status=$$?; \
+	cat build/signoff/crossings/spec/table.md; exit $$status
 
 clean:
 	rm -rf build
