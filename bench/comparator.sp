@@ -67,8 +67,8 @@ xdiv VOUT 0 FB ldo_divider
 
 .control
 * Start each run from the settled operating point with PRESET high. Runs that started from the supply
-* ramp put the balance 0.05 mV higher at ss_1v50_0C, 180 us to 300 us after the ramp, since the
-* amplifier was still settling.
+* ramp put the balance 0.05 mV higher at ss_1v50_0C, in decisions 180 us to 300 us after the ramp
+* began, since the amplifier was still settling.
 save v(SENSE) v(CMP) v(VIN)
 
 * search the balance at codes 32 and 33, two decisions each a run

@@ -1,0 +1,325 @@
+Crossings
+=========
+
+The sign-off holds every row at three corners: tt_1v80_27C, ss_1v50_0C and ff_1v95_70C. The specification's
+ranges also cross in other ways, and ngspice drops the temperature coefficient of res_xhigh_po, so each block's
+shortest bench is run once more at the crossings below, outside CI. The crossings have their own configuration,
+``bench/crossings.toml``, which defines its corners and restates the specification's limits for the rows it
+runs. It lies outside ``signoff/``, so CI never runs it.
+
+Run the crossings with::
+
+    make crossings
+
+The target runs ``signoff run bench/crossings.toml --only spec -j 2``, two simulations at a time, and prints the
+table that signoff leaves in ``build/signoff/crossings/spec/table.md``. A whole run takes about 14 minutes.
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 7 7 9 20 9 30
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+     - Bias current
+     - Stands for
+   * - ss_1v50_0C
+     - ss
+     - 1.5 V
+     - 0 C
+     - high
+     - 25.9 nA
+     - slow and cold (the sign-off corner)
+   * - ff_1v50_70C
+     - ff
+     - 1.5 V
+     - 70 C
+     - low
+     - 39.4 nA
+     - fast and hot at low supply
+   * - ss_1v50_0C_rc_low
+     - ss
+     - 1.5 V
+     - 0 C
+     - low
+     - 34.6 nA
+     - passives against transistors
+   * - ff_1v95_70C_rc_high
+     - ff
+     - 1.95 V
+     - 70 C
+     - high
+     - 41.4 nA
+     - passives against transistors
+   * - ff_1v95_70C
+     - ff
+     - 1.95 V
+     - 70 C
+     - low
+     - 55.4 nA
+     - fast and hot (the sign-off corner), reference for the resistor cases
+   * - ss_1v50_0C_res_long
+     - ss
+     - 1.5 V
+     - 0 C
+     - high, res_xhigh_po 10% long
+     - 23.6 nA
+     - the resistor at 0 C
+   * - ss_1v50_0C_res_short
+     - ss
+     - 1.5 V
+     - 0 C
+     - high, res_xhigh_po 10% short
+     - 28.6 nA
+     - the resistor at 0 C
+   * - ff_1v95_70C_res_long
+     - ff
+     - 1.95 V
+     - 70 C
+     - low, res_xhigh_po 10% long
+     - 50.6 nA
+     - the resistor at 70 C
+   * - ff_1v95_70C_res_short
+     - ff
+     - 1.95 V
+     - 70 C
+     - low, res_xhigh_po 10% short
+     - 61.4 nA
+     - the resistor at 70 C
+
+The bias current is the current in each bias branch, from the bias bench.
+
+Benches
+-------
+
+Each block is judged by the shortest bench that exercises it. The load-step bench runs at every crossing too,
+because the load-step settling has the least margin of the loop's rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Block
+     - Bench
+     - Reason
+   * - ldo_bias
+     - bias, loop
+     - The bias bench (about 1 s) prints the bias current. The loop bench (about 11 s a run) shows the gain and bandwidth that the bias sets.
+   * - ldo_erramp
+     - loop
+     - Phase margin with the DAC at codes 0, 32 and 63.
+   * - ldo_pass
+     - loop
+     - The follower's output pole and the compensation capacitor set the phase margin.
+   * - ldo_divider
+     - loop
+     - The capacitive divider sets the feedback above a few kilohertz.
+   * - ldo_calsw
+     - calibration
+     - The only bench that switches CAL (about 56 s a run).
+   * - ldo_sense
+     - calibration
+     - The only bench that presets and reads SENSE.
+
+The load-step bench takes about 96 s a run. The offset and supply-rejection benches add nothing for these
+blocks that the loop and calibration benches do not show, and are not run here.
+
+Resistor 10% long and short
+---------------------------
+
+The kit means res_xhigh_po to be about 6% higher at 0 C and 10% lower at 70 C than ngspice gives. The resistor
+cases stand in for this by moving the kit's sheet-resistance parameter, sw_sky130_fd_pr__res_xhigh_po_rs, 10%
+up and down from its value at the corner (2300 ohm/sq at res high, 1700 ohm/sq at res low). This moves every
+res_xhigh_po as temperature would, the divider too, and puts no switch into the product netlists.
+
+Each case sets the parameter in the corner's ``params``, written in the kit's own form with its random term.
+ngspice turns every ``.param`` that holds a random function into a function, so ``alterparam`` reports that
+the parameter is not found, and a plain number given after the kit's line leaves the kit's value in place. A
+second definition of the same form takes effect.
+
+The bias bench shows that the resistance and the bias current move as they should. The expected current ratio is
+(VIN - V(NBIAS)) / R, taken with the NBIAS level of each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 15 10 15 10 14
+
+   * - Crossing
+     - Segment
+     - Ratio
+     - Bias current
+     - Ratio
+     - Expected ratio
+   * - ss_1v50_0C
+     - 5.3436 MOhm
+     - 1
+     - 25.879 nA
+     - 1
+     - 1
+   * - ss_1v50_0C_res_long
+     - 5.8780 MOhm
+     - 1.1000
+     - 23.616 nA
+     - 0.9126
+     - 0.9118
+   * - ss_1v50_0C_res_short
+     - 4.8093 MOhm
+     - 0.9000
+     - 28.633 nA
+     - 1.1064
+     - 1.1075
+   * - ff_1v95_70C
+     - 3.9496 MOhm
+     - 1
+     - 55.449 nA
+     - 1
+     - 1
+   * - ff_1v95_70C_res_long
+     - 4.3446 MOhm
+     - 1.1000
+     - 50.584 nA
+     - 0.9122
+     - 0.9113
+   * - ff_1v95_70C_res_short
+     - 3.5547 MOhm
+     - 0.9000
+     - 61.374 nA
+     - 1.1069
+     - 1.1081
+
+Results
+-------
+
+Every figure below comes from one run of ``make crossings`` on 2026-12-23, 00:30 to 00:44 UTC, on the
+netlists of commit e5814f9. The blocks are schematic netlists with estimated wire loads, and the calibration
+logic is co-simulated in Icarus. The phase margin is the worst of codes 0, 32 and 63. The quiescent current has
+the specification's limit at the typical corner only, so it is printed here and judged nowhere.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 60 8
+
+   * - Crossing
+     - Bench
+     - Figures
+     - Result
+   * - ss_1v50_0C
+     - loop
+     - phase margin 67.0 deg at 1 uA, 75.7 deg at 50 uA
+     - pass
+   * - ss_1v50_0C
+     - load_step
+     - excursion 113.2 mV, settling 35.5 us
+     - pass
+   * - ss_1v50_0C
+     - calibration
+     - output error 3.00 mV, residual offset 0.18 mV, start-up 391.9 us, quiescent 0.272 uA
+     - pass
+   * - ff_1v50_70C
+     - loop
+     - phase margin 59.5 deg at 1 uA, 72.5 deg at 50 uA
+     - pass
+   * - ff_1v50_70C
+     - load_step
+     - excursion 143.9 mV, settling 42.1 us
+     - pass
+   * - ff_1v50_70C
+     - calibration
+     - output error 1.62 mV, residual offset 0.42 mV, start-up 347.6 us, quiescent 0.432 uA
+     - pass
+   * - ss_1v50_0C_rc_low
+     - loop
+     - phase margin 61.3 deg at 1 uA, 72.1 deg at 50 uA
+     - pass
+   * - ss_1v50_0C_rc_low
+     - load_step
+     - excursion 113.2 mV, settling 34.5 us
+     - pass
+   * - ss_1v50_0C_rc_low
+     - calibration
+     - output error 1.73 mV, residual offset 0.22 mV, start-up 355.7 us, quiescent 0.362 uA
+     - pass
+   * - ff_1v95_70C_rc_high
+     - loop
+     - phase margin 59.4 deg at 1 uA, 75.0 deg at 50 uA
+     - pass
+   * - ff_1v95_70C_rc_high
+     - load_step
+     - excursion 146.7 mV, settling 47.3 us
+     - pass
+   * - ff_1v95_70C_rc_high
+     - calibration
+     - output error 4.86 mV, residual offset 0.56 mV, start-up 347.4 us, quiescent 0.495 uA
+     - pass
+   * - ff_1v95_70C
+     - loop
+     - phase margin 52.4 deg at 1 uA, 71.2 deg at 50 uA
+     - pass
+   * - ff_1v95_70C
+     - load_step
+     - excursion 146.6 mV, settling 35.0 us
+     - pass
+   * - ff_1v95_70C
+     - calibration
+     - output error 3.57 mV, residual offset 0.57 mV, start-up 326.6 us, quiescent 0.644 uA
+     - pass
+   * - ss_1v50_0C_res_long
+     - loop
+     - phase margin 67.8 deg at 1 uA, 75.8 deg at 50 uA
+     - pass
+   * - ss_1v50_0C_res_long
+     - load_step
+     - excursion 113.2 mV, settling 38.8 us
+     - pass
+   * - ss_1v50_0C_res_long
+     - calibration
+     - output error 3.33 mV, residual offset 0.16 mV, start-up 401.2 us, quiescent 0.249 uA
+     - pass
+   * - ss_1v50_0C_res_short
+     - loop
+     - phase margin 66.1 deg at 1 uA, 75.6 deg at 50 uA
+     - pass
+   * - ss_1v50_0C_res_short
+     - load_step
+     - excursion 113.1 mV, settling 32.2 us
+     - pass
+   * - ss_1v50_0C_res_short
+     - calibration
+     - output error 2.64 mV, residual offset 0.20 mV, start-up 382.4 us, quiescent 0.301 uA
+     - pass
+   * - ff_1v95_70C_res_long
+     - loop
+     - phase margin 53.8 deg at 1 uA, 71.4 deg at 50 uA
+     - pass
+   * - ff_1v95_70C_res_long
+     - load_step
+     - excursion 146.7 mV, settling 36.5 us
+     - pass
+   * - ff_1v95_70C_res_long
+     - calibration
+     - output error 3.99 mV, residual offset 0.57 mV, start-up 330.1 us, quiescent 0.593 uA
+     - pass
+   * - ff_1v95_70C_res_short
+     - loop
+     - phase margin 50.8 deg at 1 uA, 70.9 deg at 50 uA
+     - pass
+   * - ff_1v95_70C_res_short
+     - load_step
+     - excursion 146.4 mV, settling 33.4 us
+     - pass
+   * - ff_1v95_70C_res_short
+     - calibration
+     - output error 3.13 mV, residual offset 0.57 mV, start-up 323.0 us, quiescent 0.708 uA
+     - pass
+
+The limits are the specification's: phase margin at least 45 degrees, load-step excursion at most 250 mV and
+settling at most 50 us, output error at most 15 mV, residual offset at most 2 mV, and start-up at most 500 us.
+Every row was met, and every calibration run ended at code 31. The least margins are the load-step settling at
+ff_1v95_70C_rc_high (47.3 us, 2.7 us from the limit) and the phase margin at ff_1v95_70C_res_short, 1 uA
+(50.8 degrees, 5.8 degrees from the limit and below the 55 degree design target at the fast, hot corner). With
+the resistor 10% long at ss_1v50_0C the load-step settling is 38.8 us.

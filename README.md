@@ -65,6 +65,13 @@ Run the tests:
 
     make test
 
+Run each block's shortest bench at the crossings of the ranges, and with every res_xhigh_po 10% long and short,
+outside CI:
+
+    make crossings
+
+It takes about 14 minutes with two simulations at a time. The last results are in the Crossings document.
+
 `.ci/run` installs the Python packages, builds everything, runs `signoff run` on each configuration in
 `signoff/`, prints `signoff/pending` and runs `make test`.
 
@@ -77,5 +84,5 @@ Run the tests:
 | bench/ | ngspice testbenches |
 | layout/ | the klayout.db script that draws ldo_erramp, and the script that renders its picture |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the crossings |
 | tests/ | the project's own tests, with cases/ and fixtures/ |
