@@ -12,7 +12,7 @@ Run the crossings with::
     make crossings
 
 The target runs ``signoff run bench/crossings.toml --only spec -j 2``, two simulations at a time, and prints the
-table that signoff leaves in ``build/signoff/crossings/spec/table.md``. A whole run takes about 14 minutes.
+table that signoff leaves in ``build/signoff/crossings/spec/table.md``. A whole run takes about 13 minutes.
 
 Crossings
 ---------
@@ -109,7 +109,7 @@ because the load-step settling has the least margin of the loop's rows.
      - Reason
    * - ldo_bias
      - bias, loop
-     - The bias bench (about 1 s) prints the bias current. The loop bench (about 11 s a run) shows the gain and bandwidth that the bias sets.
+     - The bias bench (about 1 s) prints the bias current. The loop bench (about 10 s a run) shows the gain and bandwidth that the bias sets.
    * - ldo_erramp
      - loop
      - Phase margin with the DAC at codes 0, 32 and 63.
@@ -121,12 +121,12 @@ because the load-step settling has the least margin of the loop's rows.
      - The capacitive divider sets the feedback above a few kilohertz.
    * - ldo_calsw
      - calibration
-     - The only bench that switches CAL (about 56 s a run).
+     - The only bench that switches CAL (about 54 s a run).
    * - ldo_sense
      - calibration
      - The only bench that presets and reads SENSE.
 
-The load-step bench takes about 96 s a run. The offset and supply-rejection benches add nothing for these
+The load-step bench takes about 91 s a run. The offset and supply-rejection benches add nothing for these
 blocks that the loop and calibration benches do not show, and are not run here.
 
 Resistor 10% long and short
@@ -189,14 +189,14 @@ The bias bench shows that the resistance and the bias current move as they shoul
      - 3.5547 MOhm
      - 0.9000
      - 61.374 nA
-     - 1.1069
+     - 1.1068
      - 1.1081
 
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` on 2026-12-23, 00:30 to 00:44 UTC, on the
-netlists of commit e5814f9. The blocks are schematic netlists with estimated wire loads, and the calibration
+Every figure below comes from one run of ``make crossings`` on 2026-12-23, 00:54 to 01:07 UTC, on the
+netlists of commit 92772d8. The blocks are schematic netlists with estimated wire loads, and the calibration
 logic is co-simulated in Icarus. The phase margin is the worst of codes 0, 32 and 63. The quiescent current has
 the specification's limit at the typical corner only, so it is printed here and judged nowhere.
 
@@ -210,116 +210,117 @@ the specification's limit at the typical corner only, so it is printed here and 
      - Result
    * - ss_1v50_0C
      - loop
-     - phase margin 67.0 deg at 1 uA, 75.7 deg at 50 uA
+     - phase margin 68.2 deg at 1 uA, 76.0 deg at 50 uA
      - pass
    * - ss_1v50_0C
      - load_step
-     - excursion 113.2 mV, settling 35.5 us
+     - excursion 101.2 mV, settling 34.6 us
      - pass
    * - ss_1v50_0C
      - calibration
-     - output error 3.00 mV, residual offset 0.18 mV, start-up 391.9 us, quiescent 0.272 uA
+     - output error 3.05 mV, residual offset 0.13 mV, start-up 395.4 us, quiescent 0.272 uA
      - pass
    * - ff_1v50_70C
      - loop
-     - phase margin 59.5 deg at 1 uA, 72.5 deg at 50 uA
+     - phase margin 61.0 deg at 1 uA, 72.7 deg at 50 uA
      - pass
    * - ff_1v50_70C
      - load_step
-     - excursion 143.9 mV, settling 42.1 us
+     - excursion 126.5 mV, settling 38.1 us
      - pass
    * - ff_1v50_70C
      - calibration
-     - output error 1.62 mV, residual offset 0.42 mV, start-up 347.6 us, quiescent 0.432 uA
+     - output error 1.71 mV, residual offset 0.37 mV, start-up 351.1 us, quiescent 0.432 uA
      - pass
    * - ss_1v50_0C_rc_low
      - loop
-     - phase margin 61.3 deg at 1 uA, 72.1 deg at 50 uA
+     - phase margin 62.8 deg at 1 uA, 72.5 deg at 50 uA
      - pass
    * - ss_1v50_0C_rc_low
      - load_step
-     - excursion 113.2 mV, settling 34.5 us
+     - excursion 101.5 mV, settling 20.7 us
      - pass
    * - ss_1v50_0C_rc_low
      - calibration
-     - output error 1.73 mV, residual offset 0.22 mV, start-up 355.7 us, quiescent 0.362 uA
+     - output error 1.80 mV, residual offset 0.17 mV, start-up 357.8 us, quiescent 0.362 uA
      - pass
    * - ff_1v95_70C_rc_high
      - loop
-     - phase margin 59.4 deg at 1 uA, 75.0 deg at 50 uA
+     - phase margin 61.8 deg at 1 uA, 75.4 deg at 50 uA
      - pass
    * - ff_1v95_70C_rc_high
      - load_step
-     - excursion 146.7 mV, settling 47.3 us
+     - excursion 127.7 mV, settling 42.1 us
      - pass
    * - ff_1v95_70C_rc_high
      - calibration
-     - output error 4.86 mV, residual offset 0.56 mV, start-up 347.4 us, quiescent 0.495 uA
+     - output error 4.75 mV, residual offset 0.51 mV, start-up 351.9 us, quiescent 0.494 uA
      - pass
    * - ff_1v95_70C
      - loop
-     - phase margin 52.4 deg at 1 uA, 71.2 deg at 50 uA
+     - phase margin 55.2 deg at 1 uA, 71.8 deg at 50 uA
      - pass
    * - ff_1v95_70C
      - load_step
-     - excursion 146.6 mV, settling 35.0 us
+     - excursion 127.9 mV, settling 32.6 us
      - pass
    * - ff_1v95_70C
      - calibration
-     - output error 3.57 mV, residual offset 0.57 mV, start-up 326.6 us, quiescent 0.644 uA
+     - output error 3.44 mV, residual offset 0.52 mV, start-up 329.3 us, quiescent 0.644 uA
      - pass
    * - ss_1v50_0C_res_long
      - loop
-     - phase margin 67.8 deg at 1 uA, 75.8 deg at 50 uA
+     - phase margin 68.9 deg at 1 uA, 76.1 deg at 50 uA
      - pass
    * - ss_1v50_0C_res_long
      - load_step
-     - excursion 113.2 mV, settling 38.8 us
+     - excursion 101.3 mV, settling 37.8 us
      - pass
    * - ss_1v50_0C_res_long
      - calibration
-     - output error 3.33 mV, residual offset 0.16 mV, start-up 401.2 us, quiescent 0.249 uA
+     - output error 3.38 mV, residual offset 0.12 mV, start-up 405.2 us, quiescent 0.249 uA
      - pass
    * - ss_1v50_0C_res_short
      - loop
-     - phase margin 66.1 deg at 1 uA, 75.6 deg at 50 uA
+     - phase margin 67.3 deg at 1 uA, 75.8 deg at 50 uA
      - pass
    * - ss_1v50_0C_res_short
      - load_step
-     - excursion 113.1 mV, settling 32.2 us
+     - excursion 101.2 mV, settling 31.4 us
      - pass
    * - ss_1v50_0C_res_short
      - calibration
-     - output error 2.64 mV, residual offset 0.20 mV, start-up 382.4 us, quiescent 0.301 uA
+     - output error 2.69 mV, residual offset 0.15 mV, start-up 385.6 us, quiescent 0.301 uA
      - pass
    * - ff_1v95_70C_res_long
      - loop
-     - phase margin 53.8 deg at 1 uA, 71.4 deg at 50 uA
+     - phase margin 56.4 deg at 1 uA, 72.0 deg at 50 uA
      - pass
    * - ff_1v95_70C_res_long
      - load_step
-     - excursion 146.7 mV, settling 36.5 us
+     - excursion 128.0 mV, settling 33.9 us
      - pass
    * - ff_1v95_70C_res_long
      - calibration
-     - output error 3.99 mV, residual offset 0.57 mV, start-up 330.1 us, quiescent 0.593 uA
+     - output error 3.86 mV, residual offset 0.52 mV, start-up 333.1 us, quiescent 0.591 uA
      - pass
    * - ff_1v95_70C_res_short
      - loop
-     - phase margin 50.8 deg at 1 uA, 70.9 deg at 50 uA
+     - phase margin 53.7 deg at 1 uA, 71.6 deg at 50 uA
      - pass
    * - ff_1v95_70C_res_short
      - load_step
-     - excursion 146.4 mV, settling 33.4 us
+     - excursion 127.8 mV, settling 31.1 us
      - pass
    * - ff_1v95_70C_res_short
      - calibration
-     - output error 3.13 mV, residual offset 0.57 mV, start-up 323.0 us, quiescent 0.708 uA
+     - output error 3.00 mV, residual offset 0.52 mV, start-up 325.5 us, quiescent 0.710 uA
      - pass
 
 The limits are the specification's: phase margin at least 45 degrees, load-step excursion at most 250 mV and
 settling at most 50 us, output error at most 15 mV, residual offset at most 2 mV, and start-up at most 500 us.
 Every row was met, and every calibration run ended at code 31. The least margins are the load-step settling at
-ff_1v95_70C_rc_high (47.3 us, 2.7 us from the limit) and the phase margin at ff_1v95_70C_res_short, 1 uA
-(50.8 degrees, 5.8 degrees from the limit and below the 55 degree design target at the fast, hot corner). With
-the resistor 10% long at ss_1v50_0C the load-step settling is 38.8 us.
+ff_1v95_70C_rc_high (42.1 us, 7.9 us from the limit) and the phase margin at ff_1v95_70C_res_short, 1 uA
+(53.7 degrees, 8.7 degrees from the limit and just under the 55 degree design target at the fast, hot corner).
+The lost coefficient moves the resistor the way of ss_1v50_0C_res_long and ff_1v95_70C_res_short, and there the
+load-step settling is 37.8 us and the phase margin at 1 uA 53.7 degrees.
