@@ -12,7 +12,7 @@ Run the crossings with::
     make crossings
 
 The target runs ``signoff run bench/crossings.toml --only spec -j 2``, two simulations at a time, and prints the
-table that signoff leaves in ``build/signoff/crossings/spec/table.md``. A whole run takes about 13 minutes.
+table that signoff leaves in ``build/signoff/crossings/spec/table.md``. A whole run takes about 15 minutes.
 
 Crossings
 ---------
@@ -109,7 +109,7 @@ because the load-step settling has the least margin of the loop's rows.
      - Reason
    * - ldo_bias
      - bias, loop
-     - The bias bench (about 1 s) prints the bias current. The loop bench (about 10 s a run) shows the gain and bandwidth that the bias sets.
+     - The bias bench (about 1 s) prints the bias current. The loop bench (about 12 s a run) shows the gain and bandwidth that the bias sets.
    * - ldo_erramp
      - loop
      - Phase margin with the DAC at codes 0, 32 and 63.
@@ -121,12 +121,12 @@ because the load-step settling has the least margin of the loop's rows.
      - The capacitive divider sets the feedback above a few kilohertz.
    * - ldo_calsw
      - calibration
-     - The only bench that switches CAL (about 54 s a run).
+     - The only bench that switches CAL (about 67 s a run).
    * - ldo_sense
      - calibration
      - The only bench that presets and reads SENSE.
 
-The load-step bench takes about 91 s a run. The offset and supply-rejection benches add nothing for these
+The load-step bench takes about 107 s a run. The offset and supply-rejection benches add nothing for these
 blocks that the loop and calibration benches do not show, and are not run here.
 
 Resistor 10% long and short
@@ -164,15 +164,15 @@ The bias bench shows that the resistance and the bias current move as they shoul
    * - ss_1v50_0C_res_long
      - 5.8780 MOhm
      - 1.1000
-     - 23.616 nA
-     - 0.9126
-     - 0.9118
+     - 23.615 nA
+     - 0.9125
+     - 0.9117
    * - ss_1v50_0C_res_short
      - 4.8093 MOhm
      - 0.9000
-     - 28.633 nA
-     - 1.1064
-     - 1.1075
+     - 28.628 nA
+     - 1.1062
+     - 1.1072
    * - ff_1v95_70C
      - 3.9496 MOhm
      - 1
@@ -195,10 +195,11 @@ The bias bench shows that the resistance and the bias current move as they shoul
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` on 2026-12-23, 00:54 to 01:07 UTC, on the
-netlists of commit 92772d8. The blocks are schematic netlists with estimated wire loads, and the calibration
-logic is co-simulated in Icarus. The phase margin is the worst of codes 0, 32 and 63. The quiescent current has
-the specification's limit at the typical corner only, so it is printed here and judged nowhere.
+Every figure below comes from one run of ``make crossings`` on 2026-12-23, 01:29 to 01:44 UTC, on the
+netlists and layout script of commit 6ed176a. ldo_erramp is simulated as its extracted layout, as in the
+sign-off, and the other blocks as schematic netlists with estimated wire loads. The calibration logic is
+co-simulated in Icarus. The phase margin is the worst of codes 0, 32 and 63. The quiescent current has the
+specification's limit at the typical corner only, so it is printed here and judged nowhere.
 
 .. list-table::
    :header-rows: 1
@@ -210,117 +211,130 @@ the specification's limit at the typical corner only, so it is printed here and 
      - Result
    * - ss_1v50_0C
      - loop
-     - phase margin 68.2 deg at 1 uA, 76.0 deg at 50 uA
+     - phase margin 63.3 deg at 1 uA, 71.0 deg at 50 uA
      - pass
    * - ss_1v50_0C
      - load_step
-     - excursion 101.2 mV, settling 34.6 us
+     - excursion 101.2 mV, settling 33.7 us
      - pass
    * - ss_1v50_0C
      - calibration
-     - output error 3.05 mV, residual offset 0.13 mV, start-up 395.4 us, quiescent 0.272 uA
-     - pass
+     - output error 13.97 mV, residual offset 7.24 mV, start-up 417.6 us, quiescent 0.273 uA
+     - fail
    * - ff_1v50_70C
      - loop
-     - phase margin 61.0 deg at 1 uA, 72.7 deg at 50 uA
+     - phase margin 55.3 deg at 1 uA, 66.8 deg at 50 uA
      - pass
    * - ff_1v50_70C
      - load_step
-     - excursion 126.5 mV, settling 38.1 us
+     - excursion 126.5 mV, settling 45.2 us
      - pass
    * - ff_1v50_70C
      - calibration
-     - output error 1.71 mV, residual offset 0.37 mV, start-up 351.1 us, quiescent 0.432 uA
+     - output error 1.80 mV, residual offset 0.36 mV, start-up 357.4 us, quiescent 0.432 uA
      - pass
    * - ss_1v50_0C_rc_low
      - loop
-     - phase margin 62.8 deg at 1 uA, 72.5 deg at 50 uA
+     - phase margin 57.4 deg at 1 uA, 66.8 deg at 50 uA
      - pass
    * - ss_1v50_0C_rc_low
      - load_step
-     - excursion 101.5 mV, settling 20.7 us
+     - excursion 101.4 mV, settling 39.5 us
      - pass
    * - ss_1v50_0C_rc_low
      - calibration
-     - output error 1.80 mV, residual offset 0.17 mV, start-up 357.8 us, quiescent 0.362 uA
+     - output error 1.89 mV, residual offset 0.17 mV, start-up 366.9 us, quiescent 0.362 uA
      - pass
    * - ff_1v95_70C_rc_high
      - loop
-     - phase margin 61.8 deg at 1 uA, 75.4 deg at 50 uA
+     - phase margin 57.1 deg at 1 uA, 70.3 deg at 50 uA
      - pass
    * - ff_1v95_70C_rc_high
      - load_step
-     - excursion 127.7 mV, settling 42.1 us
+     - excursion 127.8 mV, settling 48.1 us
      - pass
    * - ff_1v95_70C_rc_high
      - calibration
-     - output error 4.75 mV, residual offset 0.51 mV, start-up 351.9 us, quiescent 0.494 uA
+     - output error 4.82 mV, residual offset 0.50 mV, start-up 357.8 us, quiescent 0.495 uA
      - pass
    * - ff_1v95_70C
      - loop
-     - phase margin 55.2 deg at 1 uA, 71.8 deg at 50 uA
+     - phase margin 50.0 deg at 1 uA, 65.9 deg at 50 uA
      - pass
    * - ff_1v95_70C
      - load_step
-     - excursion 127.9 mV, settling 32.6 us
+     - excursion 128.0 mV, settling 35.6 us
      - pass
    * - ff_1v95_70C
      - calibration
-     - output error 3.44 mV, residual offset 0.52 mV, start-up 329.3 us, quiescent 0.644 uA
+     - output error 2.53 mV, residual offset 0.06 mV, start-up 333.9 us, quiescent 0.645 uA
      - pass
    * - ss_1v50_0C_res_long
      - loop
-     - phase margin 68.9 deg at 1 uA, 76.1 deg at 50 uA
+     - phase margin 64.0 deg at 1 uA, 71.1 deg at 50 uA
      - pass
    * - ss_1v50_0C_res_long
      - load_step
-     - excursion 101.3 mV, settling 37.8 us
+     - excursion 101.3 mV, settling 36.6 us
      - pass
    * - ss_1v50_0C_res_long
      - calibration
-     - output error 3.38 mV, residual offset 0.12 mV, start-up 405.2 us, quiescent 0.249 uA
-     - pass
+     - output error 13.78 mV, residual offset 7.18 mV, start-up 430.2 us, quiescent 0.249 uA
+     - fail
    * - ss_1v50_0C_res_short
      - loop
-     - phase margin 67.3 deg at 1 uA, 75.8 deg at 50 uA
+     - phase margin 62.6 deg at 1 uA, 70.8 deg at 50 uA
      - pass
    * - ss_1v50_0C_res_short
      - load_step
-     - excursion 101.2 mV, settling 31.4 us
+     - excursion 101.2 mV, settling 30.8 us
      - pass
    * - ss_1v50_0C_res_short
      - calibration
-     - output error 2.69 mV, residual offset 0.15 mV, start-up 385.6 us, quiescent 0.301 uA
+     - output error 2.83 mV, residual offset 0.14 mV, start-up 396.9 us, quiescent 0.301 uA
      - pass
    * - ff_1v95_70C_res_long
      - loop
-     - phase margin 56.4 deg at 1 uA, 72.0 deg at 50 uA
+     - phase margin 51.3 deg at 1 uA, 66.0 deg at 50 uA
      - pass
    * - ff_1v95_70C_res_long
      - load_step
-     - excursion 128.0 mV, settling 33.9 us
+     - excursion 128.1 mV, settling 37.4 us
      - pass
    * - ff_1v95_70C_res_long
      - calibration
-     - output error 3.86 mV, residual offset 0.52 mV, start-up 333.1 us, quiescent 0.591 uA
+     - output error 2.95 mV, residual offset 0.06 mV, start-up 338.0 us, quiescent 0.594 uA
      - pass
    * - ff_1v95_70C_res_short
      - loop
-     - phase margin 53.7 deg at 1 uA, 71.6 deg at 50 uA
+     - phase margin 48.6 deg at 1 uA, 65.7 deg at 50 uA
      - pass
    * - ff_1v95_70C_res_short
      - load_step
-     - excursion 127.8 mV, settling 31.1 us
+     - excursion 127.9 mV, settling 33.7 us
      - pass
    * - ff_1v95_70C_res_short
      - calibration
-     - output error 3.00 mV, residual offset 0.52 mV, start-up 325.5 us, quiescent 0.710 uA
+     - output error 2.06 mV, residual offset 0.06 mV, start-up 329.6 us, quiescent 0.710 uA
      - pass
 
 The limits are the specification's: phase margin at least 45 degrees, load-step excursion at most 250 mV and
 settling at most 50 us, output error at most 15 mV, residual offset at most 2 mV, and start-up at most 500 us.
-Every row was met, and every calibration run ended at code 31. The least margins are the load-step settling at
-ff_1v95_70C_rc_high (42.1 us, 7.9 us from the limit) and the phase margin at ff_1v95_70C_res_short, 1 uA
-(53.7 degrees, 8.7 degrees from the limit and just under the 55 degree design target at the fast, hot corner).
-The lost coefficient moves the resistor the way of ss_1v50_0C_res_long and ff_1v95_70C_res_short, and there the
-load-step settling is 37.8 us and the phase margin at 1 uA 53.7 degrees.
+
+Two runs miss a row, both in the calibration at the slow, cold corner:
+
+* At ss_1v50_0C the search ends at code 15, and the residual input offset is 7.24 mV, 5.24 mV over its limit.
+  The output error, 13.97 mV, is within its limit by 1.03 mV. This is the open result of the sign-off corner
+  itself, where the amplifier is still starting when the search begins.
+* At ss_1v50_0C_res_long the search also ends at code 15, with 7.18 mV of residual offset (5.18 mV over) and
+  13.78 mV of output error.
+
+The block that fails there is ldo_erramp, used as the search's comparator, and the design notes give the cause.
+The rows that the loop, the pass device and the divider set are met at both crossings. With the resistor 10% short (ss_1v50_0C_res_short)
+or with the passives low (ss_1v50_0C_rc_low) the bias is 11% or 34% higher, the search ends at code 31 and every
+row is met. Every other calibration run ended at code 31 or 32.
+
+The least margins among the rows that were met are the load-step settling at ff_1v95_70C_rc_high (48.1 us,
+1.9 us from the limit) and the phase margin at ff_1v95_70C_res_short, 1 uA (48.6 degrees, 3.6 degrees from the
+limit). The lost coefficient moves the resistor the way of ss_1v50_0C_res_long and ff_1v95_70C_res_short, and
+there the load-step settling is 36.6 us and the phase margin at 1 uA 48.6 degrees.

@@ -61,17 +61,21 @@ Failures met
   closed-loop level (OUT 1.05 V to 1.15 V) it is 64 dB to 67 dB. This stays open for the corner work.
 * Used as comparator at ss_1v50_0C, the amplifier with the frozen sizes resolves an input 0.1 trim step from
   balance when it is settled, but not right after a decision 16 steps the other way (comparator bench from the
-  settled operating point, schematic, commit 92772d8). Settled, SENSE moves +7.4 mV and -10.3 mV for +0.1 and
-  -0.1 step in the 15.26 us after PRESET falls. After a decision at code 48 the +0.1 step gives -8.3 mV, and after
-  one at code 16 the -0.1 step gives +3.4 mV, so CMP lands at the wrong rail in both. Scratch copies of the deck,
-  on the same amplifier with the earlier pass device, gave the figures that follow. The same swings made by the
-  input instead of the code give -3.5 mV and +4.1 mV, so the memory is mostly in the amplifier and not in the DAC
-  switching. When PRESET falls, the boost nodes are still off their rest level (RU 0.029 V after the downward
+  settled operating point, commit 92772d8). On the schematic, settled, SENSE moves +7.4 mV and -10.3 mV for +0.1
+  and -0.1 step in the 15.26 us after PRESET falls. After a decision at code 48 the +0.1 step gives -8.3 mV, and
+  after one at code 16 the -0.1 step gives +3.4 mV, so CMP lands at the wrong rail in both. Scratch copies of the
+  deck, on the same amplifier with the earlier pass device, gave the figures that follow. The same swings made by
+  the input instead of the code give -3.5 mV and +4.1 mV, so the memory is mostly in the amplifier and not in the
+  DAC switching. When PRESET falls, the boost nodes are still off their rest level (RU 0.029 V after the downward
   swing and 0.046 V after the upward one, against 0.034 V), so the boost loop carries the swing through the 15 us
   preset. One cycle later the excursion is back within 0.6 mV of its settled value. With 8 steps the other way the
   +0.1 step still fails (-0.3 mV) and the -0.1 step resolves (-9.4 mV), and with 4 steps or fewer both resolve. A
-  wrong decision there moves the final code by one step at most. Not fixed: the row comparator_after_swing is
-  listed in ``signoff/pending``.
+  wrong decision 0.1 step from balance moves the final code by one step at most. With the extracted amplifier
+  (commit 6ed176a) the settled decisions give +4.2 mV and -5.2 mV, still at the right rail, and the decisions
+  after the swing give -64.4 mV and +21.4 mV, a memory of about 1.5 steps after the downward swing and 0.6 step
+  after the upward one. In the calibration bench the search at ss_1v50_0C also starts before the amplifier has
+  settled, which the section on the extracted amplifier in the system benches describes. Not fixed: the row
+  comparator_after_swing is listed in ``signoff/pending``.
 * A run of the comparator deck from the supply ramp put the balance 0.05 mV (0.12 step) higher, in decisions
   180 us to 300 us after the ramp began, than a run from the settled operating point. The calibration bench makes
   its search decisions in that window, so its first decisions are made while the amplifier is still settling.
