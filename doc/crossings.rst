@@ -12,7 +12,7 @@ Run the crossings with::
     make crossings
 
 The target runs ``signoff run bench/crossings.toml --only spec -j 2``, two simulations at a time, and prints the
-table that signoff leaves in ``build/signoff/crossings/spec/table.md``. A whole run takes about 15 minutes.
+table that signoff leaves in ``build/signoff/crossings/spec/table.md``. A whole run takes about 14 minutes.
 
 Crossings
 ---------
@@ -109,7 +109,7 @@ because the load-step settling has the least margin of the loop's rows.
      - Reason
    * - ldo_bias
      - bias, loop
-     - The bias bench (about 1 s) prints the bias current. The loop bench (about 12 s a run) shows the gain and bandwidth that the bias sets.
+     - The bias bench (about 1 s) prints the bias current. The loop bench (about 11 s a run) shows the gain and bandwidth that the bias sets.
    * - ldo_erramp
      - loop
      - Phase margin with the DAC at codes 0, 32 and 63.
@@ -121,12 +121,12 @@ because the load-step settling has the least margin of the loop's rows.
      - The capacitive divider sets the feedback above a few kilohertz.
    * - ldo_calsw
      - calibration
-     - The only bench that switches CAL (about 67 s a run).
+     - The only bench that switches CAL (about 60 s a run).
    * - ldo_sense
      - calibration
      - The only bench that presets and reads SENSE.
 
-The load-step bench takes about 107 s a run. The offset and supply-rejection benches add nothing for these
+The load-step bench takes about 99 s a run. The offset and supply-rejection benches add nothing for these
 blocks that the loop and calibration benches do not show, and are not run here.
 
 Resistor 10% long and short
@@ -195,8 +195,8 @@ The bias bench shows that the resistance and the bias current move as they shoul
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` on 2026-12-23, 01:29 to 01:44 UTC, on the
-netlists and layout script of commit 6ed176a. ldo_erramp is simulated as its extracted layout, as in the
+Every figure below comes from one run of ``make crossings`` on 2026-12-23, 01:49 to 02:03 UTC, on the
+netlists, layout script and logic of commit acd9cb7. ldo_erramp is simulated as its extracted layout, as in the
 sign-off, and the other blocks as schematic netlists with estimated wire loads. The calibration logic is
 co-simulated in Icarus. The phase margin is the worst of codes 0, 32 and 63. The quiescent current has the
 specification's limit at the typical corner only, so it is printed here and judged nowhere.
@@ -219,8 +219,8 @@ specification's limit at the typical corner only, so it is printed here and judg
      - pass
    * - ss_1v50_0C
      - calibration
-     - output error 13.97 mV, residual offset 7.24 mV, start-up 417.6 us, quiescent 0.273 uA
-     - fail
+     - output error 3.23 mV, residual offset 0.12 mV, start-up 468.9 us, quiescent 0.272 uA
+     - pass
    * - ff_1v50_70C
      - loop
      - phase margin 55.3 deg at 1 uA, 66.8 deg at 50 uA
@@ -231,7 +231,7 @@ specification's limit at the typical corner only, so it is printed here and judg
      - pass
    * - ff_1v50_70C
      - calibration
-     - output error 1.80 mV, residual offset 0.36 mV, start-up 357.4 us, quiescent 0.432 uA
+     - output error 1.80 mV, residual offset 0.36 mV, start-up 418.5 us, quiescent 0.432 uA
      - pass
    * - ss_1v50_0C_rc_low
      - loop
@@ -243,7 +243,7 @@ specification's limit at the typical corner only, so it is printed here and judg
      - pass
    * - ss_1v50_0C_rc_low
      - calibration
-     - output error 1.89 mV, residual offset 0.17 mV, start-up 366.9 us, quiescent 0.362 uA
+     - output error 1.89 mV, residual offset 0.17 mV, start-up 427.9 us, quiescent 0.362 uA
      - pass
    * - ff_1v95_70C_rc_high
      - loop
@@ -255,7 +255,7 @@ specification's limit at the typical corner only, so it is printed here and judg
      - pass
    * - ff_1v95_70C_rc_high
      - calibration
-     - output error 4.82 mV, residual offset 0.50 mV, start-up 357.8 us, quiescent 0.495 uA
+     - output error 3.78 mV, residual offset 0.05 mV, start-up 418.2 us, quiescent 0.494 uA
      - pass
    * - ff_1v95_70C
      - loop
@@ -267,7 +267,7 @@ specification's limit at the typical corner only, so it is printed here and judg
      - pass
    * - ff_1v95_70C
      - calibration
-     - output error 2.53 mV, residual offset 0.06 mV, start-up 333.9 us, quiescent 0.645 uA
+     - output error 2.52 mV, residual offset 0.06 mV, start-up 394.9 us, quiescent 0.645 uA
      - pass
    * - ss_1v50_0C_res_long
      - loop
@@ -279,8 +279,8 @@ specification's limit at the typical corner only, so it is printed here and judg
      - pass
    * - ss_1v50_0C_res_long
      - calibration
-     - output error 13.78 mV, residual offset 7.18 mV, start-up 430.2 us, quiescent 0.249 uA
-     - fail
+     - output error 3.58 mV, residual offset 0.13 mV, start-up 479.9 us, quiescent 0.249 uA
+     - pass
    * - ss_1v50_0C_res_short
      - loop
      - phase margin 62.6 deg at 1 uA, 70.8 deg at 50 uA
@@ -291,7 +291,7 @@ specification's limit at the typical corner only, so it is printed here and judg
      - pass
    * - ss_1v50_0C_res_short
      - calibration
-     - output error 2.83 mV, residual offset 0.14 mV, start-up 396.9 us, quiescent 0.301 uA
+     - output error 2.85 mV, residual offset 0.14 mV, start-up 457.9 us, quiescent 0.301 uA
      - pass
    * - ff_1v95_70C_res_long
      - loop
@@ -303,7 +303,7 @@ specification's limit at the typical corner only, so it is printed here and judg
      - pass
    * - ff_1v95_70C_res_long
      - calibration
-     - output error 2.95 mV, residual offset 0.06 mV, start-up 338.0 us, quiescent 0.594 uA
+     - output error 2.95 mV, residual offset 0.06 mV, start-up 399.1 us, quiescent 0.591 uA
      - pass
    * - ff_1v95_70C_res_short
      - loop
@@ -315,26 +315,20 @@ specification's limit at the typical corner only, so it is printed here and judg
      - pass
    * - ff_1v95_70C_res_short
      - calibration
-     - output error 2.06 mV, residual offset 0.06 mV, start-up 329.6 us, quiescent 0.710 uA
+     - output error 3.10 mV, residual offset 0.52 mV, start-up 391.0 us, quiescent 0.711 uA
      - pass
 
 The limits are the specification's: phase margin at least 45 degrees, load-step excursion at most 250 mV and
 settling at most 50 us, output error at most 15 mV, residual offset at most 2 mV, and start-up at most 500 us.
 
-Two runs miss a row, both in the calibration at the slow, cold corner:
+Every row was met, and every calibration run ended at code 31 or 32. No block stops working at these crossings.
+The least margins are the start-up at ss_1v50_0C_res_long (479.9 us, 20.1 us from the limit, and 469.0 us at
+ss_1v50_0C), the load-step settling at ff_1v95_70C_rc_high (48.1 us, 1.9 us from the limit) and the phase margin
+at ff_1v95_70C_res_short, 1 uA (48.6 degrees, 3.6 degrees from the limit). The lost coefficient moves the
+resistor the way of ss_1v50_0C_res_long and ff_1v95_70C_res_short, and there the load-step settling is 36.6 us,
+the start-up 479.9 us and the phase margin at 1 uA 48.6 degrees.
 
-* At ss_1v50_0C the search ends at code 15, and the residual input offset is 7.24 mV, 5.24 mV over its limit.
-  The output error, 13.97 mV, is within its limit by 1.03 mV. This is the open result of the sign-off corner
-  itself, where the amplifier is still starting when the search begins.
-* At ss_1v50_0C_res_long the search also ends at code 15, with 7.18 mV of residual offset (5.18 mV over) and
-  13.78 mV of output error.
-
-The block that fails there is ldo_erramp, used as the search's comparator, and the design notes give the cause.
-The rows that the loop, the pass device and the divider set are met at both crossings. With the resistor 10% short (ss_1v50_0C_res_short)
-or with the passives low (ss_1v50_0C_rc_low) the bias is 11% or 34% higher, the search ends at code 31 and every
-row is met. Every other calibration run ended at code 31 or 32.
-
-The least margins among the rows that were met are the load-step settling at ff_1v95_70C_rc_high (48.1 us,
-1.9 us from the limit) and the phase margin at ff_1v95_70C_res_short, 1 uA (48.6 degrees, 3.6 degrees from the
-limit). The lost coefficient moves the resistor the way of ss_1v50_0C_res_long and ff_1v95_70C_res_short, and
-there the load-step settling is 36.6 us and the phase margin at 1 uA 48.6 degrees.
+An earlier run, on commit 6ed176a with one settle cycle before the search, missed the residual offset at
+ss_1v50_0C (7.24 mV, code 15) and at ss_1v50_0C_res_long (7.18 mV, code 15), while ss_1v50_0C_res_short and
+ss_1v50_0C_rc_low, with 11% and 34% more bias, ended at code 31. The three settle cycles of commit acd9cb7
+cleared both.

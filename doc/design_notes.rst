@@ -73,12 +73,12 @@ Failures met
   wrong decision 0.1 step from balance moves the final code by one step at most. With the extracted amplifier
   (commit 6ed176a) the settled decisions give +4.2 mV and -5.2 mV, still at the right rail, and the decisions
   after the swing give -64.4 mV and +21.4 mV, a memory of about 1.5 steps after the downward swing and 0.6 step
-  after the upward one. In the calibration bench the search at ss_1v50_0C also starts before the amplifier has
-  settled, which the section on the extracted amplifier in the system benches describes. Not fixed: the row
-  comparator_after_swing is listed in ``signoff/pending``.
+  after the upward one. In the calibration bench with one settle cycle the search at ss_1v50_0C also started
+  before the amplifier had settled, which the section on the extracted amplifier in the system benches describes.
+  Not fixed: the row comparator_after_swing is listed in ``signoff/pending``.
 * A run of the comparator deck from the supply ramp put the balance 0.05 mV (0.12 step) higher, in decisions
-  180 us to 300 us after the ramp began, than a run from the settled operating point. The calibration bench makes
-  its search decisions in that window, so its first decisions are made while the amplifier is still settling.
+  180 us to 300 us after the ramp began, than a run from the settled operating point. The calibration made its
+  first search decisions in that window while the search followed a single settle cycle.
 
 Margin at the corners
 ---------------------

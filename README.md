@@ -70,7 +70,7 @@ outside CI:
 
     make crossings
 
-It takes about 13 minutes with two simulations at a time. The last results are in the Crossings document.
+It takes about 14 minutes with two simulations at a time. The last results are in the Crossings document.
 
 `.ci/run` installs the Python packages, builds everything, runs `signoff run` on each configuration in
 `signoff/`, prints `signoff/pending` and runs `make test`.
