@@ -21,16 +21,16 @@ unit of 26 um2 each, mirrored from the bias diode and steered by long switches.
 Block figures of the first amplifier (140 um2 input devices, 1 um by 8 um NMOS and 2 um by 8 um PMOS mirror units)
 with OUT held at 1.1 V by a servo and 14 pF on OUT, trim code 32:
 
-============================== ============ ============ ============
-Figure                          tt 1.8 V 27 C ss 1.5 V 0 C ff 1.95 V 70 C
-============================== ============ ============ ============
-Bias and OTA supply current     413 nA       289 nA       501 nA
-DC gain                         66.9 dB      64.3 dB      67.4 dB
-Unity-gain frequency, 14 pF     29.2 kHz     22.2 kHz     32.0 kHz
-DAC step at code 32 to 33       0.465 mV     0.462 mV     0.477 mV
-DAC range, code 0 and 63        +14.8/-14.6  +14.6/-14.7  +15.3/-14.8
-Peak output current up/down     669/513 nA   438/350 nA   837/602 nA
-============================== ============ ============ ============
+=========================== ============= ============ ==============
+Figure                      tt 1.8 V 27 C ss 1.5 V 0 C ff 1.95 V 70 C
+=========================== ============= ============ ==============
+Bias and OTA supply current 413 nA        289 nA       501 nA
+DC gain                     66.9 dB       64.3 dB      67.4 dB
+Unity-gain frequency, 14 pF 29.2 kHz      22.2 kHz     32.0 kHz
+DAC step at code 32 to 33   0.465 mV      0.462 mV     0.477 mV
+DAC range, code 0 and 63    +14.8/-14.6   +14.6/-14.7  +15.3/-14.8
+Peak output current up/down 669/513 nA    438/350 nA   837/602 nA
+=========================== ============= ============ ==============
 
 The ss runs used the kit's ss section, whose resistors are nominal. The sign-off slow corner also moves the
 resistors high, which lowers the bias by about another 10%.
@@ -93,18 +93,17 @@ The recovery after a load step is a plain exponential set by the loop's crossove
 crossover at ss_1v50_0C was raised, with the light load at ff_1v95_70C (output pole near 44 kHz) as the limit.
 The limit is 40 us at ss_1v50_0C, and under 50 us with the bias resistor 10% long.
 
-========================================================= ============ ============================
-Attempt                                                     settle_us ss  pm_deg ff_1v95_70C, 1 uA
-========================================================= ============ ============================
-First landing, four 42 um MIM units (14.2 pF)                46.5 us      64.5 (inductor break)
-Three 42 um units (10.6 pF), first amplifier                  35.9 us      57.7 (inductor break)
-Three units, amplifier with 3 x 8 um NMOS and 4 x 8 um PMOS   34.0 us      49.1
-  mirror units
-Same with 2 x 8 um NMOS units and three 44 um MIM units       39.5 us      54.9
-Same with the divider flattened for the input pair            36.1 us      52.8
-Divider trimmed for no charge step, three 42 um units         35.5 us      52.4
-Same with the pass device at w = 300 um, l = 0.59 um          34.6 us      55.2
-========================================================= ============ ============================
+========================================================= ============= =====================
+Attempt                                                   settle_us, ss pm_deg, ff, 1 uA
+========================================================= ============= =====================
+First landing, four 42 um MIM units (14.2 pF)             46.5 us       64.5 (inductor break)
+Three 42 um units (10.6 pF), first amplifier              35.9 us       57.7 (inductor break)
+Three units, 3 x 8 um NMOS and 4 x 8 um PMOS mirror units 34.0 us       49.1
+Same with 2 x 8 um NMOS units and three 44 um MIM units   39.5 us       54.9
+Same with the divider flattened for the input pair        36.1 us       52.8
+Divider trimmed for no charge step, three 42 um units     35.5 us       52.4
+Same with the pass device at w = 300 um, l = 0.59 um      34.6 us       55.2
+========================================================= ============= =====================
 
 With the bias resistor 10% long (its eight segments at l = 693 um in a copy of the run deck), settle_us at
 ss_1v50_0C is 37.7 us, and 31.5 us with it 10% short. At tt and ff the settling is 34.2 us and 32.6 us.
@@ -183,14 +182,14 @@ and its tracks run right. Every other row is in the right stack, whose tracks ru
 spine on each side, joined by met2 at a height where both stacks have a row and so no track. Each port is
 labelled once, on a spine. The rows of the right stack are, from the bottom:
 
-====== ==========================================================================================
-Rows   Contents
-====== ==========================================================================================
-15     trim DAC: 13 by 5 units of w = 1.3 um, l = 20 um in a ring of dummies
-1      steering switches, the NMOS of the trim inverters, cascode bias diode
-3      input-pair loads with their mirror copies, boost NMOS, output cascodes
-3      PMOS mirrors, pull-down boost, tail, cascode bias source, PMOS of the trim inverters
-====== ==========================================================================================
+==== ====================================================================================
+Rows Contents
+==== ====================================================================================
+15   trim DAC: 13 by 5 units of w = 1.3 um, l = 20 um in a ring of dummies
+1    steering switches, the NMOS of the trim inverters, cascode bias diode
+3    input-pair loads with their mirror copies, boost NMOS, output cascodes
+3    PMOS mirrors, pull-down boost, tail, cascode bias source, PMOS of the trim inverters
+==== ====================================================================================
 
 The left stack holds the input pair's two rows in their own n-well at TAIL. The cell is 232.4 um by 155.4 um
 (36,107 um2). With the input pair on top of the other rows it was 204.1 um by 233.7 um (47,694 um2), because the
@@ -280,14 +279,14 @@ because it stays linear over the whole swing of GATE, leaks nothing, and follows
 
 Figures of the device alone with VOUT at 1.2 V (scratch DC runs on the kit's tt, ss and ff sections):
 
-================================== ============ ============ ============
-Figure                              tt 1.8 V     ss 1.5 V 0 C ff 1.95 V 70 C
-================================== ============ ============ ============
-GATE at 1 uA                        1.051 V      1.156 V      0.926 V
-GATE at 50 uA                       1.181 V      1.277 V      1.074 V
-gm/gds at 50 uA                     16.7         10.4         18.0
-Output pole with 100 pF, 1 uA       50 kHz       55 kHz       44 kHz
-================================== ============ ============ ============
+============================= ======== ============ ==============
+Figure                        tt 1.8 V ss 1.5 V 0 C ff 1.95 V 70 C
+============================= ======== ============ ==============
+GATE at 1 uA                  1.051 V  1.156 V      0.926 V
+GATE at 50 uA                 1.181 V  1.277 V      1.074 V
+gm/gds at 50 uA               16.7     10.4         18.0
+Output pole with 100 pF, 1 uA 50 kHz   55 kHz       44 kHz
+============================= ======== ============ ==============
 
 At ss_1v50_0C GATE leaves 0.22 V of headroom at 50 uA, which the amplifier's PMOS output needs about half of.
 The output pole at 1 uA is below the planned 62 kHz and 54 kHz, because the model's source conductance at 1 uA
@@ -335,16 +334,16 @@ a 1.5 V supply and put no p+ junction on FB. Their gates come from two cross-cou
 to FB closes only after the switch to REF has opened when CAL falls, and the reverse when CAL rises. OUT reaches
 GATE and SENSE through transmission gates, and the GATE pull-down is an NMOS of l = 4 um.
 
-================================ ========= ============ =============
-Figure                            tt        ss_1v50_0C   ff_1v95_70C
-================================ ========= ============ =============
-INN to FB or REF at 0.6 V         23 kOhm   77 kOhm      18 kOhm
-OUT to GATE at GATE = 1.07 V      287 kOhm  0.55 MOhm    39 kOhm
-Leakage into GATE and OUT         0.11 pA   0.013 pA     2.2 pA
-Leakage into FB and INN           0.004 pA  0.002 pA     0.21 pA
-NOR threshold of the INN gates    0.68 V    0.56 V       0.72 V
-INN switch at that gate voltage   16 GOhm   16 GOhm      12 GOhm
-================================ ========= ============ =============
+=============================== ======== ========== ===========
+Figure                          tt       ss_1v50_0C ff_1v95_70C
+=============================== ======== ========== ===========
+INN to FB or REF at 0.6 V       23 kOhm  77 kOhm    18 kOhm
+OUT to GATE at GATE = 1.07 V    287 kOhm 0.55 MOhm  39 kOhm
+Leakage into GATE and OUT       0.11 pA  0.013 pA   2.2 pA
+Leakage into FB and INN         0.004 pA 0.002 pA   0.21 pA
+NOR threshold of the INN gates  0.68 V   0.56 V     0.72 V
+INN switch at that gate voltage 16 GOhm  16 GOhm    12 GOhm
+=============================== ======== ========== ===========
 
 The last two rows come from a scratch DC sweep of one NOR and one switch (source at 0.6 V) with the kit's
 combined tt, ss and ff sections at 1.8 V 27 C, 1.5 V 0 C and 1.95 V 70 C.
@@ -401,14 +400,14 @@ second high, and the stage draws leakage only. CMP is high when SENSE is below t
 Figures from a DC sweep of SENSE with CAL high and PRESET low, one scratch deck of ldo_sense alone on the
 schematic with the kit's combined model sections:
 
-=========================================== ========= ============ =============
-Figure                                       tt 1.8 V  ss 1.5 V 0 C ff 1.95 V 70 C
-=========================================== ========= ============ =============
-Trip point (first output equal to SENSE)     1.135 V   0.938 V      1.233 V
-SENSE at which CMP crosses VIN/2             1.134 V   0.939 V      1.226 V
-Largest slope of the first stage             109       189          49
-Supply current at the trip point, CAL high   1.93 uA   0.68 uA      5.72 uA
-=========================================== ========= ============ =============
+========================================== ======== ============ ==============
+Figure                                     tt 1.8 V ss 1.5 V 0 C ff 1.95 V 70 C
+========================================== ======== ============ ==============
+Trip point (first output equal to SENSE)   1.135 V  0.938 V      1.233 V
+SENSE at which CMP crosses VIN/2           1.134 V  0.939 V      1.226 V
+Largest slope of the first stage           109      189          49
+Supply current at the trip point, CAL high 1.93 uA  0.68 uA      5.72 uA
+========================================== ======== ============ ==============
 
 The tt trip point lies between the closed-loop GATE levels at 1 uA and 50 uA (0.92 V and 1.07 V) and the
 amplifier output in calibration, so the amplifier is trimmed near the output level at which it works.
