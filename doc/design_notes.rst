@@ -105,6 +105,10 @@ Divider trimmed for no charge step, three 42 um units     35.5 us       52.4
 Same with the pass device at w = 300 um, l = 0.59 um      34.6 us       55.2
 ========================================================= ============= =====================
 
+With the extracted amplifier the whole sign-off run gives 33.7 us at ss_1v50_0C (40.8 us at tt_1v80_27C) and a
+phase margin of 50.0 degrees at ff_1v95_70C, 1 uA, so the extracted wiring on the mirror nodes costs about
+5 degrees there and the plan's 55 degree target is met on the schematic only.
+
 With the bias resistor 10% long (its eight segments at l = 693 um in a copy of the run deck), settle_us at
 ss_1v50_0C is 37.7 us, and 31.5 us with it 10% short. At tt and ff the settling is 34.2 us and 32.6 us.
 
@@ -126,7 +130,8 @@ PU mirror                  15 + 15 units of 16     15 + 15 units of 32   0.45 mV
 Total (root sum square)    1.9 mV                  1.17 mV
 ========================= ======================= ===================== ================
 
-On eight tt samples the offset bench now reads -1.95 mV to 1.56 mV (1.08 mV sigma). Mirror units of 3 um by
+On eight tt samples the offset bench now reads -1.95 mV to 1.56 mV (1.08 mV sigma) on the schematic, and
+-1.93 mV to 2.35 mV with the extracted amplifier in the whole sign-off run. Mirror units of 3 um by
 8 um would give 1.06 mV, but they cost 3.5 degrees of phase margin at ff_1v95_70C, 1 uA (49.1 against 52.4
 degrees), so the NMOS units are 2 um by 8 um.
 

@@ -1,0 +1,46 @@
+Run times
+=========
+
+The times below were measured in one `.ci/run` on a fresh clone of main with an empty HOME, on 8 cores, at the
+commit that added this table (2026-12-23). The time of a run is taken from its run folder, from the deck that
+signoff wrote to the log's last change, so it includes ngspice's start and the kit's load. Every run uses one
+ngspice thread.
+
+CI as a whole took 548 s. `signoff run signoff/ldo.toml` spent 360 s in its spec check, and
+`signoff run signoff/ldo_erramp.toml` took about 3 minutes, of which DRC, LVS and extraction took 7 s, the trim
+sweep 85 s and the planted layout fault 88 s. Building and `make test` take under a minute.
+
+signoff/ldo.toml
+----------------
+
+Every system bench simulates the extracted ldo_erramp and the other blocks as schematic.
+
+=========== ==== ============== ============ =====================================================================
+Bench       Runs Time a run     Core-minutes What sets the count
+=========== ==== ============== ============ =====================================================================
+calibration 30   55 s to 71 s   31.3         3 corners plus 8 samples at each, and 3 runs at 1 uA of load
+trim_drift  24   10 s to 13 s   4.4          8 samples at each of 3 corners
+load_step   3    96 s to 98 s   4.8          3 corners
+offset      8    10 s to 11 s   1.4          8 samples at tt_1v80_27C
+loop        6    10 s to 12 s   1.1          3 corners, 1 uA and 50 uA; 3 trim codes and 3 operating points a run
+comparator  1    40 s           0.7          ss_1v50_0C
+psrr        1    4 s            0.1          tt_1v80_27C
+=========== ==== ============== ============ =====================================================================
+
+signoff/ldo_erramp.toml
+-----------------------
+
+========================= ==== ========== ===============================================================
+Item                      Runs Time a run What it is
+========================= ==== ========== ===============================================================
+DRC, LVS, extraction      1    7 s        the kit's KLayout deck, Magic's full rules, Magic and netgen
+trim_sweep                3    80 s to 83 s one 5.12 ms transient, 64 codes, at each corner
+fault dac_wrong_half      1    88 s       the layout patched and redrawn, trim_sweep at every corner
+========================= ==== ========== ===============================================================
+
+Outside CI
+----------
+
+`make crossings` runs nine crossings with two simulations at a time and takes about 14 minutes (its own record
+is in Crossings). The operating-point transient (optran) takes about 3 s at a 1 us step, against about 12 s at
+100 ns, and gives the same operating point, so every bench uses the 1 us step.

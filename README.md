@@ -27,37 +27,71 @@ a resistor-biased symmetrical OTA in "Microwatt power management: challenges of 
 
 ## Results
 
-All figures below come from one whole `signoff run signoff/ldo.toml`, as `.ci/run` makes it, on the schematic netlists (no layout is
-drawn or extracted yet), with the calibration logic co-simulated in Icarus. Each cell is the worst of the runs at
-that corner; "8 samples" cells are the worst of eight mismatch samples. The verdict of that run was SIGNOFF OPEN, which is not a sign-off:
-the rows listed in `signoff/pending` (the model, the logic bench and the flow) are not built yet.
+All figures below come from one `.ci/run` on a fresh clone of main (2026-12-23), which ran `signoff run` whole on
+both configurations. In `signoff/ldo.toml` every system bench simulates ldo_erramp as extracted from its layout
+(Magic, capacitance only) and the other blocks as schematics with estimated wire loads, with the calibration logic
+co-simulated in Icarus. The sign-off tool's own table labels these runs "on the schematic". Each cell is the worst
+of the runs at that corner, and "8 samples" cells are the worst of eight mismatch samples. The verdict on
+`signoff/ldo.toml` was SIGNOFF OPEN, which is not a sign-off: the rows listed in `signoff/pending` (the model, the
+logic bench and the flow, one comparator case and the stretch row) are not built or not met. The verdict on
+`signoff/ldo_erramp.toml` was SIGNOFF PASS.
 
 | Figure | Limit | tt 1.8 V 27 C | ss 1.5 V 0 C | ff 1.95 V 70 C |
 |---|---|---|---|---|
-| Output error after calibration, mV | at most 15 | 1.20 | 0.77 | 1.63 |
-| Output error, 8 samples, mV | at most 15 | 2.57 | 1.88 | 2.24 |
-| Residual input offset, 8 samples, mV | at most 2 | 0.47 | 0.35 | 0.60 |
-| Quiescent current, uA | at most 1 (tt) | 0.437 | 0.270 | 0.643 |
-| Start-up to within 15 mV, us | at most 500 | 342 | 388 | 323 |
-| Load-step excursion, 1 to 50 to 1 uA, mV | at most 250 | 126 | 113 | 146 |
-| Load-step settling, us | at most 50 | 25.9 | 46.5 | 34.0 |
-| Phase margin, 1 uA and 50 uA, codes 0, 32, 63, degrees | at least 45 | 70.6 | 76.6 | 64.5 |
-| PSRR at 10 kHz, 50 uA, dB (stretch) | at least 30 | 28.9, unmet | not run | not run |
-| Untrimmed offset, 8 samples, mV (no limit) | none | -2.43 to 2.29 | not run | not run |
+| Output error after calibration, mV | at most 15 | 2.79 | 3.23 | 2.52 |
+| Output error, 8 samples, mV | at most 15 | 4.36 | 4.08 | 5.35 |
+| Residual input offset, 8 samples, mV | at most 2 | 0.41 | 0.70 | 0.53 |
+| Residual offset after a 0 C to 70 C swing, 8 samples, mV (project row) | at most 2 | 0.47 | 0.29 | 0.61 |
+| Quiescent current, uA | at most 1 (tt) | 0.439 | 0.272 | 0.645 |
+| Start-up to within 15 mV, 50 uA, us | at most 500 | 417 | 469 | 395 |
+| Start-up to within 15 mV, 1 uA from the start, us (project row) | at most 500 | 444 | 492 | 424 |
+| Load-step excursion, 1 to 50 to 1 uA, mV | at most 250 | 112 | 101 | 128 |
+| Load-step settling, us | at most 50 | 40.8 | 33.7 | 35.6 |
+| Phase margin, 1 uA and 50 uA, codes 0, 32, 63, degrees | at least 45 | 56.4 | 63.3 | 50.0 |
+| PSRR at 10 kHz, 50 uA, dB (stretch) | at least 30 | 28.5, unmet | not run | not run |
+| Untrimmed offset, 8 samples, mV (no limit) | none | -1.93 to 2.35 | not run | not run |
+| Trim step between adjacent codes, ldo_erramp alone, mV | 0 to 1 | 0.428 to 0.479 | 0.409 to 0.476 | 0.447 to 0.492 |
 
 The output error is the largest deviation from 1.2 V at 50 uA, then at 1 uA, then at 1 uA after VIN moves to
 the far end of its range. The quiescent current is the supply current less the load, averaged over 100 us of
 the transient at 1 uA with the logic's clock gated; it leaves out the logic's own leakage, which the
-co-simulation does not draw.
+co-simulation does not draw. The drawn ldo_erramp is 232 um by 155 um (36,107 um2), DRC-clean in the kit's KLayout
+deck and in Magic's full rules, and matches its schematic in LVS. Its trim steps come from one transient through
+all 64 codes on the extracted amplifier, with the other blocks as schematics.
+
+The comparator bench holds the smallest decision of the search at ss_1v50_0C: an input 0.1 trim step from
+balance puts CMP on the right rail within the half clock period after PRESET falls when the amplifier is settled,
+but not right after a decision 16 steps the other way, which stays listed in `signoff/pending`. Such a decision
+can move the final code by one step at most.
+
+### Layout
+
+![ldo_erramp layout](doc/ldo_erramp_layout.png)
+
+ldo_erramp as drawn by `layout/ldo_erramp.py` and rendered by `layout/render.py` (`make png`), 232 um by
+155 um. Left: the lvt input pair as a cross-quad in its own n-well at TAIL. Centre: the met3 spines. Right, from
+the bottom: the trim DAC array in its ring of dummies, the steering switches, the NMOS mirrors and the PMOS
+mirrors.
+
+### The reference input
+
+VREF drives only gates: the INP side of the amplifier's input pair and, during calibration, the INN side through
+a 0.42 um by 1 um NMOS switch. It sinks under 2 pA and presents about 0.14 pF at 10 kHz in closed loop. When the
+calibration ends, INN moves from REF to FB, and the amplifier's tail couples a dip into VREF through the INP side's
+gate capacitance: with the bench's 100 kOhm and 1 pF source it is 143 mV deep, draws about 0.39 pC, and is back
+within 1 mV 2.4 us later (tt_1v80_27C, calibration bench, schematic amplifier). A reference that is shared with
+other blocks must absorb that charge. The INN switches themselves break before they make on both edges of CAL.
 
 ## Use
 
-You need ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, GNU make, Python 3 with the
-packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
+You need ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, GNU make, Magic, Netgen and
+KLayout, Python 3 with the packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
+project's sign-off tool.
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in `signoff/pending`.
 
-Build the logic and run the main bench, the whole regulator with its calibration, at the typical corner:
+Build the logic and the amplifier's layout, and run the main bench, the whole regulator with its calibration, at
+the typical corner:
 
     make && signoff sim signoff/ldo.toml calibration --corner tt_1v80_27C
 
@@ -72,8 +106,11 @@ outside CI:
 
 It takes about 14 minutes with two simulations at a time. The last results are in the Crossings document.
 
-`.ci/run` installs the Python packages, builds everything, runs `signoff run` on each configuration in
-`signoff/`, prints `signoff/pending` and runs `make test`.
+`.ci/run` installs the Python packages and the Debian packages of any tool that is missing (Icarus Verilog, make,
+KLayout, Magic, Netgen, patch), and stops with a message naming ngspice's Icarus library or `signoff` when either
+is missing, since no package carries them. It then builds everything, runs `signoff run` on each configuration in
+`signoff/`, prints `signoff/pending` and runs `make test`. On 8 cores it took 548 s; the Run times document gives
+every bench's share.
 
 ## Layout of the repository
 
@@ -84,5 +121,5 @@ It takes about 14 minutes with two simulations at a time. The last results are i
 | bench/ | ngspice testbenches |
 | layout/ | the klayout.db script that draws ldo_erramp, and the script that renders its picture |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
-| doc/ | design review table, design notes and the crossings |
+| doc/ | design review table, design notes, the crossings, the run times and the layout picture |
 | tests/ | the project's own tests, with cases/ and fixtures/ |
