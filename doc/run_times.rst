@@ -1,8 +1,9 @@
 Run times
 =========
 
-The times below were measured in one `.ci/run` on a fresh clone of main with an empty HOME, on 8 cores, at the
-commit that added this table (2026-12-23). The time of a run is taken from its run folder, from the deck that
+The times below were measured in one `.ci/run` on a fresh clone of main with an empty HOME, on 8 cores, on
+2026-12-23, at the commit "Rerun the crossings after the three settle cycles: every row met", whose circuits and
+benches are the ones this table describes. The time of a run is taken from its run folder, from the deck that
 signoff wrote to the log's last change, so it includes ngspice's start and the kit's load. Every run uses one
 ngspice thread.
 

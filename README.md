@@ -27,7 +27,8 @@ a resistor-biased symmetrical OTA in "Microwatt power management: challenges of 
 
 ## Results
 
-All figures below come from one `.ci/run` on a fresh clone of main (2026-12-23), which ran `signoff run` whole on
+All figures below come from one `.ci/run` on a fresh clone of main (2026-12-23, at the commit "Rerun the crossings
+after the three settle cycles: every row met"), which ran `signoff run` whole on
 both configurations. In `signoff/ldo.toml` every system bench simulates ldo_erramp as extracted from its layout
 (Magic, capacitance only) and the other blocks as schematics with estimated wire loads, with the calibration logic
 co-simulated in Icarus. The sign-off tool's own table labels these runs "on the schematic". Each cell is the worst
