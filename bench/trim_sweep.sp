@@ -35,7 +35,7 @@ xdut VIN 0 VREF VOUT 0 0 CMP T0 T1 T2 T3 T4 T5 ldo_top
 save v(VREF) v(xdut.inn)
 
 * Find the operating point at code 0 by a 1 ms transient from a zero state, as the offset bench does.
-optran 0 0 0 100n 1m 0
+optran 0 0 0 1u 1m 0
 let tstop = 64 * tcode
 tran 200n $&tstop
 
