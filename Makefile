@@ -7,9 +7,13 @@ IVERILOG_FLAGS := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
 GDS := build/gds/ldo_erramp.gds
 
-.PHONY: all rtl layout png test clean crossings
+# Stock ORFS flow of the calibration logic
+ORFS = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow
+LOGIC_NETLIST := build/flow/results/sky130hd/ldo_cal/base/1_2_yosys.v
 
-all: rtl layout
+.PHONY: all rtl synth layout png test clean crossings
+
+all: rtl synth layout
 
 rtl: build/ldo_cal.vvp
 
@@ -20,6 +24,15 @@ build/ldo_cal.vvp: $(RTL)
 	@echo "compiling $@"
 	iverilog $(IVERILOG_FLAGS) -s ldo_cal_cosim -o $@ $(RTL) \
 		-l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v
+
+# Synthesise the logic for sky130hd
+# The gate-level netlist stays at LOGIC_NETLIST, where the flow script and the transistor view of
+# the logic read it.
+synth: $(LOGIC_NETLIST)
+
+$(LOGIC_NETLIST): rtl/ldo_cal.sv flow/config.mk flow/constraint.sdc
+	@echo "synthesising $@"
+	$(ORFS) synth
 
 layout: $(GDS)
 
