@@ -22,6 +22,7 @@ module ldo_cal (
     logic [5:0] trial;
     logic [1:0] settle;
     logic       preset_enable;
+    logic       preset_clock;
 
     // Gate the register clock after the search
     sky130_fd_sc_hd__dlclkp_1 register_gate (
@@ -70,10 +71,16 @@ module ldo_cal (
     assign preset_enable = reset_n & ~DONE & ~trial[0];
 
     sky130_fd_sc_hd__dlclkp_1 preset_gate (
-        .GCLK (PRESET),
+        .GCLK (preset_clock),
         .GATE (preset_enable),
         .CLK  (gated_clock)
     );
+
+    // Hold PRESET low in reset
+    // Both gates' latches hold an unknown level while CLK is high at power-up, until CLK first
+    // falls. reset_n rises only in a high phase whose PRESET pulse is already suppressed, so the
+    // gating adds no glitch.
+    assign PRESET = preset_clock & reset_n;
 
 endmodule
 
