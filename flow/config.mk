@@ -10,10 +10,16 @@ export VERILOG_FILES = $(FLOW_CONFIG_DIR)/../rtl/ldo_cal.sv
 export SDC_FILE      = $(FLOW_CONFIG_DIR)/constraint.sdc
 
 # Floorplan
-# A fixed die keeps the few dozen cells under one met4 and one met5 strap of the stock grid.
-export DIE_AREA    = 0 0 60 60
-export CORE_AREA   = 10 10 50 50
+export DIE_AREA      = 0 0 80 80
+export CORE_AREA     = 10 10 70 70
 export PLACE_DENSITY = 0.40
+
+# Placement
+# With a 30.5 us period no path is near its limit, so the timing and routability passes of the
+# global placer only cost run time.
+export GPL_TIMING_DRIVEN      = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+export NUM_CORES ?= 2
 
 # Timing corners
 # The logic runs from VIN (1.5 V to 1.95 V, 0 C to 70 C), so the nearest kit corners outside
