@@ -425,14 +425,14 @@ rtl/ldo_cal.sv holds a two-stage reset synchroniser, three settle cycles, a six-
 is kept when CMP is low (the amplifier output above the trip point), since a higher code moves the output down.
 A kit clock gate (sky130_fd_sc_hd__dlclkp_1) stops the register clock once DONE is high, and a second one makes
 PRESET from the gated clock, so PRESET is high in the high half of the settle cycles and of each search cycle and
-cannot glitch.
+cannot glitch. PRESET is ANDed with the synchronised reset, which holds it low in reset.
 
 A scratch Icarus bench ran the search against a comparator model (CMP high while the code is above a target) for
 every target from 0 to 63, with RST_N released 0.3 us after a rising edge: the final code equalled the target in
 all 64 cases, and DONE was high by the tenth rising edge after the release. That bench ran the first RTL, with
 one settle cycle. By the sequence in the RTL as it is now, DONE rises on the eleventh edge after the release,
-which is 397 us into the calibration bench. This scratch bench is not the project's logic bench, which is not
-built yet.
+which is 397 us into the calibration bench. The logic bench (Calibration logic, below) supersedes this scratch
+bench.
 
 In the system decks the logic runs through d_cosim (Icarus). One adc_bridge with a single threshold at VIN/2
 reads CMP and the buffered CLK and RST_N; a dac_bridge drives each output at the corner's VIN with 3 ns edges
@@ -465,6 +465,12 @@ Failures met
   XOR never drives. In the same scratch deck an unknown bit then read 1 V and a 0-to-1 change read 0 V; with a
   patched copy of the RTL that resets TRIM to unknown, the calibration deck (cut to 200 us) printed 6 unknown
   bits and its error line, and the unpatched RTL printed 0.
+* PRESET was unknown in Icarus from the assertion of RST_N until CLK first fell, whenever the logic powered up
+  with CLK high (design review DR-31). The register clock gate's latch holds an unknown level while CLK is high,
+  so the preset gate's clock and latch were unknown too. The reset test found this one unknown output bit. The
+  AND with the synchronised reset now holds PRESET low in reset, and the reset test finds none. The calibration
+  bench at tt_1v80_27C with this RTL (signoff sim, extracted amplifier, other blocks as schematic) gave
+  vout_error_mv 2.79, startup_us 416.9, DONE high at the end and a final code of 31, as before the change.
 * ngspice's control language has no round(), and ">" inside a let is taken as an output redirect. The bench
   uses floor(x + 0.5) and gt.
 * A co-simulation image of the wrong top module (ldo_cal instead of ldo_cal_cosim) loaded without any message,
@@ -473,6 +479,88 @@ Failures met
   Icarus cannot read gives the "mismatched XSPICE/co-simulator input counts" warning, which voids the run. The
   calibration bench now also prints an error line when DONE is low at the end of the run, and signoff voided
   the run with the wrong image and with the unreadable one. The unchanged project passed with DONE high.
+
+Calibration logic
+-----------------
+
+The logic bench (bench/ldo_cal_tb.sv) runs rtl/ldo_cal.sv in Icarus with the kit's functional cell models and a
+behavioural comparator, and compares every output with the sequence below in the middle of each half period.
+Cycles count the rising CLK edges after RST_N is released.
+
+=================== ======================== ===== ====== =====================
+After edge          TRIM                     CAL   DONE   PRESET in high phase
+=================== ======================== ===== ====== =====================
+Reset, 1 and 2      32                       1     0      low
+3 and 4             32                       1     0      high
+5 to 10             trial of bit 5 down to 0 1     0      high
+11 and later        final code               0     1      low
+=================== ======================== ===== ====== =====================
+
+PRESET is low in every low phase. TRIM, CAL and DONE may move only within 50 ns of a rising edge, PRESET may rise
+only after a rising edge and fall only after a falling edge, and each case must count exactly eight PRESET pulses.
+Asserting RST_N must bring back the reset levels within 10 ns.
+
+The comparator puts its balance point 0.1 step above each target code from 0 to 63, so that the target's own
+trial is kept by a small margin, or 0.1 step below the next code, so that the next trial is dropped by a small
+margin. The search must end on the target either way. CMP is given 2 us after PRESET falls and is unknown while
+PRESET is high, after TRIM moves and once CAL is low, so a decision taken at the wrong time reaches TRIM as an
+unknown bit. Each of the 128 searches runs with RST_N released at seven phases of CLK (1 ns and 100 ns after a
+rising edge, a quarter period, 1 ns either side of the falling edge, three quarters, and 1 ns before the next
+rising edge), idles for three cycles, and ends with RST_N asserted at another of those phases.
+
+The reset test (bench/ldo_cal_reset_tb.sv) powers up two instances, one with CLK high and one with CLK low, with
+every state unknown. RST_N goes from unknown to low 1 ns in, and from 10 ns later every output bit is checked on
+each change and every 50 ns, through the search, three idle cycles, a second reset in a high CLK phase and a second
+search.
+
+=========================== ================================ =========================================
+Check                       Result                           Run
+=========================== ================================ =========================================
+Logic bench                 0 failures in 897 cases          signoff sim signoff/ldo.toml logic
+Reset test                  0 unknown output bits            the same run
+search_sign fault           896 failures in 897 cases        the bench on a patched copy of the RTL
+=========================== ================================ =========================================
+
+The flow (flow/config.mk, flow/constraint.sdc and flow/run_flow.py) takes the logic through the stock ORFS flow
+for sky130hd. `make synth` leaves the gate-level netlist at build/flow/results/sky130hd/ldo_cal/base/1_2_yosys.v
+(LOGIC_NETLIST in the Makefile), and the flow script places and routes it on an 80 um by 80 um die. The flow
+repairs and times the slow (ss_n40C_1v44) and fast (ff_n40C_1v95) Liberty corners, the kit's nearest outside the
+logic's 1.5 V to 1.95 V and 0 C to 70 C, with a hold margin of 0.2 ns. The script then times the routed block
+with OpenRCX parasitics, propagated clocks and a 5% derate (early 0.95, late 1.05) at both corners.
+
+The SDC puts the 32.768 kHz clock on CLK and gives every input an edge of 1.2 ns, which is the kit input buffers'
+output edge when they are driven by the bench's 100 ns edges (DR-18, see the failures below). CMP may move from
+the rising edge and must settle 100 ns before the next one. TRIM, CAL and DONE must settle by the falling edge,
+and PRESET must fall within 1 us of it. RST_N is a false path, since a two-stage synchroniser releases it.
+
+The figures below come from `signoff sim signoff/ldo.toml flow` at the commit that added the flow script. The
+flow took 63 s of the bench's 66 s on the shared machine, with two threads.
+
+========================================= ===================
+Figure                                    Result
+========================================= ===================
+Cells, without taps and fill              87 (996 um2, 29%)
+Routing violations after detail routing   0
+Antenna net violations                    0
+Slew and capacitance limits broken        0
+Setup slack, slow / fast                  96.0 ns / 99.0 ns
+Hold slack, slow / fast                   1.10 ns / 0.216 ns
+========================================= ===================
+
+The setup slack is CMP's 100 ns budget less its path into the register, and the worst hold is the synchroniser's
+second stage at the fast corner. ORFS's own final report gives the same worst setup slack (96.00 ns).
+
+Failures met
+~~~~~~~~~~~~
+
+* With the bench's 100 ns edges stated as the input transition, the flow stopped in clock-tree synthesis
+  (RSZ-0060, maximum buffer count) after 102 hold buffers, with PRESET's hold slack at -3.68 ns behind a negative
+  clock network delay. The cells' tables end at 1.5 ns, and OpenSTA's extrapolation to 100 ns gave meaningless
+  delays. With the kit buffers as driving cells and 100 ns into them, the extrapolated port edges were 1.6 ns to
+  1.85 ns, over the cells' 1.5 ns limit. A scratch ngspice deck then drove a kit clkbuf_1, buf_1 and buf_2 with a
+  100 ns ramp through 1 kOhm into 5 fF of load. Their 20% to 80% output edges were 0.92 ns, 0.92 ns and 1.10 ns at
+  ss, 1.5 V and 0 C, 0.57 ns, 0.57 ns and 0.55 ns at tt, 1.8 V and 27 C, and 0.90 ns, 0.90 ns and 0.76 ns at
+  ff, 1.95 V and 70 C. The SDC now states 1.2 ns, and no slew or capacitance limit is broken.
 
 Operating points
 ----------------
