@@ -96,6 +96,12 @@ the typical corner:
 
     make && signoff sim signoff/ldo.toml calibration --corner tt_1v80_27C
 
+Run the calibration logic's Icarus bench and reset test, and its OpenROAD flow from synthesis to routing with
+the slack at the slow and fast corners (about a minute):
+
+    signoff sim signoff/ldo.toml logic
+    signoff sim signoff/ldo.toml flow
+
 Run the tests:
 
     make test
@@ -119,7 +125,8 @@ every bench's share.
 |---|---|
 | netlist/ | one SPICE subcircuit a block, and ldo_top, which joins them |
 | rtl/ | the calibration logic and its co-simulation wrapper |
-| bench/ | ngspice testbenches |
+| bench/ | ngspice testbenches, and the calibration logic's SystemVerilog testbenches and their command |
+| flow/ | the ORFS configuration and constraints of the calibration logic, and the flow script |
 | layout/ | the klayout.db script that draws ldo_erramp, and the script that renders its picture |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
 | doc/ | design review table, design notes, the crossings, the run times and the layout picture |
