@@ -19,10 +19,12 @@ export PLACE_DENSITY = 0.40
 # global placer only cost run time.
 export GPL_TIMING_DRIVEN      = 0
 export GPL_ROUTABILITY_DRIVEN = 0
+
+# Threads
 export NUM_CORES ?= 2
 
 # Timing corners
-# The logic runs from VIN (1.5 V to 1.95 V, 0 C to 70 C), so the nearest kit corners outside
+# The logic runs from VIN (1.5 V to 1.95 V, 0 C to 70 C), so the kit corners that enclose
 # that range are timed: slow at 1.44 V and fast at 1.95 V, both at -40 C.
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast

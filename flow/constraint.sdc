@@ -7,11 +7,9 @@ set clock_period 30517.578
 create_clock -name clock -period $clock_period [get_ports CLK]
 
 # Input edges
-# CLK and RST_N arrive from the bench with edges of about 100 ns, far slower than the cells'
-# tables, and enter through a kit clkbuf_1 and buf_1 outside this block. CMP leaves the sense
-# comparator through a kit buf_2. With a 100 ns input ramp and 5 fF of load, these buffers gave
-# output edges of 0.92 ns (buf_1 and clkbuf_1) and 1.10 ns (buf_2) from 20% to 80% at
-# ss, 1.5 V and 0 C, the slowest of the three corners simulated.
+# The bench's 100 ns edges on CLK and RST_N, and the sense comparator's slow edge on CMP, reach
+# this block through kit buffers, which sharpen them to at most 1.10 ns (20% to 80%, ss, 1.5 V,
+# 0 C, in ngspice). Stating 100 ns here would put every input far off the cells' tables.
 set_input_transition 1.2 [get_ports {CLK RST_N CMP}]
 
 # Comparator input
