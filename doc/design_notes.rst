@@ -470,7 +470,8 @@ Failures met
   so the preset gate's clock and latch were unknown too. The reset test found this one unknown output bit. The
   AND with the synchronised reset now holds PRESET low in reset, and the reset test finds none. The calibration
   bench at tt_1v80_27C with this RTL (signoff sim, extracted amplifier, other blocks as schematic) gave
-  vout_error_mv 2.79, startup_us 416.9, DONE high at the end and a final code of 31, as before the change.
+  vout_error_mv 2.79 and startup_us 416.9, the figures of the whole sign-off run before the change, with DONE
+  high at the end and a final code of 31.
 * ngspice's control language has no round(), and ">" inside a let is taken as an output redirect. The bench
   uses floor(x + 0.5) and gt.
 * A co-simulation image of the wrong top module (ldo_cal instead of ldo_cal_cosim) loaded without any message,
