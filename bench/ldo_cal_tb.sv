@@ -16,7 +16,6 @@ module ldo_cal_tb;
     localparam real EDGE_WINDOW = 50.0;
     localparam real SAMPLE_DELAY = 0.7 * HALF_PERIOD;
     localparam int  MESSAGES_PER_CASE = 3;
-
     localparam int  PHASES = 7;
 
     logic       CLK = 1'b0;
