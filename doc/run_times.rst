@@ -28,6 +28,10 @@ comparator  1    40 s           0.7          ss_1v50_0C
 psrr        1    4 s            0.1          tt_1v80_27C
 =========== ==== ============== ============ =====================================================================
 
+The logic and flow benches came after this run, and no CI run has timed them yet. In single `signoff sim` runs
+the logic bench took 7 s, and the flow bench 66 s to 80 s with two OpenROAD threads, of which the flow itself
+took 63 s to 77 s. The planted search_sign fault has not been timed.
+
 signoff/ldo_erramp.toml
 -----------------------
 
