@@ -551,6 +551,10 @@ Hold slack, slow / fast                   1.10 ns / 0.216 ns
 The setup slack is CMP's 100 ns budget less its path into the register, and the worst hold is the synchroniser's
 second stage at the fast corner. ORFS's own final report gives the same worst setup slack (96.00 ns).
 
+Compiled by hand against the synthesised netlist (1_2_yosys.v) and the routed one (6_final.v) in place of the RTL,
+with the kit's functional cell models, the logic bench and the reset test also gave 0 failures and 0 unknown
+output bits. These runs have no cell delays and are not part of the logic bench.
+
 Failures met
 ~~~~~~~~~~~~
 
