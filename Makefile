@@ -7,7 +7,7 @@ IVERILOG_FLAGS := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
 GDS := build/gds/ldo_erramp.gds
 
-.PHONY: all rtl layout png test clean crossings
+.PHONY: all rtl layout png plots test clean crossings
 
 all: rtl layout
 
@@ -33,6 +33,30 @@ png: doc/ldo_erramp_layout.png
 
 doc/ldo_erramp_layout.png: $(GDS) layout/render.py
 	python3 layout/render.py $(GDS) $@
+
+# Draw the datasheet plots at tt_1v80_27C
+# Each script reruns its bench through signoff sim with one ngspice at a time, then a copy of the
+# run's deck that writes the waveforms into build/plots.
+PLOTS := doc/calibration.png doc/load_step.png doc/loop_gain.png doc/psrr.png
+PLOT_INPUTS := doc/plots/waveforms.py signoff/ldo.toml signoff/ldo.limits.toml $(wildcard netlist/*.sp) \
+	bench/ldo_load.sp bench/trim_code.sp $(GDS)
+
+plots: $(PLOTS)
+
+# Keep the plots serial under make -j, so no more than one bench runs at a time
+.NOTPARALLEL: plots
+
+doc/calibration.png: doc/plots/calibration.py bench/calibration.sp build/ldo_cal.vvp $(PLOT_INPUTS)
+	python3 doc/plots/calibration.py
+
+doc/load_step.png: doc/plots/load_step.py bench/load_step.sp $(PLOT_INPUTS)
+	python3 doc/plots/load_step.py
+
+doc/loop_gain.png: doc/plots/loop_gain.py bench/loop.sp $(PLOT_INPUTS)
+	python3 doc/plots/loop_gain.py
+
+doc/psrr.png: doc/plots/psrr.py bench/psrr.sp $(PLOT_INPUTS)
+	python3 doc/plots/psrr.py
 
 # The project's own tests (the README names this command)
 test: all
