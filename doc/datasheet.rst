@@ -1,0 +1,351 @@
+Retention LDO
+=============
+
+The retention LDO is a nanowatt low-dropout regulator in SKY130 for the always-on retention domain of a low-power
+processor. It holds 1.2 V from a 1.5 V to 1.95 V harvested buffer into 1 uA to 50 uA of load and 100 pF of
+on-chip decoupling, from 0 C to 70 C, and draws under 1 uA of quiescent current at the typical corner. A native
+NMOS source follower (nfet_03v3_nvt) passes the load current, and a class-AB symmetrical OTA, biased from a
+res_xhigh_po resistor, drives its gate. The output is fed back through a 1:1 res_xhigh_po divider, so VOUT is
+twice the reference.
+
+At start-up a successive-approximation search trims the OTA's input offset through a 6-bit binary current DAC
+inside the OTA. The OTA itself is the comparator: during the search both of its inputs are tied to the reference,
+its output drives a sense inverter instead of the pass gate, and a pull-down holds the pass gate low. The search
+is the SystemVerilog block ldo_cal, clocked at 32.768 kHz. When it ends, the loop closes and the logic stops its
+clock.
+
+::
+
+     VIN ──┬──────────────┬─────────────────────────────┐
+           │          ldo_bias (res_xhigh_po)            │ drain
+           │              │ NBIAS, PBIAS                 │
+     VREF ─┼──► INP ┌─────┴──────┐ OUT   ┌───────────┐ GATE ┌──────────┐
+           │        │ ldo_erramp ├──────►│ ldo_calsw ├─────►│ ldo_pass ├──┬──► VOUT
+           └─► INN ◄┤ OTA + DAC  │       │ switches, │      │ nvt + Cc │  │  100 pF + 1..50 uA
+       (REF or FB)  └─────▲──────┘       │ pull-down │      └──────────┘  │
+                          │ TRIM[5:0]    └─────┬─────┘ SENSE  ┌────────────┴┐
+                          │                    ▼              │ ldo_divider │──► FB
+                   ┌──────┴──────┐ CMP   ┌───────────┐        └─────────────┘
+       CLK, RST_N ►│ ldo_cal.sv  │◄──────┤ ldo_sense │
+                   │ SAR, gating ├─CAL──►└───────────┘
+                   └─────────────┘
+
+Ports
+-----
+
+The IP is delivered as two parts: the analog top ldo_top (a SPICE subcircuit of six blocks) and the calibration
+logic ldo_cal (synthesisable SystemVerilog). You connect the logic's TRIM, CAL and PRESET outputs to the analog
+top and its CMP output back to the logic. Both parts run from VIN.
+
+ldo_top
+~~~~~~~
+
+======= ========= ===============================================================================================
+Port    Direction Function
+======= ========= ===============================================================================================
+VIN     supply    Input supply, 1.5 V to 1.95 V. Feeds the pass device's drain, the bias, the amplifier and the
+                  sense stage.
+VSS     supply    Ground. The pass device's body is the substrate, so it is tied here.
+VREF    input     Reference, 0.6 V. It drives gates only (see The reference input).
+VOUT    output    Regulated 1.2 V. You must place 100 pF of decoupling from VOUT to VSS.
+CAL     input     Calibration mode while high: INN is tied to VREF, the amplifier drives the sense stage, and the
+                  pass gate is pulled to VSS.
+PRESET  input     While high, holds the sense stage's input at its trip point before each decision.
+CMP     output    Decision of the sense stage, at VIN logic levels. High when the amplifier's output is below the
+                  trip point, and low while PRESET is high. Driven by a kit buf_2.
+T0..T5  input     Trim code, offset binary, T5 the most significant bit. Code 32 means no trim. VIN logic levels.
+======= ========= ===============================================================================================
+
+ldo_cal
+~~~~~~~
+
+========= ========= =============================================================================================
+Port      Direction Function
+========= ========= =============================================================================================
+CLK       input     32.768 kHz clock. The register clock is stopped by a kit clock gate once DONE is high.
+RST_N     input     Active-low reset. Its release starts a calibration, and it is synchronised to CLK inside.
+CMP       input     Decision from ldo_top.
+TRIM[5:0] output    Trim code to T5..T0. It is 32 during reset and holds its final value after the search.
+CAL       output    High from reset until the search ends, then low.
+PRESET    output    High in the high half of each settle and search cycle, low otherwise.
+DONE      output    Rises when CAL falls and stays high until the next reset.
+========= ========= =============================================================================================
+
+In the testbenches CLK and RST_N reach ldo_cal through kit buffers (clkbuf_1 and buf_1), and every output
+reaches ldo_top through a kit buf_2 powered from VIN, so that each switch sees a real driver.
+
+Operating conditions
+--------------------
+
+============================== =================================================================================
+Condition                      Range
+============================== =================================================================================
+Supply VIN                     1.5 V to 1.95 V
+Temperature                    0 C to 70 C
+Process corners simulated      tt at 1.8 V and 27 C, ss at 1.5 V and 0 C with resistors and capacitors high, ff at
+                               1.95 V and 70 C with resistors and capacitors low
+Load current                   1 uA to 50 uA
+Output decoupling              100 pF on chip (four 25 pF MIM capacitors in the testbenches)
+Reference VREF                 0.6 V, from a 100 kOhm source with 1 pF in the testbenches
+CLK                            32.768 kHz with edges of about 100 ns, through 1 kOhm in the testbenches
+============================== =================================================================================
+
+The load in the testbenches is a kit NMOS current sink, which keeps its current down to about 0.26 V on VOUT.
+
+Calibration
+-----------
+
+CAL is high from reset until the search ends. While CAL is high, INN is tied to VREF, the amplifier output
+drives only the sense stage, and the pass gate is held at VSS. The native follower's threshold is below zero,
+so VOUT does not fall to 0 V during the search but rests above it (0.179 V on average from 200 us to 300 us in
+the run of the figure below). The retention domain is not powered until the loop closes.
+
+The sequence counts rising edges of CLK after RST_N is released:
+
+============== ================================================ === ===========
+Rising edges   Step                                             CAL TRIM
+============== ================================================ === ===========
+1 and 2        Reset synchroniser                               1   32
+3 to 5         Settle, so that the amplifier has started        1   32
+6 to 10        Decide bits 5 to 1, apply the next trial bit     1   trial code
+11             Decide bit 0, close the loop, gate the clock     0   final code
+============== ================================================ === ===========
+
+In each search cycle the trial code is applied on the rising edge while PRESET holds the amplifier output at the
+sense stage's trip point. PRESET falls on the falling edge, the amplifier integrates its input offset for half a
+period, and CMP is sampled on the next rising edge. A trial bit is kept while CMP is low, since a higher code moves
+the amplifier output down.
+
+DONE therefore rises 305 us to 336 us after the release, depending on where in the clock period RST_N is
+released.
+
+The sign-off simulated one release time. In the calibration testbench the supply ramps up in 50 us and RST_N is
+released 11.3 us after the end of the ramp, 0.3 us after a rising edge of CLK, so the first rising edge after the
+release comes 41.5 us after the end of the ramp. The first decision then comes 194 us after the end of the ramp,
+and DONE rises at 396.8 us. Both ends of the sequence are close to this timing:
+
+* At ss_1v50_0C the amplifier needs about 160 us after the ramp to start. With one settle cycle fewer, which
+  moves the first decision 30.5 us earlier, one mismatch sample at ss_1v50_0C ended 2.6 mV off (Design notes,
+  section ldo_cal and the co-simulation).
+* At ss_1v50_0C with 1 uA of load from the start, VOUT was within 15 mV of 1.2 V 492 us after the end of the ramp,
+  against the specification's 500 us, so a first edge more than about 8 us later would miss the limit.
+
+You should therefore release RST_N so that the first rising edge of CLK after the release comes 41 us to 49 us
+after the end of the supply ramp. Other release times were not simulated.
+
+VOUT overshoots when the loop closes, because the amplifier's pull-up mirror turns off slowly. It peaks at
+1.394 V at tt_1v80_27C with 50 uA of load (the run of the figure below), and at about 1.34 V at ss_1v50_0C (Design
+notes, section ldo_cal and the co-simulation). Circuits in the retention domain must tolerate this level.
+
+.. figure:: calibration.png
+   :alt: VIN, VOUT, CAL, DONE and the trim code during start-up
+
+   Start-up and calibration at tt_1v80_27C with 50 uA of load, then 1 uA from 650 us and VIN moved to 1.5 V at
+   850 us. The dotted line marks DONE, at 396.8 us, and the search ends at code 31. The spike of the trim code at
+   the first decision lasts under 1 ns, while T4 rises and T5 falls. Drawn by ``doc/plots/calibration.py``
+   (``make plots``) from a rerun of the calibration testbench through ``signoff sim``, nominal sample, extracted
+   ldo_erramp with the other blocks as schematics.
+
+The reference input
+-------------------
+
+VREF drives only gates: the INP side of the amplifier's input pair and, during calibration, the INN side through
+a 0.42 um by 1 um NMOS switch. It sinks under 2 pA and presents about 0.14 pF at 10 kHz in closed loop.
+
+When the calibration ends, INN moves from VREF to FB, and the amplifier's tail couples a dip into VREF through the
+INP side's gate capacitance. With the testbench's 100 kOhm and 1 pF source the dip is 143 mV deep, draws about
+0.39 pC, and is back within 1 mV 2.4 us later (calibration testbench at tt_1v80_27C, schematic amplifier). If you
+share the reference with other blocks, it must absorb that charge. The INN switches break before they make on
+both edges of CAL, so VREF and FB are not joined.
+
+Results
+-------
+
+The figures in the table come from one whole sign-off run (``signoff run`` on both configurations through
+``.ci/run`` on a fresh clone) on 2026-12-23, at the commit "Rerun the crossings after the three settle cycles:
+every row met". Each system testbench in that run simulates ldo_erramp as extracted from its layout (Magic,
+capacitance only) and the other blocks as schematics with estimated wire loads, with the calibration logic
+co-simulated in Icarus. No figure here comes from the model. Each cell is the worst of the runs at that corner, and
+the cells marked "8 samples" are the worst of eight fixed-seed mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 12 12 12 12
+
+   * - Figure
+     - Limit
+     - tt 1.8 V 27 C
+     - ss 1.5 V 0 C
+     - ff 1.95 V 70 C
+     - Testbench
+   * - Output error after calibration, mV
+     - 15 max
+     - 2.79
+     - 3.23
+     - 2.52
+     - calibration
+   * - Output error, 8 samples, mV
+     - 15 max
+     - 4.36
+     - 4.08
+     - 5.35
+     - calibration
+   * - Residual input offset, 8 samples, mV
+     - 2 max
+     - 0.41
+     - 0.70
+     - 0.53
+     - calibration
+   * - Residual offset after a 0 C to 70 C swing, 8 samples, mV (project row)
+     - 2 max
+     - 0.47
+     - 0.29
+     - 0.61
+     - trim_drift
+   * - Quiescent current, uA
+     - 1 max at tt
+     - 0.439
+     - 0.272
+     - 0.645
+     - calibration
+   * - Start-up to within 15 mV, 50 uA, us
+     - 500 max
+     - 417
+     - 469
+     - 395
+     - calibration
+   * - Start-up to within 15 mV, 1 uA from the start, us (project row)
+     - 500 max
+     - 444
+     - 492
+     - 424
+     - calibration
+   * - Load-step excursion, 1 to 50 to 1 uA, mV
+     - 250 max
+     - 112
+     - 101
+     - 128
+     - load_step
+   * - Load-step settling to within 10 mV, us
+     - 50 max
+     - 40.8
+     - 33.7
+     - 35.6
+     - load_step
+   * - Phase margin, 1 uA and 50 uA, codes 0, 32 and 63, degrees
+     - 45 min
+     - 56.4
+     - 63.3
+     - 50.0
+     - loop
+   * - Supply rejection at 10 kHz, 50 uA, dB (stretch)
+     - 30 min
+     - 28.5, unmet
+     - not run
+     - not run
+     - psrr
+   * - Untrimmed input offset, 8 samples, mV
+     - none
+     - -1.93 to 2.35
+     - not run
+     - not run
+     - offset
+   * - Trim step between adjacent codes, mV
+     - 0 to 1
+     - 0.428 to 0.479
+     - 0.409 to 0.476
+     - 0.447 to 0.492
+     - trim_sweep
+
+The output error is the largest deviation from 1.2 V at 50 uA, then at 1 uA, then at 1 uA after VIN moves to the
+far end of its range. The quiescent current is the supply current less the load, averaged over 100 us at 1 uA
+with the logic's clock gated. It leaves out the leakage of the logic, which the co-simulation does not draw. For
+the residual offset after a temperature swing, the trim code found at 0 C is held at 70 C, and the reverse. The
+start-up at 1 uA has the light load from the start of the ramp. Both are project rows. The trim step
+comes from the amplifier's configuration, one transient through all 64 codes with the loop closed at 50 uA,
+without mismatch.
+
+This run is not a sign-off. Its verdict on the regulator's configuration was SIGNOFF OPEN, because the model, the
+logic's testbench and its OpenROAD flow are not built yet, and the stretch row and one comparator case are
+unmet (see Known limits). The verdict on the amplifier's configuration was SIGNOFF PASS.
+
+The plots below are from single ``signoff sim`` runs at tt_1v80_27C on the same circuits as the table, each
+rerun with a copy of its deck that writes the waveforms.
+
+.. figure:: load_step.png
+   :alt: VOUT during load steps from 1 uA to 50 uA and back
+
+   VOUT during the load steps, 1 uA to 50 uA at 200 us and back at 400 us, each in 100 ns. From 1 uA to 50 uA
+   the excursion is 111.5 mV and VOUT is back within 10 mV in 19.8 us. From 50 uA to 1 uA the excursion is
+   101.5 mV and the settling 40.8 us. Drawn by ``doc/plots/load_step.py`` (``make plots``) from a rerun of the load_step testbench at tt_1v80_27C, trim code
+   32, extracted ldo_erramp with the other blocks as schematics.
+
+.. figure:: loop_gain.png
+   :alt: Loop gain and phase at 1 uA and 50 uA
+
+   Loop gain and phase at trim code 32, 1 uA and 50 uA of load. The dotted lines mark the unity-gain
+   frequencies. At 1 uA the phase margin is 56.4 degrees at 14.2 kHz, and at 50 uA 68.3 degrees at 14.6 kHz.
+   Drawn by ``doc/plots/loop_gain.py`` (``make plots``) from a rerun of the loop testbench at tt_1v80_27C,
+   extracted ldo_erramp with the other blocks as schematics.
+
+.. figure:: psrr.png
+   :alt: Supply rejection from VIN to VOUT at 50 uA
+
+   Supply rejection from VIN to VOUT at 50 uA: 28.49 dB at 10 kHz, against the stretch row's 30 dB. Drawn by
+   ``doc/plots/psrr.py`` (``make plots``) from a rerun of the psrr testbench at tt_1v80_27C, trim code 32,
+   extracted ldo_erramp with the other blocks as schematics.
+
+Layout
+------
+
+.. figure:: ldo_erramp_layout.png
+   :alt: Layout of ldo_erramp
+
+   ldo_erramp as drawn by ``layout/ldo_erramp.py`` and rendered by ``layout/render.py`` (``make png``), 232 um by
+   155 um. Left: the lvt input pair as a cross-quad in its own n-well at TAIL. Centre: the met3 spines. Right,
+   from the bottom: the trim DAC array in its ring of dummies, the steering switches, the NMOS mirrors and the
+   PMOS mirrors.
+
+The amplifier is the only drawn block. It is DRC-clean in the kit's KLayout deck and in Magic's full rules and
+matches its schematic in LVS (188 devices, 13 ports), in the whole sign-off run above. The other blocks are
+schematics.
+
+Known limits
+------------
+
+Temperature coefficient of res_xhigh_po
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice drops the temperature coefficient of res_xhigh_po, because the kit models its body as a voltage-dependent
+resistor, which ngspice turns into a behavioural source. The kit means the resistor to be about 6% higher at 0 C
+and 10% lower at 70 C than ngspice gives, so all figures above have the bias resistor and the divider at their
+nominal resistance at 0 C and 70 C. The divider's ratio does not depend on it, since both legs move together, but
+the bias current and with it the loop's bandwidth do.
+
+In its place, each block's shortest testbench was run with every res_xhigh_po 10% long and 10% short at
+ss_1v50_0C and ff_1v95_70C (``make crossings``, on 2026-12-23, on the circuits of the commit "Wait three settle
+cycles before the search, so the amplifier has started at ss_1v50_0C", extracted ldo_erramp). Every row was met.
+The lost coefficient moves the resistor the way of the long case at 0 C and the short case at 70 C, and there the
+least margins were a start-up of 479.9 us at ss_1v50_0C, a load-step settling of 36.6 us at ss_1v50_0C and a
+phase margin of 48.6 degrees at ff_1v95_70C and 1 uA. The Crossings document gives every case.
+
+The start-up with 1 uA of load from the start was not run in these cases. It took 492 us at ss_1v50_0C with the
+nominal resistor, and the long resistor added 11 us to the start-up at 50 uA there, so this case may reach the
+specification's 500 us.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+The stretch row asks for 30 dB of supply rejection at 10 kHz and 50 uA at the typical corner. It is unmet: the
+whole sign-off run gives 28.49 dB with the extracted amplifier, and the best figure reached was 29.82 dB with
+the amplifier as schematic. The drain conductance of the pass device sets it, and its length cannot grow past
+0.6 um without leaving the model bin that keeps the gate low enough at 1.5 V. The three attempts are described in
+the Design notes, section Margin at the corners. The row gates nothing.
+
+Comparator decision after a large swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_1v50_0C the amplifier, used as the comparator, resolves an input 0.1 trim step from balance when it is
+settled, but decides it wrongly right after a decision 16 steps the other way (comparator testbench, extracted
+ldo_erramp). Such a decision can move the final code by one step at most, about 0.45 mV at the input. The
+residual offsets in Results include whatever the searches of those runs decided.
