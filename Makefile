@@ -1,29 +1,20 @@
 # Retention LDO build
 
 PDK_ROOT ?= /opt/pdk
-CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-RTL := rtl/ldo_cal_cosim.sv rtl/ldo_cal.sv
-IVERILOG_FLAGS := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
+CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
 GDS := build/gds/ldo_erramp.gds
 
 # Stock ORFS flow of the calibration logic
 ORFS = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow
 LOGIC_NETLIST := build/flow/results/sky130hd/ldo_cal/base/1_2_yosys.v
+LOGIC_CELLS := build/logic/ldo_cal_cells.sp
 
 .PHONY: all rtl synth layout png plots test clean crossings
 
-all: rtl synth layout
+all: rtl layout
 
-rtl: build/ldo_cal.vvp
-
-# Compile the co-simulation image
-# The kit models go in as libraries, so only the cells the logic uses are elaborated.
-build/ldo_cal.vvp: $(RTL)
-	@mkdir -p build
-	@echo "compiling $@"
-	iverilog $(IVERILOG_FLAGS) -s ldo_cal_cosim -o $@ $(RTL) \
-		-l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v
+rtl: synth $(LOGIC_CELLS)
 
 # Synthesise the logic for sky130hd
 # The gate-level netlist stays at LOGIC_NETLIST, where the flow script and the transistor view of
@@ -33,6 +24,16 @@ synth: $(LOGIC_NETLIST)
 $(LOGIC_NETLIST): rtl/ldo_cal.sv flow/config.mk flow/constraint.sdc
 	@echo "synthesising $@"
 	$(ORFS) synth
+
+# Write the gate-level netlist as kit cells in SPICE
+# The calibration bench simulates the logic as these cells' transistors, powered from VIN.
+$(LOGIC_CELLS): $(LOGIC_NETLIST) flow/gate_spice.py
+	@mkdir -p $(@D)
+	@echo "writing $@"
+	yosys -q -p "read_liberty -lib $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; \
+		read_verilog $(LOGIC_NETLIST); hierarchy -top ldo_cal; write_json $(@D)/ldo_cal.json"
+	python3 flow/gate_spice.py $(@D)/ldo_cal.json $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@ \
+		$(foreach bit,0 1 2 3 4 5,--rename TRIM$(bit)=T$(bit))
 
 layout: $(GDS)
 
@@ -59,7 +60,7 @@ plots: $(PLOTS)
 # Keep the plots serial under make -j, so no more than one bench runs at a time
 .NOTPARALLEL: plots
 
-doc/calibration.png: doc/plots/calibration.py bench/calibration.sp build/ldo_cal.vvp $(PLOT_INPUTS)
+doc/calibration.png: doc/plots/calibration.py bench/calibration.sp $(LOGIC_CELLS) $(PLOT_INPUTS)
 	python3 doc/plots/calibration.py
 
 doc/load_step.png: doc/plots/load_step.py bench/load_step.sp $(PLOT_INPUTS)

@@ -34,7 +34,7 @@ xdut VIN 0 VREF VOUT CAL PRESET CMP T0 T1 T2 T3 T4 T5 ldo_top
 xlogic VIN 0 CLK RST_N CMP T0 T1 T2 T3 T4 T5 CAL PRESET DONE ldo_logic
 
 .control
-save v(VIN) v(VOUT) v(VREF) v(xdut.inn) i(vin) i(v.xload.vmeter) v(CAL) v(DONE) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(xlogic.unknown)
+save v(VIN) v(VOUT) v(VREF) v(xdut.inn) i(vin) i(v.xload.vmeter) i(v.xlogic.vmeter) v(CAL) v(DONE) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5)
 tran 100n 1000u
 
 * start-up: last entry into the 15 mV band before the load step
@@ -54,6 +54,7 @@ meas tran os_light avg vin_diff from=750u to=850u
 * idle supply current less the load
 meas tran i_supply avg i(vin) from=750u to=850u
 meas tran i_load avg i(v.xload.vmeter) from=750u to=850u
+meas tran i_logic avg i(v.xlogic.vmeter) from=750u to=850u
 
 let startup_us = (t_band - 50u) * 1e6
 let vout_error_mv = 1000 * max(max(err_heavy, err_light), err_far)
@@ -63,6 +64,8 @@ echo "vout_error_mv = $&vout_error_mv"
 echo "offset_residual_mv = $&offset_residual_mv"
 echo "iq_ua = $&iq_ua"
 echo "startup_us = $&startup_us"
+let logic_na = i_logic * 1e9
+echo "logic supply current, included in iq_ua: $&logic_na nA"
 
 * final trim code, read from the drivers of the DAC switches
 meas tran b0 find v(T0) at=1000u
@@ -76,21 +79,27 @@ let vhalf = 0.5 * vin_end
 let code = (b0 gt vhalf) + 2 * (b1 gt vhalf) + 4 * (b2 gt vhalf) + 8 * (b3 gt vhalf) + 16 * (b4 gt vhalf) + 32 * (b5 gt vhalf)
 echo "final trim code: $&code"
 
-* unknown TRIM or CAL bits once VIN is up; any one voids the run
-meas tran unknown_max max v(xlogic.unknown) from=50u to=1000u
-let unknown_bits = floor(unknown_max + 0.5)
-echo "unknown TRIM or CAL bits after the ramp: $&unknown_bits"
-if unknown_bits gt 0
-  echo "Error: $&unknown_bits TRIM or CAL bits unknown after the ramp"
-end
-
-* check that the logic ran
-* A co-simulation image that fails to load only warns and leaves every logic output low, so a
-* low DONE at the end voids the run.
+* check that the logic finished
+* A search that never ended leaves DONE low, and a bit driven from both sides sits between the
+* rails, so either one voids the run.
 meas tran done_end find v(DONE) at=1000u
+meas tran cal_end find v(CAL) at=1000u
 let done_high = done_end gt vhalf
 echo "DONE at the end of the run: $&done_high"
 if done_high eq 0
-  echo "Error: DONE is low at the end of the run, so the calibration logic did not run"
+  echo "Error: DONE is low at the end of the run, so the calibration logic did not finish"
+end
+let levels = vector(7)
+let levels[0] = b0
+let levels[1] = b1
+let levels[2] = b2
+let levels[3] = b3
+let levels[4] = b4
+let levels[5] = b5
+let levels[6] = cal_end
+let off_rail = vecmax(min(levels, vin_end - levels)) / vin_end
+echo "largest TRIM or CAL level off its rail, fraction of VIN: $&off_rail"
+if off_rail gt 0.1
+  echo "Error: a TRIM or CAL bit ends more than 10% of VIN from its rail"
 end
 .endc

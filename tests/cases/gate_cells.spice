@@ -1,0 +1,5 @@
+* Two kit-style cells with their pins in the kit's SPICE order
+.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
+.ends
+.subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO
+.ends
