@@ -417,7 +417,7 @@ Supply current at the trip point, CAL high 1.93 uA  0.68 uA      5.72 uA
 The tt trip point lies between the closed-loop GATE levels at 1 uA and 50 uA (0.92 V and 1.07 V) and the
 amplifier output in calibration, so the amplifier is trimmed near the output level at which it works.
 
-ldo_cal and the co-simulation
+ldo_cal in the system benches
 -----------------------------
 
 rtl/ldo_cal.sv holds a two-stage reset synchroniser, three settle cycles, a six-cycle search from bit 5 down to bit
@@ -434,10 +434,22 @@ one settle cycle. By the sequence in the RTL as it is now, DONE rises on the ele
 which is 397 us into the calibration bench. The logic bench (Calibration logic, below) supersedes this scratch
 bench.
 
-In the system decks the logic runs through d_cosim (Icarus). One adc_bridge with a single threshold at VIN/2
-reads CMP and the buffered CLK and RST_N; a dac_bridge drives each output at the corner's VIN with 3 ns edges
-into a kit buf_2 powered from VIN. A monitor counts unknown CAL and TRIM bits, and the calibration bench prints
-the count and voids the run on any.
+The calibration bench simulates the logic as transistors. ``make rtl`` takes the flow's synthesised netlist
+(``1_2_yosys.v``, 67 cells), reads it into Yosys with the typical Liberty view and writes it as JSON, and
+``flow/gate_spice.py`` writes each instance as the kit's standard-cell subcircuit with its pins in the order of
+the kit's SPICE library (``build/logic/ldo_cal_cells.sp``, generated, not committed). netlist/ldo_logic.sp wraps
+it with the input buffers (clkbuf_1 on CLK, buf_1 on RST_N) and a buf_2 on every output, all fed from VIN
+through a 0 V meter, so the calibration bench prints the logic's own supply current beside iq_ua, which includes
+it. The bench voids a run in which DONE is low at the end or a TRIM or CAL bit ends more than 10% of VIN from
+its rail.
+
+At tt_1v80_27C (signoff sim, extracted amplifier, other blocks as schematic) the logic draws 6.25 nA after
+DONE, with the register clock gated, and iq_ua is 0.4399 uA against 0.4389 uA in the last whole run with the
+logic co-simulated, whose output buffers were already transistors. Output error (2.79 mV), start-up (416.9 us)
+and the final code (31) are unchanged. The cost is run time: ngspice's own count for one calibration run at
+tt_1v80_27C, alone on the machine, is 222 s of analysis (6,334 equations, 10,885 time points) against 75 s with
+the co-simulated logic (2,031 equations, 12,630 time points). Device evaluation, not the number of steps, sets
+it.
 
 Failures met
 ~~~~~~~~~~~~
@@ -452,16 +464,18 @@ Failures met
   (calibration runs with the extracted amplifier, signoff sim). After the hand-over VOUT overshoots to about
   1.34 V at ss_1v50_0C, because PU turns the pull-up off slowly, and the overshoot takes most of the
   start-up margin that is left.
-* With the default d_cosim output delay of 1 ns, the calibration bench printed "time reversal ... in Icarus
+* This failure, the unknown-bit monitor and the wrong image below were met while the calibration bench ran
+  the logic in co-simulation (d_cosim with Icarus), before it was simulated as transistors. With the default
+  d_cosim output delay of 1 ns, the calibration bench printed "time reversal ... in Icarus
   Shim VPI" three times at tt (on clock edges near 244 us, 290 us and 305 us) and up to 15 times in the mismatch
   samples. An output that arrived more than 1 ns after the analog step began forced the step back, and a
-  rejected retry then ended behind the time Icarus had already reached. The outputs now carry one lumped delay
+  rejected retry then ended behind the time Icarus had already reached. The outputs then got one lumped delay
   of 10 ns, about a kit flip-flop and buffer at the slow corner, which lets the output be scheduled without
   cutting the step. A 360 us scratch run printed 5 reversals at 1 ns and none at 10 ns or 30 ns, and the
   tt_1v80_27C calibration run with its eight mismatch samples printed none.
 * The first unknown-bit monitor was a dac_bridge with out_low = out_high = 0 and out_undef = 1. In a scratch
   deck it read 0 V for an unknown input, because the bridge never ramps between two equal levels. Each bit is
-  now XORed with itself first (0 when known, unknown when unknown), and the bridge has out_high = 2 V, which the
+  then XORed with itself first (0 when known, unknown when unknown), and the bridge has out_high = 2 V, which the
   XOR never drives. In the same scratch deck an unknown bit then read 1 V and a 0-to-1 change read 0 V; with a
   patched copy of the RTL that resets TRIM to unknown, the calibration deck (cut to 200 us) printed 6 unknown
   bits and its error line, and the unpatched RTL printed 0.
@@ -472,6 +486,10 @@ Failures met
   bench at tt_1v80_27C with this RTL (signoff sim, extracted amplifier, other blocks as schematic) gave
   vout_error_mv 2.79 and startup_us 416.9, the figures of the whole sign-off run before the change, with DONE
   high at the end and a final code of 31.
+* A calibration run with the logic as transistors and a 1 us or 400 ns print step (scratch copies of the tt
+  run deck) failed: the searches ended at codes 12 and 27 and VOUT did not regulate (vout_error_mv 1021),
+  while the 100 ns step gives the co-simulated figures exactly. Each took 117 s of analysis against 222 s at
+  100 ns, on a machine under load. The bench keeps the 100 ns step, and the cause was not traced.
 * ngspice's control language has no round(), and ">" inside a let is taken as an output redirect. The bench
   uses floor(x + 0.5) and gt.
 * A co-simulation image of the wrong top module (ldo_cal instead of ldo_cal_cosim) loaded without any message,
