@@ -67,18 +67,63 @@ Failures met
   deck, on the same amplifier with the earlier pass device, gave the figures that follow. The same swings made by
   the input instead of the code give -3.5 mV and +4.1 mV, so the memory is mostly in the amplifier and not in the
   DAC switching. When PRESET falls, the boost nodes are still off their rest level (RU 0.029 V after the downward
-  swing and 0.046 V after the upward one, against 0.034 V), so the boost loop carries the swing through the 15 us
-  preset. One cycle later the excursion is back within 0.6 mV of its settled value. With 8 steps the other way the
-  +0.1 step still fails (-0.3 mV) and the -0.1 step resolves (-9.4 mV), and with 4 steps or fewer both resolve. A
-  wrong decision 0.1 step from balance moves the final code by one step at most. With the extracted amplifier
+  swing and 0.046 V after the upward one, against 0.034 V), which was first read as the boost loop carrying the
+  swing through the 15 us preset. One cycle later the excursion is back within 0.6 mV of its settled value. With
+  8 steps the other way the +0.1 step still fails (-0.3 mV) and the -0.1 step resolves (-9.4 mV), and with 4 steps
+  or fewer both resolve. A wrong decision 0.1 step from balance moves the final code by one step at most. With the extracted amplifier
   (commit 6ed176a) the settled decisions give +4.2 mV and -5.2 mV, still at the right rail, and the decisions
   after the swing give -64.4 mV and +21.4 mV, a memory of about 1.5 steps after the downward swing and 0.6 step
   after the upward one. In the calibration bench with one settle cycle the search at ss_1v50_0C also started
   before the amplifier had settled, which the section on the extracted amplifier in the system benches describes.
-  Not fixed: the row comparator_after_swing is listed in ``signoff/pending``.
+  Not fixed: the row comparator_after_swing is listed in ``signoff/pending``. The section that follows shows that
+  the boost carries no current in these decisions and records three attempts at the real cause.
 * A run of the comparator deck from the supply ramp put the balance 0.05 mV (0.12 step) higher, in decisions
   180 us to 300 us after the ramp began, than a run from the settled operating point. The calibration made its
   first search decisions in that window while the search followed a single settle cycle.
+
+Comparator memory after a swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Written waveforms of the comparator deck at ss_1v50_0C on the schematic (commit 6a11e5f) show that the boost is
+never on in these decisions. Through the swing and the preset XMBU1 carries at most 27 fA and XMBD1 nothing
+measurable. At rest the sink at RU exceeds its source by about 30% and the source at RD exceeds its sink by about
+50%, while the decision 16 steps away moves each input-pair load by only about 10% (5.77 nA and 4.76 nA a unit
+against 5.31 nA). RU and RD do drift (0.02 V to 0.06 V and 1.46 V to 1.48 V), but their memory cannot reach OUT.
+The memory is in the mirror nodes, which carry 21 nA (DP, DN) and 61 nA (PU) at this corner under large gates.
+PU settles with a time constant of about 3.3 us and DN of about 2 us, and DP has a tail of 10 us or more. At the
+end of the preset after the decision at code 48, the pull-up is 0.28 nA low and the pull-down 0.13 nA high,
+against 0.07 nA to 0.09 nA of output current from the 0.1 step input, so CMP takes the previous decision's side.
+
+A lower loop gain of the boost, a larger rest offset at RU and RD, a reset switch on RU and RD, or more current in
+the boost reference branches cannot change a current that is already zero, so the three attempts shorten the
+mirror units instead. Each keeps W/L and the unit count, so the currents and bias points stay where they are and
+only the gate area falls. The PMOS change covers every PMOS unit of the PU mirror and the boost (XMPD, XMPO,
+XMRUP, XMRDP, XMRDD, XMBD), because the boost copies must stay identical unit cells. Each attempt was a scratch
+copy of the amplifier netlist, run with `signoff sim` on the schematic of commit 6a11e5f, and each figure comes
+from a single run of the nominal sample. SENSE gives the excursion after the swing for the +0.1 and -0.1 step,
+which must be positive and negative. The after and settled columns are cmp_error_after_v and cmp_error_v at
+ss_1v50_0C, iq_ua is at tt_1v80_27C, pm_deg is the worst of codes 0, 32 and 63 at ff_1v95_70C and 1 uA, and
+settle_us is at ss_1v50_0C. The last column is the untrimmed offset sigma scaled by area from the table under
+Untrimmed offset, an estimate that was not simulated.
+
+====================================== ============ ======== ======== ===== ======= ========= =========
+Mirror units                           SENSE, mV    after    settled  iq_ua pm_deg  settle_us sigma, mV
+====================================== ============ ======== ======== ===== ======= ========= =========
+As drawn: PMOS 4 x 8 um, NMOS 2 x 8 um -7.84/+3.39  1.5 V    0.0002 V 0.439 55.2    34.6 us   1.17
+1. PMOS 2 x 4 um                       +4.24/-0.82  0.0001 V 0.0002 V 0.439 58.8    35.8 us   1.41
+2. PMOS 4 x 4 um                       +3.53/-0.05  1.5 V    0.0002 V 0.439 not run not run   1.26
+3. PMOS 2 x 4 um, NMOS 1 x 4 um        +7.79/-11.69 0.0002 V 0.0002 V 0.436 65.5    36.1 us   2.05
+====================================== ============ ======== ======== ===== ======= ========= =========
+
+Attempt 1 meets comparator_after_swing on the schematic without breaking any row that was run, but its -0.1 step
+resolves by only 0.8 mV of SENSE, while the extracted amplifier had two to four times the schematic's memory.
+Attempt 2, with half the area of the PMOS units, fixes the +0.1 step and leaves the -0.1 step at the trip point,
+where CMP falls on the wrong rail. Attempt 3 removes the memory, since each decision after the swing is within
+0.6 mV of the settled one, and it gains 10 degrees of phase margin. Its cost is matching. At 3 sigma the
+estimated drift across the temperature swing with the 1 mV static budget gives 2.6 mV of residual offset for
+attempt 3 and 2.1 mV for attempt 1, against the specification's 2 mV and 1.9 mV as drawn. None of the attempts
+is in the netlist, because the layout must be redrawn for any of them. The offset and trim_drift benches with
+mismatch samples, the model at 3 sigma, and the comparator bench on an extracted layout were not run for them.
 
 Margin at the corners
 ---------------------
