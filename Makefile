@@ -2,6 +2,8 @@
 
 PDK_ROOT ?= /opt/pdk
 CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+COSIM_RTL := rtl/ldo_cal_cosim.sv rtl/ldo_cal.sv
+IVERILOG_FLAGS := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
 GDS := build/gds/ldo_erramp.gds
 
@@ -14,7 +16,15 @@ LOGIC_CELLS := build/logic/ldo_cal_cells.sp
 
 all: rtl layout
 
-rtl: synth $(LOGIC_CELLS)
+rtl: synth $(LOGIC_CELLS) build/ldo_cal.vvp
+
+# Compile the co-simulation image
+# The kit models go in as libraries, so only the cells the logic uses are elaborated.
+build/ldo_cal.vvp: $(COSIM_RTL)
+	@mkdir -p build
+	@echo "compiling $@"
+	iverilog $(IVERILOG_FLAGS) -s ldo_cal_cosim -o $@ $(COSIM_RTL) \
+		-l $(CELL_LIBRARY)/verilog/primitives.v -l $(CELL_LIBRARY)/verilog/sky130_fd_sc_hd.v
 
 # Synthesise the logic for sky130hd
 # The gate-level netlist stays at LOGIC_NETLIST, where the flow script and the transistor view of

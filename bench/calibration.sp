@@ -80,14 +80,17 @@ let code = (b0 gt vhalf) + 2 * (b1 gt vhalf) + 4 * (b2 gt vhalf) + 8 * (b3 gt vh
 echo "final trim code: $&code"
 
 * check that the logic finished
-* A search that never ended leaves DONE low, and a bit driven from both sides sits between the
-* rails, so either one voids the run.
+* A search that never ended leaves DONE low, a flop that missed its edge can leave CAL high, and a
+* bit driven from both sides sits between the rails, so each one voids the run.
 meas tran done_end find v(DONE) at=1000u
 meas tran cal_end find v(CAL) at=1000u
 let done_high = done_end gt vhalf
 echo "DONE at the end of the run: $&done_high"
 if done_high eq 0
   echo "Error: DONE is low at the end of the run, so the calibration logic did not finish"
+end
+if cal_end gt vhalf
+  echo "Error: CAL is still high at the end of the run, so the loop never closed"
 end
 let levels = vector(7)
 let levels[0] = b0

@@ -534,7 +534,9 @@ Failures met
 * A calibration run with the logic as transistors and a 1 us or 400 ns print step (scratch copies of the tt
   run deck) failed: the searches ended at codes 12 and 27 and VOUT did not regulate (vout_error_mv 1021),
   while the 100 ns step gives the co-simulated figures exactly. Each took 117 s of analysis against 222 s at
-  100 ns, on a machine under load. The bench keeps the 100 ns step, and the cause was not traced.
+  100 ns, on a machine under load. In the 400 ns run DONE rose on time but the CAL flop (a dfstp_1) kept its
+  state, so the loop never closed: with steps that long a flop can miss its clock edge. The bench keeps the
+  100 ns step, and it now also voids a run that ends with CAL high.
 * ngspice's control language has no round(), and ">" inside a let is taken as an output redirect. The bench
   uses floor(x + 0.5) and gt.
 * A co-simulation image of the wrong top module (ldo_cal instead of ldo_cal_cosim) loaded without any message,

@@ -85,9 +85,10 @@ other blocks must absorb that charge. The INN switches themselves break before t
 
 ## Use
 
-You need ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, GNU make, Magic, Netgen and
-KLayout, Python 3 with the packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
-project's sign-off tool.
+You need ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, GNU make, Magic, Netgen and KLayout, Python 3 with the packages in
+`requirements.txt`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The datasheet,
+a user guide to the IP, is in the Datasheet document (`doc/datasheet.rst`).
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in `signoff/pending`.
 
@@ -125,9 +126,10 @@ every bench's share.
 |---|---|
 | netlist/ | one SPICE subcircuit a block, and ldo_top, which joins them |
 | rtl/ | the calibration logic and its co-simulation wrapper |
+| model/ | the Python model of the calibration, its command bench and the mismatch-seed draw |
 | bench/ | ngspice testbenches, and the calibration logic's SystemVerilog testbenches and their command |
-| flow/ | the ORFS configuration and constraints of the calibration logic, and the flow script |
+| flow/ | the ORFS configuration and constraints of the calibration logic, the flow script, and the script that writes the synthesised netlist as kit cells in SPICE |
 | layout/ | the klayout.db script that draws ldo_erramp, and the script that renders its picture |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
-| doc/ | design review table, design notes, the crossings, the run times and the layout picture |
+| doc/ | datasheet, design review table, design notes, the crossings, the run times, the plots and their scripts (doc/plots/) |
 | tests/ | the project's own tests, with cases/ and fixtures/ |
