@@ -7,7 +7,7 @@ IVERILOG_FLAGS := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
 GDS := build/gds/ldo_erramp.gds
 
-.PHONY: all rtl layout png test clean crossings
+.PHONY: all rtl layout png test clean crossings model-seeds model-check
 
 all: rtl layout
 
@@ -43,6 +43,15 @@ test: all
 crossings: all
 	@status=0; signoff run bench/crossings.toml --only spec -j 2 || status=$$?; \
 	cat build/signoff/crossings/spec/table.md; exit $$status
+
+# Draw 10,000 mismatch seeds through the model for the datasheet
+# The block figures come from the run recorded in model/block_parameters.json.
+model-seeds:
+	python3 -m model.seeds
+
+# Predict the output error of the recorded sample with the divider as drawn, without simulation
+model-check:
+	python3 -m model.ldo_model check
 
 clean:
 	rm -rf build
