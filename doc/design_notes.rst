@@ -499,3 +499,160 @@ Operating points
   20 us, about 0.5 s. Its residual offsets agreed within 0.02 uV, and every SENSE level of the search within
   6 uV, with the solutions that dynamic gmin stepping found for the same states (scratch copies of the tt run).
   A run takes 11 s to 14 s. Gmin stepping itself is not used, for the reason given above.
+
+Model
+-----
+
+The model (model/ldo_model.py) predicts the calibrated output error of one part from a few block figures. The
+untrimmed offset is INN less REF in closed loop at code 32 and 50 uA. Bit k of the trim removes its weight w_k
+from that offset, and the code is offset binary, so the offset left at code c is the untrimmed offset less the
+sum of w_k times the change of bit k from code 32. The search runs as the logic does: from bit 5 down, a trial
+bit is kept while the offset left at the trial code is positive, because OUT is then above the sense trip point
+and CMP is low. It ends on the highest code that leaves a positive offset, so the quantisation residual lies
+between zero and one step. VOUT follows INN divided by the feedback ratio. The load and line terms are the lowest
+and highest VOUT in the 1 uA window and in the window after VIN moves to the far end of its range, each against
+VOUT at 50 uA, at code 32 and with the same timing as the calibration bench. The output error is the largest
+deviation from 1.2 V in the three windows after the trim is applied.
+
+The divider ratio is read from netlist/ldo_divider.sp: the model traces each leg's chain of res_xhigh_po segments
+from VOUT to FB and from FB to VSS and takes each segment's body resistance from the kit's equation. Its mismatch
+comes from the kit's body coefficient (sw_mm_sky130_fd_pr__res_xhigh_po, 4.64% um), drawn for every segment on
+its own. For 12 segments of 0.35 um by 357 um a leg the ratio's sigma is 4.24e-4, or 1.02 mV at VOUT.
+
+The trim follows n Vt, so the bit weights scale with absolute temperature while the threshold mismatch is held
+constant. The drift figure searches at one end of 0 C to 70 C and applies the code at the other, in both
+directions, and keeps the larger residual.
+
+The output noise is integrated from the .noise spectrum of VOUT, with the resistors' noise on (`set
+enable_noisy_r` in the configuration), in closed loop at code 32 and 1 uA. Between two points of the spectrum
+the power density is taken as a power law, which is exact for white and 1/f noise. The band is 10 Hz to 100 kHz.
+The bench also integrates the whole sweep (1 Hz to 1 MHz) and stops when that differs from ngspice's own total by
+more than 2%. The noise is reported beside the output error and is not added to it, since ngspice's devices are
+silent in the transient that the model is compared with.
+
+Model bench
+~~~~~~~~~~~
+
+The model bench is a command bench (`python3 -m model.bench`) that lists the six blocks. At each corner and
+sample it writes four decks into its run folder, each with signoff's header and cell netlist, and runs them in
+turn with one ngspice process.
+
+=========== ============================================================================ ================
+Deck        What it gives                                                                Time a run
+=========== ============================================================================ ================
+codes       untrimmed offset, divider ratio, and the offset at codes 33, 34, 36, 40, 48   21 s to 29 s
+            and 31, 120 us each, averaged over the last 20 us
+regulation  VOUT at 50 uA, then the 1 uA window, then the far-supply window              11 s to 16 s
+noise       output noise spectrum                                                        4 s to 7 s
+calibration bench/calibration.sp, read as it stands                                      67 s to 94 s
+=========== ============================================================================ ================
+
+Each model deck has one optran operating point and then one analysis, and holds the calibration deck's instances
+in its order (xload, then xdut), taken from the calibration deck itself, with bench sources in place of the logic.
+The kit draws mismatch per instance in that order, so both decks simulate the same part. The calibration deck is
+read with its includes, the blocks that the cell netlist already holds are left out, $ROOT becomes the project
+root, and the Icarus image is linked into the run folder, as signoff does for a plain deck. Kit standard cells
+that the cell netlist does not hold come from the kit's library. The bench stops with a non-zero exit on any
+ngspice error, a failed measure or a missing figure.
+
+The bench prints gap_mv (the model's output error less the transistors', as a magnitude), predicted_error_mv,
+transistor_error_mv, and the predicted trim code beside the code that the calibration found. It also prints the
+untrimmed offset that the calibration implies (its residual at 50 uA plus the trim of its code, with the model's
+weights) beside the one from the codes deck. A run takes about 2 minutes on a shared machine, most of it the
+calibration deck, so the row's 12 runs add about 26 core-minutes to CI.
+
+Agreement
+~~~~~~~~~
+
+The row model_agreement (4 samples at each of three corners) met its 3 mV limit in one run of `signoff sim
+signoff/ldo.toml model --corner tt_1v80_27C,ss_1v50_0C,ff_1v95_70C --samples 4 -j 2`, which took 11 min 44 s
+with two simulations at a time, on the extracted ldo_erramp with the other blocks as schematic. Untrimmed is the
+codes deck's offset and Implied the untrimmed offset that the same sample's calibration implies, Code the
+predicted trim code and Found the one that the calibration found. Model and Transist. are the output errors.
+The offsets, errors and gaps are in mV.
+
+==================== ========== ============ ====== ====== ========= ========= ======
+Corner, sample       Untrimmed  Implied      Code   Found  Model     Transist. Gap
+==================== ========== ============ ====== ====== ========= ========= ======
+tt_1v80_27C 1        2.353      2.328        37     37     1.56      2.61      1.06
+tt_1v80_27C 2        -1.073     -1.141       29     29     3.11      2.94      0.17
+tt_1v80_27C 3        -1.913     -1.980       27     27     2.90      3.24      0.34
+tt_1v80_27C 4        0.389      0.347        32     32     2.88      3.69      0.81
+ss_1v50_0C 1         2.099      1.979        36     36     3.07      1.70      1.36
+ss_1v50_0C 2         -1.295     -1.499       29     29     2.74      3.41      0.67
+ss_1v50_0C 3         -2.130     -2.373       27     27     3.07      3.37      0.31
+ss_1v50_0C 4         0.161      -0.039       32     31     2.94      1.71      1.22
+ff_1v95_70C 1        2.457      2.459        37     37     2.01      3.03      1.02
+ff_1v95_70C 2        -0.956     -0.979       30     29     2.87      3.82      0.95
+ff_1v95_70C 3        -1.788     -1.811       27     27     3.78      4.25      0.47
+ff_1v95_70C 4        0.517      0.516        33     33     2.66      3.48      0.82
+==================== ========== ============ ====== ====== ========= ========= ======
+
+The untrimmed offsets agree within 0.07 mV at tt_1v80_27C and ff_1v95_70C and within 0.24 mV at ss_1v50_0C,
+against 1.04 mV of sample-to-sample sigma, so the decks and the calibration simulate the same part. The offset
+bench's samples 1 and 2 at tt_1v80_27C (2.354 mV and -1.073 mV) equal the codes deck's, since that bench has the
+same instance order. Two predicted codes are one step off, both on parts whose offset lies near a code boundary.
+
+Seeds for the datasheet
+~~~~~~~~~~~~~~~~~~~~~~~
+
+`make model-seeds` (model/seeds.py) draws 10,000 parts from a fixed seed and writes its figures to
+build/model_seeds.json and the histogram below to doc/model_output_error.png. The block figures come from the
+record in model/block_parameters.json: one run of the model bench at tt_1v80_27C with mismatch off (the tt
+header with MC_MM_SWITCH=0), on the extracted ldo_erramp and the other blocks as schematic. That run found code
+31 on the transistors and predicted 31, with a gap of 0.03 mV. The sigmas are drawn as follows:
+
+* Untrimmed offset: the record's -0.10 mV as the mean, with the sigma of 30 samples of the offset bench at
+  tt_1v80_27C (1.04 mV, `signoff sim signoff/ldo.toml offset --corner tt_1v80_27C --samples 30`).
+* Trim DAC: each of the 63 units with the kit's nfet_01v8 threshold coefficient (3.356 mV um) over its 26 um2,
+  turned into current with a slope factor of 1.3 (1.96%), on the record's mean step.
+* Divider: every segment with the kit's body coefficient, as above.
+
+The load and line terms are the record's. The figures come from the model:
+
+=================================================== ==========================
+Figure (10,000 draws)                               Model
+=================================================== ==========================
+Output error, mean and sigma                        2.64 mV, 0.85 mV
+Output error that 99.73% of draws stay below        5.45 mV
+Largest output error                                6.60 mV
+Yield against 15 mV                                 100% (no draw above 15 mV)
+Residual offset after the swing, 99.73% (3 sigma)   1.17 mV
+Largest residual offset after the swing             1.43 mV
+Residual offset at the trim temperature, 99.73%     0.53 mV
+Trim codes found                                    23 to 40
+Output noise, 10 Hz to 100 kHz, 1 uA (the record)   133 uV rms
+=================================================== ==========================
+
+The residual after the swing stays below the specification's 2 mV at 3 sigma. The lowest errors sit near
+1.3 mV because the far-supply window alone adds 1.1 mV to 2.2 mV at tt.
+
+.. image:: model_output_error.png
+
+Planted divider fault
+~~~~~~~~~~~~~~~~~~~~~
+
+tests/faults/divider_short.patch drops the last segment of the lower leg, so the ratio is 11/23. In
+`signoff run signoff/ldo.toml --only faults -j 2` the patched copy gave 57.18 mV on function_typical at
+tt_1v80_27C, against 2.79 mV on the clean copy, and `make model-check` predicted 57.34 mV and failed with
+"model check failed", against 2.76 mV and a pass on the clean copy. That run was stopped while it reran the clean
+copy's other rows, so it gave no verdict of its own.
+
+Failures met
+~~~~~~~~~~~~
+
+* The first codes deck stepped the code from 48 to 0 to find bit 5, held each code 80 us, and went on to the
+  load and line windows in the same transient. After the step to code 0 the offset still moved by about
+  0.03 mV every 10 us at the end of its 80 us, and VOUT back at code 32 sat 0.96 mV below its operating-point
+  level 100 us later, because VOUT relaxes with the upper leg and its capacitor (31.6 MOhm and 2.5 pF, about
+  80 us) after every step. Bit 5 read about 0.2 mV off, the model predicted code 30 where the transistors found
+  29 (tt_1v80_27C sample 2), and the load and line windows started from a moving VOUT. The codes deck now steps
+  to code 31 (no step of more than 17 codes) and holds each code 120 us, and the load and line windows have a
+  deck of their own that starts from a settled operating point.
+* Most of the gap that is left comes from the calibration run. Its 50 uA window (600 us to 650 us) lies about
+  200 us after the loop closes, and VOUT is still moving there: -0.91 mV at 550 us, -0.16 mV at 600 us and
+  +0.23 mV at 649 us against 1.2 V at tt_1v80_27C sample 1 (the bench's calibration deck rerun with its
+  waveform written), while INN less REF moved by 0.07 mV. The 1 uA and far-supply windows start from there.
+  The model's windows start from a settled operating point, so they leave that tail out. The untrimmed offset
+  that the calibration implies differs from the codes deck's by up to 0.24 mV at ss_1v50_0C, which is the
+  amplifier's level in calibration against its level in closed loop.

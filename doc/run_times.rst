@@ -28,6 +28,13 @@ comparator  1    40 s           0.7          ss_1v50_0C
 psrr        1    4 s            0.1          tt_1v80_27C
 =========== ==== ============== ============ =====================================================================
 
+The model bench and the divider faults came after that run, so they are not in its total. Timed with `signoff sim`
+on a shared machine, one model run takes 108 s to 140 s: its codes deck 21 s to 29 s, its regulation deck 11 s to
+16 s, its noise deck 4 s to 7 s and the calibration deck 67 s to 94 s. The row model_agreement runs it 12 times
+(4 samples at each of 3 corners), about 26 core-minutes. The fault divider_short reruns function_typical on the
+patched copy (one calibration run at tt_1v80_27C) and divider_short_model runs `make model-check`, which takes
+under a second.
+
 signoff/ldo_erramp.toml
 -----------------------
 

@@ -8,8 +8,6 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 from model import ldo_model
 from model.ldo_model import BITS, NO_TRIM
 
