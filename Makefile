@@ -12,7 +12,7 @@ ORFS = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=
 LOGIC_NETLIST := build/flow/results/sky130hd/ldo_cal/base/1_2_yosys.v
 LOGIC_CELLS := build/logic/ldo_cal_cells.sp
 
-.PHONY: all rtl synth layout png plots test clean crossings
+.PHONY: all rtl synth layout png plots test clean crossings model-seeds model-check
 
 all: rtl layout
 
@@ -91,6 +91,15 @@ test: all
 crossings: all
 	@status=0; signoff run bench/crossings.toml --only spec -j 2 || status=$$?; \
 	cat build/signoff/crossings/spec/table.md; exit $$status
+
+# Draw 10,000 mismatch seeds through the model for the datasheet
+# The block figures come from the run recorded in model/block_parameters.json.
+model-seeds:
+	python3 -m model.seeds
+
+# Predict the output error of the recorded sample with the divider as drawn, without simulation
+model-check:
+	python3 -m model.ldo_model check
 
 clean:
 	rm -rf build

@@ -32,6 +32,13 @@ The logic and flow benches came after this run, and no CI run has timed them yet
 the logic bench took 7 s, and the flow bench 66 s to 80 s with two OpenROAD threads, of which the flow itself
 took 63 s to 77 s. The planted search_sign fault has not been timed.
 
+The model bench and the divider faults came after that run, so they are not in its total. Timed with `signoff sim`
+on a shared machine, one model run takes 108 s to 140 s: its codes deck 21 s to 29 s, its regulation deck 11 s to
+16 s, its noise deck 4 s to 7 s and the calibration deck 67 s to 94 s. The row model_agreement runs it 12 times
+(4 samples at each of 3 corners), about 26 core-minutes. The fault divider_short reruns function_typical on the
+patched copy (one calibration run at tt_1v80_27C) and divider_short_model runs `make model-check`, which takes
+under a second.
+
 signoff/ldo_erramp.toml
 -----------------------
 
