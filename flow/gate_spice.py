@@ -53,9 +53,13 @@ def direction(design, kind, pin):
     return ports.get(pin, {}).get("direction")
 
 
-def convert(design, top, kit_pins, subckt, renames):
+def convert(design, top, kit_pins, subckt, renames, pins=None):
     module = design["modules"][top]
     nets, order = net_names(module, renames)
+    if pins is not None:
+        if sorted(pins) != sorted(order):
+            raise ValueError(f"the pins {' '.join(pins)} are not the ports of {top}: {' '.join(order)}")
+        order = list(pins)
 
     def net(bit):
         if isinstance(bit, str):
@@ -100,13 +104,14 @@ def main():
     parser.add_argument("--top", default="ldo_cal")
     parser.add_argument("--subckt", default="ldo_cal_cells")
     parser.add_argument("--rename", action="append", default=[], metavar="OLD=NEW")
+    parser.add_argument("--pins", nargs="+", help="the subcircuit's pins after VIN and VSS, in order")
     arguments = parser.parse_args()
 
     renames = dict(item.split("=", 1) for item in arguments.rename)
     try:
         design = json.loads(arguments.json.read_text())
         kit_pins = cell_pins(arguments.spice.read_text())
-        lines = convert(design, arguments.top, kit_pins, arguments.subckt, renames)
+        lines = convert(design, arguments.top, kit_pins, arguments.subckt, renames, arguments.pins)
     except (OSError, KeyError, ValueError) as error:
         sys.exit(f"gate_spice: {error}")
 

@@ -22,7 +22,8 @@ module ldo_cal (
     logic [5:0] trial;
     logic [1:0] settle;
     logic       preset_enable;
-    logic       preset_clock;
+    logic       preset_rise;
+    logic       preset_fall;
 
     // Gate the register clock after the search
     sky130_fd_sc_hd__dlclkp_1 register_gate (
@@ -66,21 +67,23 @@ module ldo_cal (
     end
 
     // Preset SENSE in the high half of each search cycle
-    // A second clock gate makes PRESET, so it cannot glitch: its latch holds the
-    // enable through the high phase, and the enable drops before the last decision.
+    // PRESET is the XOR of a flop toggled on the rising edge and one that follows it on the falling
+    // edge, so it cannot glitch. Launched by flops on the register clock, it reaches the sense stage
+    // only after every flop has sampled CMP on that edge. PRESET from a clock gate rose ahead of the
+    // flops' clock tree, and the sense stage then pulled CMP low inside their hold window.
     assign preset_enable = reset_n & ~DONE & ~trial[0];
 
-    sky130_fd_sc_hd__dlclkp_1 preset_gate (
-        .GCLK (preset_clock),
-        .GATE (preset_enable),
-        .CLK  (gated_clock)
-    );
+    always_ff @(posedge gated_clock or negedge reset_n) begin
+        if (!reset_n)           preset_rise <= 1'b0;
+        else if (preset_enable) preset_rise <= ~preset_rise;
+    end
 
-    // Hold PRESET low in reset
-    // Both gates' latches hold an unknown level while CLK is high at power-up, until CLK first
-    // falls. reset_n rises only in a high phase whose PRESET pulse is already suppressed, so the
-    // gating adds no glitch.
-    assign PRESET = preset_clock & reset_n;
+    always_ff @(negedge gated_clock or negedge reset_n) begin
+        if (!reset_n) preset_fall <= 1'b0;
+        else          preset_fall <= preset_rise;
+    end
+
+    assign PRESET = preset_rise ^ preset_fall;
 
 endmodule
 

@@ -42,6 +42,16 @@ def test_bus_rename():
     assert lines[0] == ".subckt pair_cells VIN VSS A B T1 T0"
 
 
+def test_pins_in_given_order():
+    lines = gate_spice.convert(design(), "pair", kit_pins(), "pair_cells", {}, ["Y0", "Y1", "B", "A"])
+    assert lines[0] == ".subckt pair_cells VIN VSS Y0 Y1 B A"
+
+
+def test_pins_unlike_ports_fail():
+    with pytest.raises(ValueError, match="not the ports"):
+        gate_spice.convert(design(), "pair", kit_pins(), "pair_cells", {}, ["A", "B", "Y0"])
+
+
 def test_unconnected_input_fails():
     broken = copy.deepcopy(design())
     del broken["modules"]["pair"]["cells"]["gate"]["connections"]["B"]

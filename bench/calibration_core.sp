@@ -1,0 +1,115 @@
+* Calibration and start-up, sources, instances and measures
+* The including deck gives ldo_top, the load and one view of ldo_logic.
+
+.param vdd=1.8
+.param vfar={vdd < 1.725 ? 1.95 : 1.5}
+.param tclk=30.517578u
+.param trelease={2*tclk + 0.3u}
+.param istartup=50u
+
+* supply: 50 us ramp, moved to the far end of its range at 850 us
+vin VIN 0 pwl(0 0 50u {vdd} 850u {vdd} 860u {vfar})
+
+* reference through its output impedance
+vref0 VREF0 0 0.6
+rref VREF0 VREF 100k
+cref VREF 0 1p
+
+* 32.768 kHz clock, 100 ns edges
+vclk CLK0 0 pulse(0 {vdd} 0 100n 100n {tclk/2 - 100n} {tclk})
+rclk CLK0 CLK 1k
+
+* reset released just after a clock rising edge
+vrst RST0 0 pwl(0 0 {trelease} 0 {trelease + 100n} {vdd})
+rrst RST0 RST_N 1k
+
+* load: istartup through start-up, 1 uA from 650 us
+iload 0 IREF pwl(0 {istartup} 650u {istartup} 650.1u 1u)
+xload VOUT 0 IREF ldo_load
+
+xdut VIN 0 VREF VOUT CAL PRESET CMP T0 T1 T2 T3 T4 T5 ldo_top
+
+xlogic VIN 0 CLK RST_N CMP T0 T1 T2 T3 T4 T5 CAL PRESET DONE ldo_logic
+
+.control
+save v(VIN) v(VOUT) v(VREF) v(xdut.inn) i(vin) i(v.xload.vmeter) i(v.xlogic.vmeter) v(CAL) v(DONE) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(xlogic.unknown)
+tran 100n 1000u
+
+* start-up: last entry into the 15 mV band before the load step
+let err = abs(v(VOUT) - 1.2)
+meas tran t_band when err=0.015 cross=last from=50u to=650u
+
+* error windows: 50 uA, 1 uA, 1 uA at the far supply
+meas tran err_heavy max err from=600u to=650u
+meas tran err_light max err from=750u to=850u
+meas tran err_far max err from=950u to=1000u
+
+* residual input offset in closed loop
+let vin_diff = v(xdut.inn) - v(VREF)
+meas tran os_heavy avg vin_diff from=600u to=650u
+meas tran os_light avg vin_diff from=750u to=850u
+
+* idle supply current less the load
+meas tran i_supply avg i(vin) from=750u to=850u
+meas tran i_load avg i(v.xload.vmeter) from=750u to=850u
+meas tran i_logic avg i(v.xlogic.vmeter) from=750u to=850u
+
+let startup_us = (t_band - 50u) * 1e6
+let vout_error_mv = 1000 * max(max(err_heavy, err_light), err_far)
+let offset_residual_mv = 1000 * max(abs(os_heavy), abs(os_light))
+let iq_ua = (-i_supply - i_load) * 1e6
+echo "vout_error_mv = $&vout_error_mv"
+echo "offset_residual_mv = $&offset_residual_mv"
+echo "iq_ua = $&iq_ua"
+echo "startup_us = $&startup_us"
+let logic_na = i_logic * 1e9
+echo "supply current of ldo_logic, included in iq_ua: $&logic_na nA"
+
+* final trim code, read from the drivers of the DAC switches
+meas tran b0 find v(T0) at=1000u
+meas tran b1 find v(T1) at=1000u
+meas tran b2 find v(T2) at=1000u
+meas tran b3 find v(T3) at=1000u
+meas tran b4 find v(T4) at=1000u
+meas tran b5 find v(T5) at=1000u
+meas tran vin_end find v(VIN) at=1000u
+let vhalf = 0.5 * vin_end
+let code = (b0 gt vhalf) + 2 * (b1 gt vhalf) + 4 * (b2 gt vhalf) + 8 * (b3 gt vhalf) + 16 * (b4 gt vhalf) + 32 * (b5 gt vhalf)
+echo "final trim code: $&code"
+
+* unknown TRIM or CAL bits once VIN is up; any one voids the run
+meas tran unknown_max max v(xlogic.unknown) from=50u to=1000u
+let unknown_bits = floor(unknown_max + 0.5)
+echo "unknown TRIM or CAL bits after the ramp: $&unknown_bits"
+if unknown_bits gt 0
+  echo "Error: $&unknown_bits TRIM or CAL bits unknown after the ramp"
+end
+
+* check that the logic finished
+* A search that never ended leaves DONE low, and so does a co-simulation image that failed to load,
+* which only warns. A flop that missed its edge can leave CAL high, and a bit driven from both sides
+* sits between the rails. Each one voids the run.
+meas tran done_end find v(DONE) at=1000u
+meas tran cal_end find v(CAL) at=1000u
+let done_high = done_end gt vhalf
+echo "DONE at the end of the run: $&done_high"
+if done_high eq 0
+  echo "Error: DONE is low at the end of the run, so the calibration logic did not finish"
+end
+if cal_end gt vhalf
+  echo "Error: CAL is still high at the end of the run, so the loop never closed"
+end
+let levels = vector(7)
+let levels[0] = b0
+let levels[1] = b1
+let levels[2] = b2
+let levels[3] = b3
+let levels[4] = b4
+let levels[5] = b5
+let levels[6] = cal_end
+let off_rail = vecmax(min(levels, vin_end - levels)) / vin_end
+echo "largest TRIM or CAL level off its rail, fraction of VIN: $&off_rail"
+if off_rail gt 0.1
+  echo "Error: a TRIM or CAL bit ends more than 10% of VIN from its rail"
+end
+.endc
