@@ -10,7 +10,6 @@ GDS := build/gds/ldo_erramp.gds
 # Stock ORFS flow of the calibration logic
 ORFS = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow
 LOGIC_NETLIST := build/flow/results/sky130hd/ldo_cal/base/1_2_yosys.v
-LOGIC_ROUTED := build/flow/results/sky130hd/ldo_cal/base/6_final.v
 LOGIC_CELLS := build/logic/ldo_cal_cells.sp
 
 .PHONY: all rtl synth layout png plots test clean crossings model-seeds model-check
@@ -36,19 +35,13 @@ $(LOGIC_NETLIST): rtl/ldo_cal.sv flow/config.mk flow/constraint.sdc
 	@echo "synthesising $@"
 	$(ORFS) synth
 
-# Place and route the logic
-# The routed netlist carries the clock tree and the hold buffers, which the transistor view needs.
-$(LOGIC_ROUTED): $(LOGIC_NETLIST)
-	@echo "placing and routing $@"
-	$(ORFS) finish
-
-# Write the routed netlist as kit cells in SPICE
-# The calibration_cells bench simulates the logic as these cells' transistors, powered from VIN.
-$(LOGIC_CELLS): $(LOGIC_ROUTED) flow/gate_spice.py
+# Write the synthesised netlist as kit cells in SPICE
+# The calibration_cells deck simulates the logic as these cells' transistors, powered from VIN.
+$(LOGIC_CELLS): $(LOGIC_NETLIST) flow/gate_spice.py
 	@mkdir -p $(@D)
 	@echo "writing $@"
 	yosys -q -p "read_liberty -lib $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; \
-		read_verilog $(LOGIC_ROUTED); hierarchy -top ldo_cal; write_json $(@D)/ldo_cal.json"
+		read_verilog $(LOGIC_NETLIST); hierarchy -top ldo_cal; write_json $(@D)/ldo_cal.json"
 	python3 flow/gate_spice.py $(@D)/ldo_cal.json $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@ \
 		$(foreach bit,0 1 2 3 4 5,--rename TRIM$(bit)=T$(bit)) \
 		--pins CLK RST_N CMP T5 T4 T3 T2 T1 T0 CAL PRESET DONE
@@ -78,7 +71,7 @@ plots: $(PLOTS)
 # Keep the plots serial under make -j, so no more than one bench runs at a time
 .NOTPARALLEL: plots
 
-doc/calibration.png: doc/plots/calibration.py bench/calibration.sp $(LOGIC_CELLS) $(PLOT_INPUTS)
+doc/calibration.png: doc/plots/calibration.py bench/calibration.sp bench/calibration_core.sp build/ldo_cal.vvp $(PLOT_INPUTS)
 	python3 doc/plots/calibration.py
 
 doc/load_step.png: doc/plots/load_step.py bench/load_step.sp $(PLOT_INPUTS)

@@ -468,9 +468,9 @@ ldo_cal in the system benches
 rtl/ldo_cal.sv holds a two-stage reset synchroniser, three settle cycles, a six-cycle search from bit 5 down to bit
 0, and the last cycle that drops CAL and raises DONE. The trim code is offset binary and starts at 32. A trial bit
 is kept when CMP is low (the amplifier output above the trip point), since a higher code moves the output down.
-A kit clock gate (sky130_fd_sc_hd__dlclkp_1) stops the register clock once DONE is high, and a second one makes
-PRESET from the gated clock, so PRESET is high in the high half of the settle cycles and of each search cycle and
-cannot glitch. PRESET is ANDed with the synchronised reset, which holds it low in reset.
+A kit clock gate (sky130_fd_sc_hd__dlclkp_1) stops the register clock once DONE is high. PRESET is the XOR of a
+flop toggled on the rising edge of the gated clock and one that follows it on the falling edge, so it is high in
+the high half of the settle cycles and of each search cycle, cannot glitch, and is low in reset.
 
 A scratch Icarus bench ran the search against a comparator model (CMP high while the code is above a target) for
 every target from 0 to 63, with RST_N released 0.3 us after a rising edge: the final code equalled the target in
@@ -479,22 +479,66 @@ one settle cycle. By the sequence in the RTL as it is now, DONE rises on the ele
 which is 397 us into the calibration bench. The logic bench (Calibration logic, below) supersedes this scratch
 bench.
 
-The calibration bench simulates the logic as transistors. ``make rtl`` takes the flow's synthesised netlist
-(``1_2_yosys.v``, 67 cells), reads it into Yosys with the typical Liberty view and writes it as JSON, and
-``flow/gate_spice.py`` writes each instance as the kit's standard-cell subcircuit with its pins in the order of
-the kit's SPICE library (``build/logic/ldo_cal_cells.sp``, generated, not committed). netlist/ldo_logic.sp wraps
-it with the input buffers (clkbuf_1 on CLK, buf_1 on RST_N) and a buf_2 on every output, all fed from VIN
-through a 0 V meter, so the calibration bench prints the logic's own supply current beside iq_ua, which includes
-it. The bench voids a run in which DONE is low at the end or a TRIM or CAL bit ends more than 10% of VIN from
-its rail.
+In the calibration bench the logic runs through d_cosim (Icarus), as netlist/ldo_logic.sp describes. One
+adc_bridge with a single threshold at VIN/2 reads CMP and the buffered CLK and RST_N; a dac_bridge drives each
+output at the corner's VIN with 3 ns edges into a kit buf_2 powered from VIN, after one lumped 10 ns delay. The
+input buffers and output drivers are fed through a 0 V meter, and the bench prints their supply current beside
+iq_ua, which includes it. A monitor counts unknown CAL and TRIM bits, and the bench voids a run on any, on DONE
+low at the end, on CAL still high at the end, and on a TRIM or CAL bit more than 10% of VIN from its rail.
 
-At tt_1v80_27C (signoff sim, extracted amplifier, other blocks as schematic) the logic draws 6.25 nA after
-DONE, with the register clock gated, and iq_ua is 0.4399 uA against 0.4389 uA in the last whole run with the
-logic co-simulated, whose output buffers were already transistors. Output error (2.79 mV), start-up (416.9 us)
-and the final code (31) are unchanged. The cost is run time: ngspice's own count for one calibration run at
-tt_1v80_27C, alone on the machine, is 222 s of analysis (6,334 equations, 10,885 time points) against 75 s with
-the co-simulated logic (2,031 equations, 12,630 time points). Device evaluation, not the number of steps, sets
-it.
+The logic's own cells draw nothing in co-simulation, so calibration.iq_ua leaves out their leakage and the
+clock input's switching. A second bench, calibration_cells, runs the same deck (bench/calibration_core.sp, shared
+with bench/calibration.sp) with the logic as transistors. ``make rtl`` reads the flow's synthesised netlist
+(``1_2_yosys.v``, 69 cells) into Yosys, and ``flow/gate_spice.py`` writes each instance as the kit's
+standard-cell subcircuit with its pins in the kit's order (``build/logic/ldo_cal_cells.sp``, generated).
+netlist/ldo_logic_cells.sp wraps it with the same buffers and meter. Its project rows are quiescent_logic_cells
+at tt_1v80_27C and function_logic_cells at every corner, nominal sample only. It is not run on the mismatch
+samples, which hold the output error and the residual offset, in which the logic has no part, and a run takes
+three times as long. ngspice's own count for one run at tt_1v80_27C, alone on the machine, is 222 s of analysis
+(6,334 equations, 10,885 time points) against 75 s with the co-simulated logic (2,031 equations, 12,630 time
+points). Device evaluation, not the number of steps, sets it, and ``.option bypass=1`` took only 13% off a
+300 us scratch run.
+
+At tt_1v80_27C the transistor view calibrates exactly as the co-simulated logic does (code 31, vout_error_mv
+2.79, start-up 416.8 us), and the logic draws 6.26 nA after DONE, against 5.33 nA for the buffers alone in the
+co-simulated run, so iq_ua rises from 0.4389 uA to 0.4399 uA. At ss_1v50_0C and ff_1v95_70C it does not
+calibrate reliably, which four recorded attempts did not mend (extracted amplifier, other blocks as schematic,
+nominal sample unless named):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 24 40
+
+   * - Logic netlist and run
+     - Where
+     - Result
+   * - Synthesised (``1_2_yosys.v``, 67 cells), PRESET from a clock gate, signoff sim
+     - tt_1v80_27C, nominal
+     - Code 31, vout_error_mv 2.79, start-up 416.9 us, as co-simulated. The logic draws 6.25 nA after DONE.
+   * - Same, in a whole sign-off run with every calibration run on the transistor view
+     - ss_1v50_0C and ff_1v95_70C nominal, 24 samples
+     - At ss code 15 (13.9 mV, co-simulated 3.23 mV). At ff CAL still high at the end. 11 of 24 samples failed to calibrate, one with the kit's sqrt error.
+   * - Routed (``6_final.v``), PRESET from a clock gate
+     - Scratch copies of the run decks
+     - At ss code 31 (3.24 mV). At ff code 63 (30.1 mV). tt samples 7 and 8 ended at codes 32 and 46 (10.8 mV and 16.0 mV).
+   * - Routed, PRESET from flops
+     - tt and ff nominal, signoff sim
+     - At tt code 16, with the slave latch of the trial[4] flop resting at mid-rail (Q at 1.14 V) and the logic drawing 13.8 uA. At ff the kit's model stopped the run with a sqrt error.
+   * - Synthesised (69 cells), PRESET from flops, as in the calibration_cells bench now
+     - every corner, signoff sim
+     - At tt as co-simulated (above). At ss residual offset 3.67 mV and vout_error_mv 6.79 (co-simulated 0.12 mV and 3.23 mV). At ff the kit's model stopped the run with a sqrt error, and CAL was still high at the end.
+
+Code 63 at ff_1v95_70C means that every decision read CMP low, which is what the sense stage gives while PRESET
+is high. With PRESET from a clock gate, PRESET rose ahead of the flops' clock tree on the same edge that sampled
+CMP, and the sense stage could pull CMP low inside the flops' hold window. The flow does not time that path,
+because it runs through the analog sense stage. PRESET is now launched by flops on the register clock (a flop
+toggled on the rising edge, XORed with one that follows it on the falling edge), so it reaches the sense stage a
+clock-to-output delay after every flop has sampled CMP. The logic bench, the reset test and the co-simulated
+calibration give the same results with it. The transistor runs that followed still failed at ss_1v50_0C and
+ff_1v95_70C in ways that were not traced. The kit's model stopping on a square root of a negative number, and a
+latch resting at mid-rail while its supply current flows, point at the kit cells' models in ngspice rather than
+at the logic, but that was not shown. The row function_logic_cells stays listed in ``signoff/pending`` with these
+attempts.
 
 Failures met
 ~~~~~~~~~~~~
@@ -509,25 +553,24 @@ Failures met
   (calibration runs with the extracted amplifier, signoff sim). After the hand-over VOUT overshoots to about
   1.34 V at ss_1v50_0C, because PU turns the pull-up off slowly, and the overshoot takes most of the
   start-up margin that is left.
-* This failure, the unknown-bit monitor and the wrong image below were met while the calibration bench ran
-  the logic in co-simulation (d_cosim with Icarus), before it was simulated as transistors. With the default
-  d_cosim output delay of 1 ns, the calibration bench printed "time reversal ... in Icarus
+* With the default d_cosim output delay of 1 ns, the calibration bench printed "time reversal ... in Icarus
   Shim VPI" three times at tt (on clock edges near 244 us, 290 us and 305 us) and up to 15 times in the mismatch
   samples. An output that arrived more than 1 ns after the analog step began forced the step back, and a
-  rejected retry then ended behind the time Icarus had already reached. The outputs then got one lumped delay
+  rejected retry then ended behind the time Icarus had already reached. The outputs now carry one lumped delay
   of 10 ns, about a kit flip-flop and buffer at the slow corner, which lets the output be scheduled without
   cutting the step. A 360 us scratch run printed 5 reversals at 1 ns and none at 10 ns or 30 ns, and the
   tt_1v80_27C calibration run with its eight mismatch samples printed none.
 * The first unknown-bit monitor was a dac_bridge with out_low = out_high = 0 and out_undef = 1. In a scratch
   deck it read 0 V for an unknown input, because the bridge never ramps between two equal levels. Each bit is
-  then XORed with itself first (0 when known, unknown when unknown), and the bridge has out_high = 2 V, which the
+  now XORed with itself first (0 when known, unknown when unknown), and the bridge has out_high = 2 V, which the
   XOR never drives. In the same scratch deck an unknown bit then read 1 V and a 0-to-1 change read 0 V; with a
   patched copy of the RTL that resets TRIM to unknown, the calibration deck (cut to 200 us) printed 6 unknown
   bits and its error line, and the unpatched RTL printed 0.
 * PRESET was unknown in Icarus from the assertion of RST_N until CLK first fell, whenever the logic powered up
   with CLK high (design review DR-31). The register clock gate's latch holds an unknown level while CLK is high,
-  so the preset gate's clock and latch were unknown too. The reset test found this one unknown output bit. The
-  AND with the synchronised reset now holds PRESET low in reset, and the reset test finds none. The calibration
+  so the preset gate's clock and latch were unknown too. The reset test found this one unknown output bit. An
+  AND with the synchronised reset held PRESET low in reset, and PRESET now comes from flops that the
+  synchronised reset clears. With either, the reset test finds none. The calibration
   bench at tt_1v80_27C with this RTL (signoff sim, extracted amplifier, other blocks as schematic) gave
   vout_error_mv 2.79 and startup_us 416.9, the figures of the whole sign-off run before the change, with DONE
   high at the end and a final code of 31.
@@ -535,7 +578,7 @@ Failures met
   run deck) failed: the searches ended at codes 12 and 27 and VOUT did not regulate (vout_error_mv 1021),
   while the 100 ns step gives the co-simulated figures exactly. Each took 117 s of analysis against 222 s at
   100 ns, on a machine under load. In the 400 ns run DONE rose on time but the CAL flop (a dfstp_1) kept its
-  state, so the loop never closed: with steps that long a flop can miss its clock edge. The bench keeps the
+  state, so the loop never closed: with steps that long a flop can miss its clock edge. The deck keeps the
   100 ns step, and it now also voids a run that ends with CAL high.
 * ngspice's control language has no round(), and ">" inside a let is taken as an output redirect. The bench
   uses floor(x + 0.5) and gt.

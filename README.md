@@ -103,6 +103,17 @@ the slack at the slow and fast corners (about a minute):
     signoff sim signoff/ldo.toml logic
     signoff sim signoff/ldo.toml flow
 
+Draw 10,000 mismatch seeds through the model for the output-error distribution, the yield and the residual
+offset after a 0 C to 70 C swing (a few seconds, from the block figures recorded in
+`model/block_parameters.json`), or check the model's prediction for the divider as drawn:
+
+    make model-seeds
+    make model-check
+
+Redraw the datasheet's plots (about 10 minutes, one simulation at a time):
+
+    make plots
+
 Run the tests:
 
     make test
