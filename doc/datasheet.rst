@@ -126,7 +126,7 @@ and DONE rises at 396.8 us. Both ends of the sequence are close to this timing:
 
 * At ss_1v50_0C the amplifier needs about 160 us after the ramp to start. With one settle cycle fewer, which
   moves the first decision 30.5 us earlier, one mismatch sample at ss_1v50_0C ended 2.6 mV off (Design notes,
-  section ldo_cal and the co-simulation).
+  section ldo_cal in the system benches).
 * At ss_1v50_0C with 1 uA of load from the start, VOUT was within 15 mV of 1.2 V 492 us after the end of the ramp,
   against the specification's 500 us, so a first edge more than about 8 us later would miss the limit.
 
@@ -135,7 +135,7 @@ after the end of the supply ramp. Other release times were not simulated.
 
 VOUT overshoots when the loop closes, because the amplifier's pull-up mirror turns off slowly. It peaks at
 1.394 V at tt_1v80_27C with 50 uA of load (the run of the figure below), and at about 1.34 V at ss_1v50_0C (Design
-notes, section ldo_cal and the co-simulation). Circuits in the retention domain must tolerate this level.
+notes, section ldo_cal in the system benches). Circuits in the retention domain must tolerate this level.
 
 .. figure:: calibration.png
    :alt: VIN, VOUT, CAL, DONE and the trim code during start-up
@@ -162,11 +162,14 @@ Results
 -------
 
 The figures in the table come from one whole sign-off run (``signoff run`` on both configurations through
-``.ci/run`` on a fresh clone) on 2026-12-23, at the commit "Rerun the crossings after the three settle cycles:
-every row met". Each system testbench in that run simulates ldo_erramp as extracted from its layout (Magic,
-capacitance only) and the other blocks as schematics with estimated wire loads, with the calibration logic
-co-simulated in Icarus. No figure here comes from the model. Each cell is the worst of the runs at that corner, and
-the cells marked "8 samples" are the worst of eight fixed-seed mismatch samples.
+``.ci/run`` on a fresh clone) on 2026-12-23, at the commit "Run the calibration with the logic as kit cells in
+transistors as its own bench at every corner, with the quiescent figure at tt, and record the transistor
+attempts". Each system testbench in that run simulates ldo_erramp as extracted from its layout (Magic,
+capacitance only) and the other blocks as schematics with estimated wire loads. The calibration testbench
+co-simulates the logic in Icarus, and the calibration_cells testbench simulates it as the kit's standard cells in
+transistors. Each cell is the worst of the runs at that corner, and the cells marked "samples" are the worst of
+the fixed-seed mismatch samples. Only the model's row compares with the model, and the model's own figures are
+in Model and yield below.
 
 .. list-table::
    :header-rows: 1
@@ -202,12 +205,24 @@ the cells marked "8 samples" are the worst of eight fixed-seed mismatch samples.
      - 0.29
      - 0.61
      - trim_drift
-   * - Quiescent current, uA
+   * - Quiescent current, logic co-simulated, uA
      - 1 max at tt
      - 0.439
      - 0.272
      - 0.645
      - calibration
+   * - Quiescent current, logic as transistors, uA (project row)
+     - 1 max at tt
+     - 0.440
+     - not run
+     - not run
+     - calibration_cells
+   * - Output error, logic as transistors, mV (project row)
+     - 15 max
+     - 2.79
+     - 6.79
+     - no value
+     - calibration_cells
    * - Start-up to within 15 mV, 50 uA, us
      - 500 max
      - 417
@@ -238,6 +253,12 @@ the cells marked "8 samples" are the worst of eight fixed-seed mismatch samples.
      - 63.3
      - 50.0
      - loop
+   * - Model against transistors on the output error, 4 samples, mV
+     - 3 max
+     - 1.06
+     - 1.36
+     - 1.02
+     - model
    * - Supply rejection at 10 kHz, 50 uA, dB (stretch)
      - 30 min
      - 28.5, unmet
@@ -259,15 +280,49 @@ the cells marked "8 samples" are the worst of eight fixed-seed mismatch samples.
 
 The output error is the largest deviation from 1.2 V at 50 uA, then at 1 uA, then at 1 uA after VIN moves to the
 far end of its range. The quiescent current is the supply current less the load, averaged over 100 us at 1 uA
-with the logic's clock gated. It leaves out the leakage of the logic, which the co-simulation does not draw. For
+once DONE is high, with the register clock stopped by its clock gate. With the logic co-simulated, only its input
+buffers and output drivers draw current (5.33 nA at tt). With the logic as transistors, the flow's synthesised
+netlist is simulated as the kit's cells, and the logic draws 6.26 nA at tt, which is included. At
+ff_1v95_70C that testbench gives no value, because ngspice stops on the kit's cell models (see Known limits). For
 the residual offset after a temperature swing, the trim code found at 0 C is held at 70 C, and the reverse. The
-start-up at 1 uA has the light load from the start of the ramp. Both are project rows. The trim step
-comes from the amplifier's configuration, one transient through all 64 codes with the loop closed at 50 uA,
-without mismatch.
+start-up at 1 uA has the light load from the start of the ramp. The trim step comes from the amplifier's
+configuration, one transient through all 64 codes with the loop closed at 50 uA, without mismatch.
 
-This run is not a sign-off. Its verdict on the regulator's configuration was SIGNOFF OPEN, because the model, the
-logic's testbench and its OpenROAD flow are not built yet, and the stretch row and one comparator case are
-unmet (see Known limits). The verdict on the amplifier's configuration was SIGNOFF PASS.
+The calibration logic's Icarus testbench found 0 failures in its 897 cases and its reset test 0 unknown outputs,
+and the stock OpenROAD flow routed the logic with 0 violations and a worst slack of 0.184 ns (hold) over the slow
+and fast Liberty corners with a 5% derate.
+
+This run is not a sign-off. Its verdict on the regulator's configuration was SIGNOFF OPEN, because the stretch
+row, one comparator case and the logic as transistors at ff_1v95_70C are unmet (see Known limits) and the
+brown-out flag of a later revision is not built. The verdict on the amplifier's configuration was SIGNOFF PASS.
+
+Model and yield
+~~~~~~~~~~~~~~~
+
+The Python model (model/ldo_model.py) predicts the calibrated output error from the untrimmed offset, the six bit
+weights of the DAC, the divider ratio and the load and line terms, and runs the search as the logic does. Its
+row holds it against the transistors of the same mismatch sample within 3 mV, and the worst gap in the run above
+was 1.36 mV (ss_1v50_0C, sample 1).
+
+Drawn over 10,000 mismatch seeds (``make model-seeds``, model only, with the block figures of one model-bench run
+at tt_1v80_27C, the untrimmed-offset sigma of 30 offset-testbench samples (1.04 mV) and the kit's mismatch
+coefficients for the DAC units and the divider segments), the output error has a mean of 2.64 mV and a sigma of
+0.85 mV, 99.73% of the draws stay below 5.45 mV, and none exceeds 15 mV. The residual offset after a 0 C to 70 C
+swing is 1.17 mV at 3 sigma, against the specification's 2 mV.
+
+.. figure:: model_output_error.png
+   :alt: Distribution of the output error over 10,000 model draws
+
+   Output error after calibration over 10,000 mismatch draws of the model at tt_1v80_27C. Drawn by
+   ``model/seeds.py`` (``make model-seeds``); the figures are the model's, not a simulation's.
+
+Output noise
+~~~~~~~~~~~~
+
+The output noise, integrated from ngspice's .noise spectrum at tt_1v80_27C, 1 uA and trim code 32, with the
+resistors' noise on, is 133 uV rms from 10 Hz to 100 kHz (the model bench's record, nominal sample). It is an
+estimate: ngspice has no periodic noise analysis, its devices are silent in transient, and the calibration logic
+is idle in the closed loop that the spectrum describes.
 
 The plots below are from single ``signoff sim`` runs at tt_1v80_27C on the same circuits as the table, each
 rerun with a copy of its deck that writes the waveforms.
@@ -349,3 +404,15 @@ At ss_1v50_0C the amplifier, used as the comparator, resolves an input 0.1 trim 
 settled, but decides it wrongly right after a decision 16 steps the other way (comparator testbench, extracted
 ldo_erramp). Such a decision can move the final code by one step at most, about 0.45 mV at the input. The
 residual offsets in Results include whatever the searches of those runs decided.
+
+The logic as transistors at ff_1v95_70C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the logic simulated as the kit's standard cells in transistors, the calibration at ff_1v95_70C gives no
+value, because ngspice stops on the kit's model (a square root of a negative number) and CAL is still high at
+the end. At ss_1v50_0C the output error stays within the limit (6.79 mV), but the search ends several codes off
+(residual offset 3.67 mV, against 0.12 mV with the logic co-simulated). At tt_1v80_27C it calibrates exactly as
+co-simulated. The cause was not traced. Four attempts, with the synthesised and the routed netlist and with two
+ways of making PRESET, are in the Design notes (section ldo_cal in the system benches). Every calibration figure
+with the logic co-simulated meets its limit at every corner.
+

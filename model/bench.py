@@ -279,7 +279,7 @@ def main():
     expanded = link_cosim_images(expand(CALIBRATION_DECK, defined), folder)
     extra = kit_cells("\n".join(expanded), defined)
     header_params = [line for line in header.read_text().split("\n") if line.lower().startswith(".param")]
-    tail = [*header_params, ".param " + " ".join(f"model_spare{n}=0" for n in range(100))]
+    tail = header_params
     vfar = [line for line in expanded if re.match(r"(?i)\s*\.param\s+vfar\s*=", line)]
     if not vfar:
         raise RuntimeError("the calibration deck defines no vfar, the far end of the supply range")

@@ -27,14 +27,16 @@ a resistor-biased symmetrical OTA in "Microwatt power management: challenges of 
 
 ## Results
 
-All figures below come from one `.ci/run` on a fresh clone of main (2026-12-23, at the commit "Rerun the crossings
-after the three settle cycles: every row met"), which ran `signoff run` whole on
-both configurations. In `signoff/ldo.toml` every system bench simulates ldo_erramp as extracted from its layout
-(Magic, capacitance only) and the other blocks as schematics with estimated wire loads, with the calibration logic
-co-simulated in Icarus. The sign-off tool's own table labels these runs "on the schematic". Each cell is the worst
-of the runs at that corner, and "8 samples" cells are the worst of eight mismatch samples. The verdict on
-`signoff/ldo.toml` was SIGNOFF OPEN, which is not a sign-off: the rows listed in `signoff/pending` (the model, the
-logic bench and the flow, one comparator case and the stretch row) are not built or not met. The verdict on
+All figures below come from one `.ci/run` on a fresh clone of main (2026-12-23, at the commit "Run the
+calibration with the logic as kit cells in transistors as its own bench at every corner, with the quiescent
+figure at tt, and record the transistor attempts"), which ran `signoff run` whole on both configurations. In
+`signoff/ldo.toml` every system bench simulates ldo_erramp as extracted from its layout (Magic, capacitance only)
+and the other blocks as schematics with estimated wire loads. The calibration bench co-simulates the logic in
+Icarus, and the calibration_cells bench simulates it as the kit's standard cells in transistors. The sign-off
+tool's own table labels these runs "on the schematic". Each cell is the worst of the runs at that corner, and
+"samples" cells are the worst of the fixed-seed mismatch samples. The verdict on `signoff/ldo.toml` was SIGNOFF
+OPEN, which is not a sign-off: the rows listed in `signoff/pending` are unmet (one comparator case, the logic as
+transistors at ff_1v95_70C, and the stretch row), and the brown-out flag is not built. The verdict on
 `signoff/ldo_erramp.toml` was SIGNOFF PASS.
 
 | Figure | Limit | tt 1.8 V 27 C | ss 1.5 V 0 C | ff 1.95 V 70 C |
@@ -43,27 +45,49 @@ logic bench and the flow, one comparator case and the stretch row) are not built
 | Output error, 8 samples, mV | at most 15 | 4.36 | 4.08 | 5.35 |
 | Residual input offset, 8 samples, mV | at most 2 | 0.41 | 0.70 | 0.53 |
 | Residual offset after a 0 C to 70 C swing, 8 samples, mV (project row) | at most 2 | 0.47 | 0.29 | 0.61 |
-| Quiescent current, uA | at most 1 (tt) | 0.439 | 0.272 | 0.645 |
+| Quiescent current, logic co-simulated, uA | at most 1 (tt) | 0.439 | 0.272 | 0.645 |
+| Quiescent current, logic as transistors, uA (project row) | at most 1 (tt) | 0.440 | not run | not run |
+| Output error, logic as transistors, mV (project row) | at most 15 | 2.79 | 6.79 | no value |
 | Start-up to within 15 mV, 50 uA, us | at most 500 | 417 | 469 | 395 |
 | Start-up to within 15 mV, 1 uA from the start, us (project row) | at most 500 | 444 | 492 | 424 |
 | Load-step excursion, 1 to 50 to 1 uA, mV | at most 250 | 112 | 101 | 128 |
 | Load-step settling, us | at most 50 | 40.8 | 33.7 | 35.6 |
 | Phase margin, 1 uA and 50 uA, codes 0, 32, 63, degrees | at least 45 | 56.4 | 63.3 | 50.0 |
+| Model against transistors on the output error, 4 samples, mV | at most 3 | 1.06 | 1.36 | 1.02 |
 | PSRR at 10 kHz, 50 uA, dB (stretch) | at least 30 | 28.5, unmet | not run | not run |
 | Untrimmed offset, 8 samples, mV (no limit) | none | -1.93 to 2.35 | not run | not run |
 | Trim step between adjacent codes, ldo_erramp alone, mV | 0 to 1 | 0.428 to 0.479 | 0.409 to 0.476 | 0.447 to 0.492 |
 
+The logic's own rows ran once: its Icarus bench found 0 failures and its reset test 0 unknown outputs, and the
+stock OpenROAD flow routed it with 0 violations and a worst slack of 0.184 ns (hold, fast corner) over the slow
+and fast Liberty corners with a 5% derate.
+
 The output error is the largest deviation from 1.2 V at 50 uA, then at 1 uA, then at 1 uA after VIN moves to
-the far end of its range. The quiescent current is the supply current less the load, averaged over 100 us of
-the transient at 1 uA with the logic's clock gated; it leaves out the logic's own leakage, which the
-co-simulation does not draw. The drawn ldo_erramp is 232 um by 155 um (36,107 um2), DRC-clean in the kit's KLayout
-deck and in Magic's full rules, and matches its schematic in LVS. Its trim steps come from one transient through
-all 64 codes on the extracted amplifier, with the other blocks as schematics.
+the far end of its range. The quiescent current is the supply current less the load, averaged over 100 us at
+1 uA once DONE is high, with the register clock stopped by its kit clock gate. In the calibration bench the
+logic is co-simulated, so its own cells draw nothing, and the figure holds only its input buffers and output
+drivers, which are kit cells in transistors (5.33 nA at tt). In the calibration_cells bench the logic is the
+flow's synthesised netlist (69 cells) written as the kit's standard-cell subcircuits and simulated as
+transistors, powered from VIN through a meter, and the figure includes all of it (6.26 nA at tt). That
+bench runs the nominal sample at each corner, since it takes three times as long. At tt_1v80_27C it calibrates
+exactly as the co-simulated logic does. At ss_1v50_0C its search ends eight codes off (residual offset 3.67 mV,
+though the output error stays within its limit), and at ff_1v95_70C ngspice stops on the kit's model. The Design
+notes record these runs with the four attempts made (section ldo_cal in the system benches). The drawn ldo_erramp is 232 um by 155 um (36,107 um2), DRC-clean in the kit's KLayout deck and in
+Magic's full rules, and matches its schematic in LVS. Its trim steps come from one transient through all 64
+codes on the extracted amplifier, with the other blocks as schematics.
+
+The model predicts the same output error as the transistors within 1.36 mV on all twelve runs of its row. Drawn
+over 10,000 mismatch seeds (`make model-seeds`, model only, from the block figures of one model-bench run at
+tt_1v80_27C), the output error has a mean of 2.64 mV and stays below 5.45 mV in 99.73% of draws, every draw is
+within 15 mV, and the residual offset after a 0 C to 70 C swing is 1.17 mV at 3 sigma. The output noise from
+ngspice's .noise at tt_1v80_27C and 1 uA with the resistors' noise on, integrated from 10 Hz to 100 kHz, is
+133 uV rms (the model bench's record in `model/block_parameters.json`, nominal sample). It is an estimate, since
+ngspice has no periodic noise analysis and the search is not in it.
 
 The comparator bench holds the smallest decision of the search at ss_1v50_0C: an input 0.1 trim step from
 balance puts CMP on the right rail within the half clock period after PRESET falls when the amplifier is settled,
-but not right after a decision 16 steps the other way, which stays listed in `signoff/pending`. Such a decision
-can move the final code by one step at most.
+but not right after a decision 16 steps the other way, which stays listed in `signoff/pending` with three
+recorded attempts. Such a decision can move the final code by one step at most.
 
 ### Layout
 
@@ -126,10 +150,10 @@ outside CI:
 It takes about 14 minutes with two simulations at a time. The last results are in the Crossings document.
 
 `.ci/run` installs the Python packages and the Debian packages of any tool that is missing (Icarus Verilog, make,
-KLayout, Magic, Netgen, patch), and stops with a message naming ngspice's Icarus library or `signoff` when either
-is missing, since no package carries them. It then builds everything, runs `signoff run` on each configuration in
-`signoff/`, prints `signoff/pending` and runs `make test`. On 8 cores it took 548 s; the Run times document gives
-every bench's share.
+KLayout, Magic, Netgen, patch), and stops with a message naming ngspice's Icarus library, `signoff`, Yosys, OpenROAD or the
+flow scripts when one is missing, since no package carries them. It then builds everything, runs `signoff run` on each configuration in
+`signoff/`, side by side, prints `signoff/pending` and runs `make test`. On 8 cores it took 1165 s, and the Run
+times document gives every bench's share.
 
 ## Layout of the repository
 
