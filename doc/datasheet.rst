@@ -214,8 +214,8 @@ in Model and yield below.
    * - Quiescent current, logic as transistors, uA (project row)
      - 1 max at tt
      - 0.440
-     - not run
-     - not run
+     - 0.273
+     - no value
      - calibration_cells
    * - Output error, logic as transistors, mV (project row)
      - 15 max
@@ -403,7 +403,10 @@ Comparator decision after a large swing
 At ss_1v50_0C the amplifier, used as the comparator, resolves an input 0.1 trim step from balance when it is
 settled, but decides it wrongly right after a decision 16 steps the other way (comparator testbench, extracted
 ldo_erramp). Such a decision can move the final code by one step at most, about 0.45 mV at the input. The
-residual offsets in Results include whatever the searches of those runs decided.
+residual offsets in Results include whatever the searches of those runs decided. The memory sits in the slow
+mirror nodes of the amplifier. Shorter mirror units remove it on the schematic, but they raise the untrimmed
+offset and would need the layout redrawn, so they are not in the design (Design notes, Comparator memory after a
+swing).
 
 The logic as transistors at ff_1v95_70C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -46,7 +46,7 @@ transistors at ff_1v95_70C, and the stretch row), and the brown-out flag is not 
 | Residual input offset, 8 samples, mV | at most 2 | 0.41 | 0.70 | 0.53 |
 | Residual offset after a 0 C to 70 C swing, 8 samples, mV (project row) | at most 2 | 0.47 | 0.29 | 0.61 |
 | Quiescent current, logic co-simulated, uA | at most 1 (tt) | 0.439 | 0.272 | 0.645 |
-| Quiescent current, logic as transistors, uA (project row) | at most 1 (tt) | 0.440 | not run | not run |
+| Quiescent current, logic as transistors, uA (project row) | at most 1 (tt) | 0.440 | 0.273 | no value |
 | Output error, logic as transistors, mV (project row) | at most 15 | 2.79 | 6.79 | no value |
 | Start-up to within 15 mV, 50 uA, us | at most 500 | 417 | 469 | 395 |
 | Start-up to within 15 mV, 1 uA from the start, us (project row) | at most 500 | 444 | 492 | 424 |
@@ -68,12 +68,14 @@ the far end of its range. The quiescent current is the supply current less the l
 logic is co-simulated, so its own cells draw nothing, and the figure holds only its input buffers and output
 drivers, which are kit cells in transistors (5.33 nA at tt). In the calibration_cells bench the logic is the
 flow's synthesised netlist (69 cells) written as the kit's standard-cell subcircuits and simulated as
-transistors, powered from VIN through a meter, and the figure includes all of it (6.26 nA at tt). That
-bench runs the nominal sample at each corner, since it takes three times as long. At tt_1v80_27C it calibrates
+transistors, powered from VIN through a meter, and the figure includes all of it (the logic draws 6.26 nA at
+tt). That bench runs the nominal sample at each corner, since it takes three times as long. At tt_1v80_27C it calibrates
 exactly as the co-simulated logic does. At ss_1v50_0C its search ends eight codes off (residual offset 3.67 mV,
 though the output error stays within its limit), and at ff_1v95_70C ngspice stops on the kit's model. The Design
-notes record these runs with the four attempts made (section ldo_cal in the system benches). The drawn ldo_erramp is 232 um by 155 um (36,107 um2), DRC-clean in the kit's KLayout deck and in
-Magic's full rules, and matches its schematic in LVS. Its trim steps come from one transient through all 64
+notes record these runs with the four attempts made (section ldo_cal in the system benches).
+
+The drawn ldo_erramp is 232 um by 155 um (36,107 um2), DRC-clean in the kit's KLayout deck and in Magic's full
+rules, and matches its schematic in LVS. Its trim steps come from one transient through all 64
 codes on the extracted amplifier, with the other blocks as schematics.
 
 The model predicts the same output error as the transistors within 1.36 mV on all twelve runs of its row. Drawn
@@ -87,7 +89,9 @@ ngspice has no periodic noise analysis and the search is not in it.
 The comparator bench holds the smallest decision of the search at ss_1v50_0C: an input 0.1 trim step from
 balance puts CMP on the right rail within the half clock period after PRESET falls when the amplifier is settled,
 but not right after a decision 16 steps the other way, which stays listed in `signoff/pending` with three
-recorded attempts. Such a decision can move the final code by one step at most.
+recorded attempts. Two of them, shorter mirror units, meet it on the amplifier's schematic but raise the
+untrimmed offset (an estimated 1.41 mV and 2.05 mV sigma against 1.17 mV) and would need the layout redrawn, so
+they are not in the design. Such a decision can move the final code by one step at most.
 
 ### Layout
 
