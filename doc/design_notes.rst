@@ -642,22 +642,26 @@ output edge when they are driven by the bench's 100 ns edges (DR-18, see the fai
 the rising edge and must settle 100 ns before the next one. TRIM, CAL and DONE must settle by the falling edge,
 and PRESET must fall within 1 us of it. RST_N is a false path, since a two-stage synchroniser releases it.
 
-The figures below come from `signoff sim signoff/ldo.toml flow` at the commit that added the flow script. The
-flow took 63 s of the bench's 66 s on the shared machine, with two threads.
+The figures below come from the flow bench in the whole sign-off run of `.ci/run` on a clean clone at the
+commit "Name the run-time record as the cover of the planted faults' time in the design review", with PRESET
+launched by flops. At the commit that added the flow script, with PRESET from a clock gate, the same bench gave
+996 um2, 96.0 ns and 99.0 ns of setup slack and 1.10 ns and 0.216 ns of hold slack, and the flow took 63 s of
+the bench's 66 s on the shared machine, with two threads.
 
 ========================================= ===================
 Figure                                    Result
 ========================================= ===================
-Cells, without taps and fill              87 (996 um2, 29%)
+Cells, without taps and fill              87 (992 um2, 29%)
 Routing violations after detail routing   0
 Antenna net violations                    0
 Slew and capacitance limits broken        0
-Setup slack, slow / fast                  96.0 ns / 99.0 ns
-Hold slack, slow / fast                   1.10 ns / 0.216 ns
+Setup slack, slow / fast                  95.7 ns / 99.0 ns
+Hold slack, slow / fast                   1.07 ns / 0.184 ns
 ========================================= ===================
 
-The setup slack is CMP's 100 ns budget less its path into the register, and the worst hold is the synchroniser's
-second stage at the fast corner. ORFS's own final report gives the same worst setup slack (96.00 ns).
+The setup slack is CMP's 100 ns budget less its path into the register. At the earlier commit the worst hold
+was the synchroniser's second stage at the fast corner, and ORFS's own final report gave the same worst setup
+slack (96.00 ns). The final run's timing report does not name its worst hold path, and that was not read.
 
 Compiled by hand against the synthesised netlist (1_2_yosys.v) and the routed one (6_final.v) in place of the RTL,
 with the kit's functional cell models, the logic bench and the reset test also gave 0 failures and 0 unknown
