@@ -12,7 +12,8 @@ Run the crossings with::
     make crossings
 
 The target runs ``signoff run bench/crossings.toml --only spec -j 2``, two simulations at a time, and prints the
-table that signoff leaves in ``build/signoff/crossings/spec/table.md``. A whole run takes about 14 minutes.
+table that signoff leaves in ``build/signoff/crossings/spec/table.md``. A whole run took about 14 minutes before
+the 1 uA start-up runs were added, and those nine runs are expected to add about 5 minutes.
 
 Crossings
 ---------
@@ -128,6 +129,55 @@ because the load-step settling has the least margin of the loop's rows.
 
 The load-step bench takes about 99 s a run. The offset and supply-rejection benches add nothing for these
 blocks that the loop and calibration benches do not show, and are not run here.
+
+Rows
+----
+
+Each row of the specification that these benches measure is restated with the specification's own limit. The
+calibration bench runs twice at every crossing: with 50 uA of load through start-up, and with 1 uA from the start
+of the ramp (``at = {istartup = 1e-6}``), as the sign-off's startup_light row does. Both runs are held to the
+specification's 500 us start-up.
+
+The plan's targets for Revision 2 are tighter than the specification, and each has a row of its own whose name
+begins with ``plan_target`` and whose description says that it is the plan's target. They are judged like the
+other rows, so ``make crossings`` fails while one is missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 12 32
+
+   * - Row
+     - Figure
+     - Limit
+     - Source
+   * - startup
+     - start-up, 50 uA
+     - 500 us
+     - specification
+   * - startup_light
+     - start-up, 1 uA from the start
+     - 500 us
+     - specification
+   * - plan_target_startup
+     - start-up, 50 uA
+     - 450 us
+     - plan's target
+   * - plan_target_startup_light
+     - start-up, 1 uA from the start
+     - 450 us
+     - plan's target
+   * - load_step_settling
+     - load-step settling
+     - 50 us
+     - specification
+   * - plan_target_load_step_settling
+     - load-step settling
+     - 40 us
+     - plan's target
+
+The 50 uA start-up target is written without an ``at`` entry, so it is read from the same calibration run as the
+startup row, and the 1 uA target from the same run as startup_light. ``signoff sim bench/crossings.toml
+calibration --corner ss_1v50_0C`` ran exactly two calibrations for the four start-up rows.
 
 Resistor 10% long and short
 ---------------------------

@@ -55,7 +55,8 @@ fault dac_wrong_half      1    192 s          the layout patched and redrawn, tr
 Outside CI
 ----------
 
-`make crossings` runs nine crossings with two simulations at a time and takes about 14 minutes (its own record
+`make crossings` runs nine crossings with two simulations at a time. It took about 14 minutes before the start-up
+at 1 uA was added to it, and its nine extra calibration runs are expected to add about 5 minutes (its own record
 is in Crossings). `make plots` reruns four benches one at a time in about 10 minutes. `make model-seeds` takes a
-few seconds. The operating-point transient (optran) takes about 3 s at a 1 us step, against about 12 s at
-100 ns, and gives the same operating point, so every bench uses the 1 us step.
+few seconds. The operating-point transient (optran) takes about 3 s at a 1 us step, against about 12 s at 100 ns,
+and gives the same operating point, so every bench uses the 1 us step.

@@ -151,7 +151,9 @@ outside CI:
 
     make crossings
 
-It takes about 14 minutes with two simulations at a time. The last results are in the Crossings document.
+It took about 14 minutes with two simulations at a time before the start-up at 1 uA and the plan's targets were
+added to it, and the nine runs at 1 uA are expected to add about 5 minutes. The last results are in the Crossings
+document.
 
 `.ci/run` installs the Python packages and the Debian packages of any tool that is missing (Icarus Verilog, make,
 KLayout, Magic, Netgen, patch), and stops with a message naming ngspice's Icarus library, `signoff`, Yosys, OpenROAD or the
