@@ -12,7 +12,7 @@ ORFS = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=
 LOGIC_NETLIST := build/flow/results/sky130hd/ldo_cal/base/1_2_yosys.v
 LOGIC_CELLS := build/logic/ldo_cal_cells.sp
 
-.PHONY: all rtl synth layout png plots test clean crossings model-seeds model-check
+.PHONY: all rtl synth layout png plots test clean crossings model-record model-seeds model-check
 
 all: rtl layout
 
@@ -93,12 +93,19 @@ crossings: all
 	@status=0; signoff run bench/crossings.toml --only spec -j 2 || status=$$?; \
 	cat build/signoff/crossings/spec/table.md; exit $$status
 
+# Regenerate the model's record from the netlists as they are, outside CI
+# The model bench at tt_1v80_27C with mismatch off, then 30 samples of the offset bench, two
+# simulations at a time: about 4 minutes. Commit the record it writes.
+model-record: all
+	python3 -m model.record --jobs 2
+
 # Draw 10,000 mismatch seeds through the model for the datasheet
-# The block figures come from the run recorded in model/block_parameters.json.
+# The block figures come from model/block_parameters.json, which is refused when stale.
 model-seeds:
 	python3 -m model.seeds
 
 # Predict the output error of the recorded sample with the divider as drawn, without simulation
+# The record is refused when any file but the divider differs from its digest.
 model-check:
 	python3 -m model.ldo_model check
 

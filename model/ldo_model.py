@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model import digest
+
 ROOT = Path(__file__).resolve().parent.parent
 DIVIDER_NETLIST = ROOT / "netlist" / "ldo_divider.sp"
 RECORD = ROOT / "model" / "block_parameters.json"
@@ -309,6 +311,9 @@ def read_final_code(text, source="calibration log"):
 def check(record_path=RECORD, netlist_path=DIVIDER_NETLIST):
     """Predicted output error of the recorded sample with the divider as drawn now."""
     record = json.loads(Path(record_path).read_text())
+
+    # Refuse a stale record, except for the divider, which the check reads as drawn
+    digest.require_fresh(record, ignore=(DIVIDER_NETLIST.relative_to(ROOT).as_posix(),), source=digest.shown(record_path))
     parameters = BlockParameters.from_dict(record["parameters"])
     ports, segments = read_divider(Path(netlist_path).read_text())
     upper, lower = divider_legs(ports, segments)
@@ -331,7 +336,11 @@ def main(argv=None):
     parser.add_argument("--record", default=str(RECORD))
     parser.add_argument("--netlist", default=str(DIVIDER_NETLIST))
     arguments = parser.parse_args(argv)
-    error = check(arguments.record, arguments.netlist)
+    try:
+        error = check(arguments.record, arguments.netlist)
+    except digest.StaleRecord as refusal:
+        print(f"model check refused: {refusal}", file=sys.stderr)
+        return 1
     if error > LIMIT_MV:
         print(f"model check failed: predicted output error {error:.2f} mV is over {LIMIT_MV:g} mV")
         return 1

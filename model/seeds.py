@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import ldo_model
+from model import digest, ldo_model
 from model.ldo_model import BITS, LIMIT_MV
 
 ROOT = ldo_model.ROOT
@@ -28,12 +28,35 @@ def kit_global_parameters():
     return path.read_text()
 
 
-def dac_unit_area(text):
-    """Gate area of one trim DAC unit, from the first unit of the amplifier netlist."""
-    match = re.search(rf"(?im)^XDU0_0\s.*?\bw\s*=\s*({ldo_model.NUMBER}).*?\bl\s*=\s*({ldo_model.NUMBER})", text)
-    if match is None:
-        raise ValueError("no trim DAC unit XDU0_0 in the amplifier netlist")
-    return float(match.group(1)) * float(match.group(2))
+def dac_unit_area(text, subckt="ldo_erramp"):
+    """Gate area of one trim DAC unit, from the units XDU<bit>_<index> of the amplifier netlist.
+
+    The draw takes 2^k equal units for bit k, so a missing unit or one of another size is an error.
+    """
+    body = re.search(rf"(?ims)^\.subckt\s+{subckt}\b(.*?)^\.ends", text)
+    if body is None:
+        raise ValueError(f"no subcircuit {subckt} in the amplifier netlist")
+    lines = re.sub(r"\n\+", " ", body.group(1)).split("\n")
+    areas, counts = {}, [0] * BITS
+    for line in lines:
+        line = re.sub(r"\s\$.*", "", line).strip()
+        unit = re.match(r"(?i)xdu(\d+)_\d+\s", line)
+        if unit is None:
+            continue
+        bit = int(unit.group(1))
+        width = re.search(rf"(?i)\bw\s*=\s*({ldo_model.NUMBER})", line)
+        length = re.search(rf"(?i)\bl\s*=\s*({ldo_model.NUMBER})", line)
+        if bit >= BITS or width is None or length is None:
+            raise ValueError(f"cannot read a trim DAC unit from: {line[:80]}")
+        counts[bit] += 1
+        areas[line.split()[0]] = float(width.group(1)) * float(length.group(1))
+    expected = [2 ** bit for bit in range(BITS)]
+    if counts != expected:
+        raise ValueError(f"the trim DAC has {counts} units for bits 0 to {BITS - 1}, where the model expects {expected}")
+    sizes = sorted(set(round(area, 9) for area in areas.values()))
+    if len(sizes) != 1:
+        raise ValueError(f"the trim DAC units differ in gate area ({', '.join(f'{size:g}' for size in sizes)} um2)")
+    return sizes[0]
 
 
 def unit_current_sigma(vth_mismatch_v_um, area_um2, temp_c):
@@ -113,8 +136,14 @@ def main(argv=None):
     parser.add_argument("--draws", type=int, default=DRAWS)
     arguments = parser.parse_args(argv)
 
-    # Read the record, the drawn divider and the kit's mismatch figures
+    # Read the record, refused when stale, then the drawn divider and the kit's mismatch figures
     record = json.loads(Path(arguments.record).read_text())
+    try:
+        digest.require_fresh(record, source=digest.shown(arguments.record))
+    except digest.StaleRecord as refusal:
+        print(f"model seeds refused: {refusal}", file=sys.stderr)
+        return 1
+    print(f"record: {len(record['digest']['files'])} files match its digest")
     ports, segments = ldo_model.read_divider(ldo_model.DIVIDER_NETLIST.read_text())
     upper, lower = ldo_model.divider_legs(ports, segments)
     kit = kit_global_parameters()

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import bench, ldo_model, seeds
+from model import bench, digest, ldo_model, record, seeds
 from model.ldo_model import BlockParameters
 
 CASES = Path(__file__).parent / "cases"
@@ -252,7 +252,241 @@ def test_check_passes_clean_and_fails_short(tmp_path):
     # 0.6 V over a ratio of 11/23 is 54.5 mV above 1.2 V, before the trim and the line term
     assert short == pytest.approx(1000 * (0.6 * 23 / 11 - 1.2), abs=3.0)
     assert ldo_model.main(["check", "--netlist", str(CASES / "model_divider_short.sp")]) == 1
-    record = tmp_path / "record.json"
-    record.write_text(json.dumps({"parameters": {}}))
+    empty = tmp_path / "record.json"
+    empty.write_text(json.dumps({"parameters": {}, "digest": committed_record()["digest"]}))
     with pytest.raises(KeyError):
-        ldo_model.check(record_path=record)
+        ldo_model.check(record_path=empty)
+
+
+# Record digest
+
+def committed_record():
+    return json.loads(ldo_model.RECORD.read_text())
+
+
+def small_project(root):
+    """A project tree with each kind of file that the digest covers."""
+    files = {
+        "netlist/ldo_top.sp": ".include ldo_amp.sp\n.subckt ldo_top A B\n.ends\n",
+        "netlist/ldo_amp.sp": ".subckt ldo_amp A B\n.ends\n",
+        "netlist/ldo_divider.sp": ".subckt ldo_divider A B C\n.ends\n",
+        "bench/calibration.sp": "* calibration\n.include ../netlist/ldo_top.sp\n.include core.sp\n",
+        "bench/core.sp": "* core\n.include $ROOT/bench/load.sp\n",
+        "bench/load.sp": "* load\n",
+        "bench/offset.sp": "* offset\n.inc 'load.sp'\n.include /opt/pdk/outside.spice\n",
+        "bench/other.sp": "* not read by the record's benches\n",
+        "layout/ldo_erramp.py": "# layout\n",
+        "model/bench.py": "# bench\n",
+    }
+    for name, text in files.items():
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(text)
+    return root
+
+
+def test_digest_known_answer(tmp_path):
+    print("checking the file digest and the files it covers")
+    (tmp_path / "abc").write_bytes(b"abc")
+    assert digest.file_digest(tmp_path / "abc") == "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad"
+    root = small_project(tmp_path / "project")
+    assert digest.tracked_files(root) == [
+        "bench/calibration.sp", "bench/core.sp", "bench/load.sp", "bench/offset.sp", "layout/ldo_erramp.py",
+        "model/bench.py", "netlist/ldo_amp.sp", "netlist/ldo_divider.sp", "netlist/ldo_top.sp"]
+
+
+def test_matching_digest_is_accepted(tmp_path):
+    print("checking that a record with a matching digest is accepted")
+    root = small_project(tmp_path)
+    fresh = {"digest": digest.digest_files(root)}
+    digest.require_fresh(fresh, root)
+    (root / "bench" / "other.sp").write_text("* changed, but no bench of the record reads it\n")
+    digest.require_fresh(fresh, root)
+
+
+def test_changed_files_are_refused(tmp_path):
+    print("checking that a changed, added or removed file is refused by name")
+    root = small_project(tmp_path)
+    fresh = {"digest": digest.digest_files(root)}
+    cases = [("netlist/ldo_amp.sp", "changed"), ("bench/load.sp", "changed"), ("layout/ldo_erramp.py", "changed")]
+    for name, how in cases:
+        original = (root / name).read_text()
+        (root / name).write_text(original + "* one more line\n")
+        with pytest.raises(digest.StaleRecord, match=rf"{name} \({how}\).*make model-record"):
+            digest.require_fresh(fresh, root)
+        (root / name).write_text(original)
+    (root / "netlist" / "ldo_new.sp").write_text(".subckt ldo_new A\n.ends\n")
+    with pytest.raises(digest.StaleRecord, match=r"netlist/ldo_new.sp \(not in the record\)"):
+        digest.require_fresh(fresh, root)
+    (root / "netlist" / "ldo_new.sp").unlink()
+    (root / "netlist" / "ldo_divider.sp").unlink()
+    with pytest.raises(digest.StaleRecord, match=r"netlist/ldo_divider.sp \(gone\)"):
+        digest.require_fresh(fresh, root)
+
+
+def test_missing_or_garbled_digest_is_refused(tmp_path):
+    print("checking that a record without a digest, or with a garbled one, is refused")
+    root = small_project(tmp_path)
+    files = digest.digest_files(root)
+    with pytest.raises(digest.StaleRecord, match="no digest"):
+        digest.require_fresh({"parameters": {}}, root)
+    name = "netlist/ldo_amp.sp"
+    garbled = [
+        {"algorithm": "md5", "files": files["files"]},
+        {"algorithm": "sha256", "files": list(files["files"])},
+        {"algorithm": "sha256", "files": {}},
+        {"algorithm": "sha256", "files": {**files["files"], name: files["files"][name][:40]}},
+        {"algorithm": "sha256", "files": {**files["files"], name: files["files"][name].upper()}},
+        "sha256",
+    ]
+    for case in garbled:
+        with pytest.raises(digest.StaleRecord, match="garbled"):
+            digest.require_fresh({"digest": case}, root)
+
+
+def test_missing_deck_cannot_be_checked(tmp_path):
+    print("checking that a missing deck or include fails the check")
+    root = small_project(tmp_path)
+    fresh = {"digest": digest.digest_files(root)}
+    (root / "bench" / "core.sp").write_text(".include missing.sp\n")
+    with pytest.raises(digest.StaleRecord, match="missing"):
+        digest.require_fresh(fresh, root)
+
+
+def test_model_check_reads_the_divider_as_drawn(tmp_path):
+    print("checking that only the divider may differ for the model check")
+    root = small_project(tmp_path)
+    fresh = {"digest": digest.digest_files(root)}
+    (root / "netlist" / "ldo_divider.sp").write_text(".subckt ldo_divider A B C\n* one segment short\n.ends\n")
+    digest.require_fresh(fresh, root, ignore=("netlist/ldo_divider.sp",))
+    (root / "netlist" / "ldo_amp.sp").write_text(".subckt ldo_amp A B\n* changed\n.ends\n")
+    with pytest.raises(digest.StaleRecord, match="ldo_amp.sp"):
+        digest.require_fresh(fresh, root, ignore=("netlist/ldo_divider.sp",))
+
+
+def test_committed_record_is_fresh():
+    print("checking the committed record against the files as they are")
+    digest.require_fresh(committed_record(), source="model/block_parameters.json")
+
+
+def test_readers_refuse_a_stale_record(tmp_path, capsys):
+    print("checking that the seed draw and the model check refuse a stale record")
+    stale = committed_record()
+    name = "netlist/ldo_erramp.sp"
+    stale["digest"]["files"][name] = "0" * 64
+    path = tmp_path / "stale.json"
+    path.write_text(json.dumps(stale))
+    arguments = ["--record", str(path), "--out", str(tmp_path / "seeds.json"), "--png", str(tmp_path / "seeds.png")]
+    assert seeds.main(arguments) == 1
+    assert ldo_model.main(["check", "--record", str(path)]) == 1
+    refused = capsys.readouterr().err
+    assert refused.count(f"{name} (changed)") == 2 and refused.count("make model-record") == 2
+    assert not (tmp_path / "seeds.json").exists()
+    del stale["digest"]
+    path.write_text(json.dumps(stale))
+    assert seeds.main(arguments) == 1
+    assert ldo_model.main(["check", "--record", str(path)]) == 1
+
+
+# DAC unit area
+
+def test_dac_unit_area():
+    print("checking the DAC unit area as drawn and as continued lines")
+    text = (ROOT / "netlist" / "ldo_erramp.sp").read_text()
+    assert seeds.dac_unit_area(text) == pytest.approx(26.0)
+    continued = text.replace("XDU3_1 X3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=20",
+                             "XDU3_1 X3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8\n+ w=1.3 l=20")
+    assert continued != text
+    assert seeds.dac_unit_area(continued) == pytest.approx(26.0)
+
+
+def test_dac_unit_area_fails_on_a_changed_array():
+    print("checking that a missing or odd DAC unit fails")
+    text = (ROOT / "netlist" / "ldo_erramp.sp").read_text()
+    lines = text.split("\n")
+    unit = next(line for line in lines if line.startswith("XDU5_7 "))
+    with pytest.raises(ValueError, match="units"):
+        seeds.dac_unit_area("\n".join(line for line in lines if line != unit))
+    with pytest.raises(ValueError, match="gate area"):
+        seeds.dac_unit_area(text.replace(unit, unit.replace("w=1.3", "w=2.6")))
+    with pytest.raises(ValueError):
+        seeds.dac_unit_area(text.replace(".subckt ldo_erramp", ".subckt ldo_other"))
+
+
+# Record generation
+
+def write_offset_runs(out, values):
+    for number, value in enumerate(values, 1):
+        folder = out / "spec" / "offset" / f"tt_1v80_27C_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"No. of Data Rows : 1\nuntrimmed_mv = {value}\ndac_step_mv = 0.449\n")
+
+
+def test_offset_samples_known_answer(tmp_path):
+    print("checking the offset samples and their sigma")
+    write_offset_runs(tmp_path, [1.0, -1.0, 3.0, -3.0])
+    samples = record.read_offset_samples(tmp_path, 4)
+    assert samples == [1.0, -1.0, 3.0, -3.0]
+    offset = record.untrimmed_offset(-0.1, samples)
+    assert offset["sigma_mv"] == pytest.approx(math.sqrt(20 / 3), abs=1e-4)
+    assert offset["mean_mv"] == pytest.approx(-0.1)
+
+
+def test_offset_samples_must_be_whole(tmp_path):
+    print("checking that a missing or garbled offset sample fails")
+    write_offset_runs(tmp_path / "short", [1.0, 2.0, 3.0])
+    with pytest.raises(record.RecordError):
+        record.read_offset_samples(tmp_path / "short", 4)
+    write_offset_runs(tmp_path / "garbled", [1.0, "nan"])
+    with pytest.raises(ValueError):
+        record.read_offset_samples(tmp_path / "garbled", 2)
+    write_offset_runs(tmp_path / "failed", [1.0, 2.0])
+    log = tmp_path / "failed" / "spec" / "offset" / "tt_1v80_27C_sample_2" / "run.log"
+    log.write_text("Error: simulation(s) aborted\n" + log.read_text())
+    with pytest.raises(record.RecordError):
+        record.read_offset_samples(tmp_path / "failed", 2)
+
+
+def write_model_run(out, seed="", corner="tt_1v80_27C", log=True):
+    folder = out / "spec" / "model" / "tt_1v80_27C"
+    folder.mkdir(parents=True)
+    parameters = vars(unit_parameters(untrimmed_mv=0.25))
+    (folder / "parameters.json").write_text(json.dumps({"corner": corner, "seed": seed, "parameters": parameters,
+                                                        "noise_uv_rms": 133.1, "noise_band_hz": [10.0, 1e5]}))
+    if log:
+        (folder / "command.log").write_text("predicted_code = 32\ntransistor_code = 31\npredicted_error_mv = 2.5\n"
+                                            "transistor_error_mv = 3.0\ngap_mv = 0.5\n")
+
+
+def test_model_run_known_answer(tmp_path):
+    print("checking the block figures read from a model bench run")
+    write_model_run(tmp_path)
+    parameters, noise, band, check = record.read_model_run(tmp_path)
+    assert parameters.untrimmed_mv == 0.25
+    assert noise == 133.1 and band == [10.0, 1e5]
+    assert (check["predicted_code"], check["transistor_code"], check["gap_mv"]) == (32, 31, 0.5)
+    assert isinstance(check["transistor_code"], int)
+    runs = {"model": {"started": "2026-12-23 10:00:00 UTC"}, "offset": {}}
+    built = record.build_record(parameters, noise, band, check, [1.0, -1.0, 3.0, -3.0], runs, {"algorithm": "sha256"})
+    assert built["untrimmed_offset"]["mean_mv"] == 0.25
+    assert built["parameters"]["weights_mv"] == pytest.approx(list(ldo_model.unit_weights(0.5)))
+    assert built["drawn_ratio"] == pytest.approx(0.5)
+    assert "make model-record" in built["generated"] and "2026-12-23" in built["run"]
+
+
+def test_views_from_the_configuration(tmp_path):
+    print("checking the extracted and schematic blocks read from a configuration")
+    config = tmp_path / "config.toml"
+    config.write_text('[library]\ncells = ["ldo_a", "ldo_b", "ldo_c"]\n[[cell]]\nname = "ldo_b"\nlayout = "b.gds"\n'
+                      '[[cell]]\nname = "ldo_c"\n')
+    assert record.views(config) == {"extracted": ["ldo_b"], "schematic": ["ldo_a", "ldo_c"],
+                                    "extraction": "Magic, capacitance only"}
+
+
+def test_model_run_must_be_nominal_and_whole(tmp_path):
+    print("checking that a mismatch sample, another corner or a missing log fails")
+    for name, changes in [("seed", {"seed": "3"}), ("corner", {"corner": "ss_1v50_0C"}), ("log", {"log": False})]:
+        write_model_run(tmp_path / name, **changes)
+        with pytest.raises((record.RecordError, ValueError)):
+            record.read_model_run(tmp_path / name)
+    with pytest.raises(record.RecordError):
+        record.read_model_run(tmp_path / "none")

@@ -138,6 +138,14 @@ offset after a 0 C to 70 C swing (a few seconds, from the block figures recorded
     make model-seeds
     make model-check
 
+Both refuse the record when a file that its figures depend on has changed since it was made: the netlists, the
+decks that the model and offset benches read, the model bench and the amplifier's layout script (the model check
+reads the divider as drawn, so it lets that one differ), and name the stale files. Regenerate the record
+from the netlists as they are, with the model bench at tt_1v80_27C and 30 samples of the offset bench (about
+4 minutes, two simulations at a time), and commit it:
+
+    make model-record
+
 Redraw the datasheet's plots (about 10 minutes, one simulation at a time):
 
     make plots
