@@ -12,7 +12,7 @@ ORFS = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=
 LOGIC_NETLIST := build/flow/results/sky130hd/ldo_cal/base/1_2_yosys.v
 LOGIC_CELLS := build/logic/ldo_cal_cells.sp
 
-.PHONY: all rtl synth layout png plots test clean crossings model-record model-seeds model-check
+.PHONY: all rtl synth layout png plots test clean crossings recalibration model-record model-seeds model-check
 
 all: rtl layout
 
@@ -92,6 +92,11 @@ test: all
 crossings: all
 	@status=0; signoff run bench/crossings.toml --only spec -j 2 || status=$$?; \
 	cat build/signoff/crossings/spec/table.md; exit $$status
+
+# Re-calibrate after a reset at the sign-off corners, 50 uA and 1 uA, outside CI
+# Six runs, two at a time, in about 6 minutes.
+recalibration: all
+	signoff sim bench/recalibration.toml recalibration -j 2 --out build/recalibration
 
 # Regenerate the model's record from the netlists as they are, outside CI
 # The model bench at tt_1v80_27C with mismatch off, then 30 samples of the offset bench, two

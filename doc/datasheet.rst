@@ -146,6 +146,43 @@ notes, section ldo_cal in the system benches). Circuits in the retention domain 
    (``make plots``) from a rerun of the calibration testbench through ``signoff sim``, nominal sample, extracted
    ldo_erramp with the other blocks as schematics.
 
+Reset and re-calibration
+------------------------
+
+You can pull RST_N low at any time after DONE, for example to trim again after a large change of temperature.
+While RST_N is low, the logic holds CAL high and TRIM at 32, as at the start of a search, so the pass gate is
+pulled to VSS and VOUT is no longer regulated. VOUT leaves the 15 mV band about 0.1 us after RST_N falls at 50 uA
+and within 1.4 us at 1 uA, and falls to the native follower's off level, which depends on the load and the corner
+(table below). At 1 uA it takes about 100 us to get there, since only the load discharges the 100 pF.
+
+The release of RST_N starts a whole calibration again, exactly as at start-up, with VOUT at the off level. DONE
+rises 335.4 us after the release. VOUT then overshoots as it does at start-up and comes back within 15 mV of
+1.2 V. The retention domain is therefore without its supply from RST_N falling until 383 us to 481 us after the
+release, and circuits in it cannot be relied on to keep their state across a re-calibration.
+
+============== ======== ==================== ==================== ================= =========
+Corner         Load     VOUT with RST_N low  Back within 15 mV    Peak VOUT after   Trim code
+                                             after the release    the release
+============== ======== ==================== ==================== ================= =========
+tt 1.8 V 27 C  50 uA    0.179 V              405.5 us             1.394 V           31
+tt 1.8 V 27 C  1 uA     0.291 V              433.1 us             1.420 V           31
+ss 1.5 V 0 C   50 uA    0.111 V              457.6 us             1.350 V           31
+ss 1.5 V 0 C   1 uA     0.211 V              480.5 us             1.378 V           31
+ff 1.95 V 70 C 50 uA    0.267 V              383.5 us             1.431 V           32
+ff 1.95 V 70 C 1 uA     0.397 V              413.0 us             1.455 V           32
+============== ======== ==================== ==================== ================= =========
+
+The figures come from one run of ``signoff sim bench/recalibration.toml recalibration -j 2``, the command that
+``make recalibration`` runs, on 2026-12-23, on the circuits of the commit "Copy the locked limits with the
+supply-rejection row's recorded attempts": extracted ldo_erramp, the other blocks as schematics, the logic
+co-simulated in Icarus, nominal sample. In that testbench the load is held constant, the first calibration ends as
+in the calibration testbench, and RST_N falls at 611 us, 214 us after DONE. VOUT with RST_N low is its average
+over the last 20 us of the 305 us that RST_N stays low. RST_N is then released 0.3 us after a rising edge of CLK,
+so the logic first samples it 30.2 us later, the longest wait that a release can meet. With a release just before
+a rising edge, every time measured from the release is up to 30.5 us shorter. Each re-calibration found the same
+code as the first calibration at its corner. Rerun ``make recalibration`` (about 6 minutes) after any change to
+the circuits.
+
 The reference input
 -------------------
 

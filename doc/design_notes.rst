@@ -540,6 +540,43 @@ latch resting at mid-rail while its supply current flows, point at the kit cells
 at the logic, but that was not shown. The row function_logic_cells stays listed in ``signoff/pending`` with these
 attempts.
 
+Re-calibration
+~~~~~~~~~~~~~~
+
+bench/recalibration.sp runs the regulator with the co-simulated logic through a first calibration, pulls RST_N
+low at 611 us (214 us after DONE), holds it low for 305 us and releases it again 0.3 us after a rising edge of
+CLK. The load is held at istartup through the whole 1.45 ms run. The deck has sources of its own, because the
+calibration core's reset source and transient are fixed, and it writes its waveforms with wrdata. A post script,
+bench/recalibration.py, measures them in Python so that the measure has tests of its own
+(tests/test_recalibration.py). It voids a run when RST_N does not rise, fall and rise once each, when DONE is
+low as RST_N falls, when DONE is not low and CAL high at the end of the reset, when DONE or CAL is wrong at the
+end, when a TRIM or CAL bit is unknown or off its rail, when VOUT is outside the band as RST_N falls, and when
+VOUT leaves the band in the last 50 us of the run. The bench has its own configuration, bench/recalibration.toml,
+with the three sign-off corners and two printed rows at 50 uA and 1 uA. It lies outside ``signoff/``, since
+its six runs would add about 16 core-minutes to CI for a figure that the specification does not bound, and
+``make recalibration`` runs it in about 6 minutes with two simulations at a time.
+
+One run of ``signoff sim bench/recalibration.toml recalibration -j 2`` on 2026-12-23, on the circuits of the
+commit "Copy the locked limits with the supply-rejection row's recorded attempts" (extracted ldo_erramp, other
+blocks as schematic, nominal sample), gave these figures, which the datasheet states:
+
+============== ======== ============ ========== ============ ========= ============
+Corner         Load     RST_N low    Band lost  Back in band DONE      Peak VOUT
+============== ======== ============ ========== ============ ========= ============
+tt_1v80_27C    50 uA    0.179 V      0.08 us    405.5 us     335.4 us  1.394 V
+tt_1v80_27C    1 uA     0.291 V      1.29 us    433.1 us     335.4 us  1.420 V
+ss_1v50_0C     50 uA    0.111 V      0.10 us    457.6 us     335.4 us  1.350 V
+ss_1v50_0C     1 uA     0.211 V      1.31 us    480.5 us     335.4 us  1.378 V
+ff_1v95_70C    50 uA    0.267 V      0.07 us    383.5 us     335.4 us  1.431 V
+ff_1v95_70C    1 uA     0.397 V      1.15 us    413.0 us     335.4 us  1.455 V
+============== ======== ============ ========== ============ ========= ============
+
+"Band lost" runs from RST_N falling, and "Back in band" and "DONE" from its release. At each corner and load
+the time back in band is within 1 us of the start-up of the whole sign-off run less the 11.3 us between the
+end of the supply ramp and the release there (417 us at tt_1v80_27C and 50 uA, 492 us at ss_1v50_0C and 1 uA),
+since the search starts from the same state. Every re-calibration found the first calibration's code. The
+release in this bench comes at the latest clock phase, so these are the longest times for each load and corner.
+
 Failures met
 ~~~~~~~~~~~~
 

@@ -59,6 +59,7 @@ Outside CI
 at 1 uA was added to it, and its nine extra calibration runs are expected to add about 5 minutes (its own record
 is in Crossings). `make plots` reruns four benches one at a time in about 10 minutes. `make model-record` took 4
 minutes: the model bench's one run at tt_1v80_27C took about 1.5 minutes and the 30 offset samples, two at a time,
-about 2.5 minutes. `make model-seeds` takes a few seconds. The operating-point transient (optran) takes about 3 s
-at a 1 us step, against about 12 s at 100 ns, and gives the same operating point, so every bench uses the 1 us
-step.
+about 2.5 minutes. `make recalibration` took 5.5 minutes for its six 1.45 ms runs, two at a time, while other
+simulations shared the machine. `make model-seeds` takes a few seconds. The operating-point transient (optran)
+takes about 3 s at a 1 us step, against about 12 s at 100 ns, and gives the same operating point, so every bench
+uses the 1 us step.

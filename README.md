@@ -146,6 +146,11 @@ from the netlists as they are, with the model bench at tt_1v80_27C and 30 sample
 
     make model-record
 
+Run a calibration, hold RST_N low after DONE, release it and measure the re-calibration at the three corners,
+50 uA and 1 uA (about 6 minutes, two simulations at a time, outside CI):
+
+    make recalibration
+
 Redraw the datasheet's plots (about 10 minutes, one simulation at a time):
 
     make plots
