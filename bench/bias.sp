@@ -14,7 +14,7 @@ xbias VBIAS 0 NBIAS PBIAS ldo_bias
 * amplifier as the bias block's load
 vref0 VREF0 0 0.6
 rref VREF0 VREF 100k
-xamp VIN 0 NBIAS PBIAS VREF VREF OUT T0 T1 T2 T3 T4 T5 ldo_erramp
+xamp VIN 0 NBIAS PBIAS VREF VREF OUT T0 T1 T2 T3 T4 T5 0 ldo_erramp
 
 * one bias segment on its own, fed 20 nA, for its resistance
 iprobe 0 PROBE 20n

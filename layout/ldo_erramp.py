@@ -402,9 +402,12 @@ def pfet(w, l, drain, gate, source="VIN"):
 INPUT = (35, 4)
 NMOS_UNIT = (2, 8)
 PMOS_UNIT = (4, 8)
+NMOS_BOOST = (1, 4)
+PMOS_BOOST = (2, 4)
 DAC_UNIT = (1.3, 20)
 SWITCH = (0.42, 4)
 INVERTER = (0.42, 1)
+EQUALISER = (0.42, 1)
 CASCODE = (8, 0.5)
 CASCODE_DIODE = (0.6, 20)
 CASCODE_SOURCE = (1, 8)
@@ -427,7 +430,7 @@ STEERING = [
 
 SPINES = ["VSS", "NBIAS", "XH", "X0", "X1", "X2", "X3", "X4", "X5",
           "T0", "T1", "T2", "T3", "T4", "T5", "TB0", "TB1", "TB2", "TB3", "TB4", "TB5",
-          "DP", "DN", "OC", "UC", "RU", "RD", "PU", "VCN", "OUT", "VIN", "PBIAS", "TAIL"]
+          "PRESET", "DP", "DN", "OC", "UC", "RU", "RD", "PU", "VCN", "OUT", "VIN", "PBIAS", "TAIL"]
 PAIR_SPINES = ["INP", "INN", "TAIL", "DP", "DN"]
 
 
@@ -476,6 +479,7 @@ def amplifier_rows():
     for on, off in STEERING:
         switches += [nfet(*SWITCH, *on), nfet(*SWITCH, *off)]
     switches.append(nfet(*SWITCH, "XH", "VIN", "DP"))
+    switches.append(nfet(*EQUALISER, "DP", "PRESET", "DN"))
     inverters = [nfet(*INVERTER, f"TB{bit}", f"T{bit}") for bit in range(6)]
     switch_row = tapped("n", switches + inverters + [nfet(*CASCODE_DIODE, "VCN", "VCN")], "VSS", 5)
 
@@ -484,24 +488,25 @@ def amplifier_rows():
         "LDP": nfet(*NMOS_UNIT, "DP", "DP"), "LDN": nfet(*NMOS_UNIT, "DN", "DN"),
         "MO": nfet(*NMOS_UNIT, "OC", "DP"), "MU": nfet(*NMOS_UNIT, "UC", "DN"),
         "RUN": nfet(*NMOS_UNIT, "RU", "DP"), "RDN": nfet(*NMOS_UNIT, "RD", "DP"),
-        "RUD": nfet(*NMOS_UNIT, "RU", "RU"), "BU": nfet(*NMOS_UNIT, "PU", "RU"),
+        "RUD": nfet(*NMOS_BOOST, "RU", "RU"), "BU": nfet(*NMOS_BOOST, "PU", "RU"),
     }
     half = ["LDP", "MU", "MO", "LDN", "MO", "MU", "MO", "MU"]
     mirror_rows = []
     for centre in ("RUN", "RDN"):
         names = half[::-1] + [centre] + half
         mirror_rows.append(tapped("n", [n_dummy] + [units[n] for n in names] + [n_dummy], "VSS", 3))
-    boost = [units["BU"]] * 5 + [units["RUD"]] + [units["BU"]] * 5
+    boost = [units["BU"]] * 4 + [units["RUD"]] + [units["BU"]] * 4
+    boost_dummy = nfet(*NMOS_BOOST, "VSS", "VSS")
     cascodes = [nfet(*CASCODE, "OUT", "VCN", "OC"), nfet(*CASCODE, "PU", "VCN", "UC")]
-    mirror_rows.append(tapped("n", [n_dummy] + boost + [n_dummy] + cascodes, "VSS", 3))
+    mirror_rows.append(tapped("n", [boost_dummy] + boost + [boost_dummy] + cascodes, "VSS", 3))
 
     # PMOS mirrors, pull-down boost, tail and cascode source
     pd = pfet(*PMOS_UNIT, "PU", "PU")
     po = pfet(*PMOS_UNIT, "OUT", "PU")
     p1 = [pd, po] * 4 + [pfet(*PMOS_UNIT, "RU", "PU")] + [po, pd] * 4
     p2 = [pfet(*PMOS_UNIT, "RD", "PU")] + [po, pd] * 7 + [pfet(*PMOS_UNIT, "RD", "PU")]
-    rdd = pfet(*PMOS_UNIT, "RD", "RD")
-    bd = pfet(*PMOS_UNIT, "DP", "RD")
+    rdd = pfet(*PMOS_BOOST, "RD", "RD")
+    bd = pfet(*PMOS_BOOST, "DP", "RD")
     tail = pfet(*PMOS_UNIT, "TAIL", "PBIAS")
     p3 = [bd, bd, rdd, bd, rdd, bd, bd, tail, pfet(*CASCODE_SOURCE, "VCN", "PBIAS"), tail]
     p3 += [pfet(*INVERTER, f"TB{bit}", f"T{bit}") for bit in range(6)]

@@ -26,8 +26,8 @@ xfbn INN FBON FB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=
 * output to GATE or SENSE
 xgaten OUT CALB GATE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ wider than the other NMOS switches: this gate carries the loop into GATE
 xgatep OUT CAL GATE VIN sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 1 MOhm at 1 V, ss 1.5 V
-xsensen OUT CAL SENSE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: off across GATE in closed loop
-xsensep OUT CALB SENSE VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsensen
+xsensen OUT CAL SENSE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ short and wide: OUT must follow SENSE back to the trip point within the preset
+xsensep OUT CALB SENSE VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xsensen
 
 * GATE pull-down
 xpull GATE CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: off leakage into GATE at 70 C

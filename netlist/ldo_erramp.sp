@@ -1,5 +1,5 @@
 * Class-AB OTA with trim DAC
-.subckt ldo_erramp VIN VSS NBIAS PBIAS INP INN OUT T0 T1 T2 T3 T4 T5
+.subckt ldo_erramp VIN VSS NBIAS PBIAS INP INN OUT T0 T1 T2 T3 T4 T5 PRESET
 
 * cascode bias
 XMCB VCN PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 10 nA
@@ -94,33 +94,36 @@ XMPO15 OUT PU VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.
 
 * pull-up boost
 * The sink is 1.25 times the source at rest, so RU sits at VSS and the boost is off near balance.
-* Loop gain of the boost through PU is 10/15, which gives three times the pull-up when DP is starved.
+* Loop gain of the boost through PU is 8/15, which gives about twice the pull-up when DP is starved.
+* More gain holds PU low for microseconds after the hand-over and VOUT overshoots.
 XMRUP RU PU VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/15 of the PU diode
 XMRUN RU DP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/4 of the DP diode
-XMRUD RU RU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBU1 PU RU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBU2 PU RU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBU3 PU RU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBU4 PU RU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBU5 PU RU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBU6 PU RU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBU7 PU RU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBU8 PU RU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBU9 PU RU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBU10 PU RU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRUD RU RU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 x 4 um, a quarter of the mirror unit's gate: RU must let go within a few us once DP recovers
+XMBU1 PU RU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBU2 PU RU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBU3 PU RU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBU4 PU RU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBU5 PU RU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBU6 PU RU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBU7 PU RU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBU8 PU RU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pull-down boost
 * Loop gain through DP is 5/2 x 1/4, which gives 2.7 times the pull-down when DN is starved.
 XMRDN RD DP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/4 of the DP diode
 XMRDP1 RD PU VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2/15 of the PU diode
 XMRDP2 RD PU VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRDD1 RD RD VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRDD2 RD RD VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBD1 DP RD VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBD2 DP RD VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBD3 DP RD VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBD4 DP RD VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBD5 DP RD VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRDD1 RD RD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 x 4 um, a quarter of the mirror unit's gate, as XMRUD
+XMRDD2 RD RD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBD1 DP RD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBD2 DP RD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBD3 DP RD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBD4 DP RD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBD5 DP RD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* mirror reset during the preset
+* Equalise DP and DN while SENSE is preset, so that no decision inherits the last one's mirror state.
+XMEQ DP PRESET DN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ under 100 kOhm with PRESET high; l = 1 um keeps its leakage and charge small
 
 * trim bit inverters
 XMIP0 TB0 T0 VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width: drives only two switch gates; l = 1 um keeps leakage low

@@ -8,12 +8,13 @@
 xpass VIN GATE VOUT VSS sky130_fd_pr__nfet_03v3_nvt w=300 l=0.59 nf=30 ad=87 as=87 pd=600.58 ps=600.58 $ gm/gds 16.7 at 50 uA; GATE 1.18 V at tt and 1.28 V at ss, 0.22 V headroom
 
 * compensation, met3 plate on VSS
-xcc1 GATE VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3 x 3.55 pF: settles a load step in 35 us at ss_1v50_0C and keeps 55 degrees at ff_1v95_70C, 1 uA
-xcc2 GATE VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-xcc3 GATE VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+xrz GATE CZ VSS sky130_fd_pr__res_xhigh_po w=0.35 l=205 $ 1.5 MOhm: GATE steps back by I R when the amplifier current reverses at the hand-over, and the zero lifts the phase at the 1 uA output pole
+xcc1 CZ VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 2 x 3.55 pF: a third unit slows the load-step recovery past 40 us at ss_1v50_0C
+xcc2 CZ VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 * wire estimates
 Cw1 GATE VSS 20f $ gate strap along the thirty fingers
+Cw3 CZ VSS 10f $ resistor to the capacitor plates
 Cw2 VOUT VSS 40f $ source strap of the 300 um device to the output pin
 
 .ends ldo_pass
