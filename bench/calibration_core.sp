@@ -31,6 +31,10 @@ xdut VIN 0 VREF VOUT CAL PRESET CMP T0 T1 T2 T3 T4 T5 ldo_top
 
 xlogic VIN 0 CLK RST_N CMP T0 T1 T2 T3 T4 T5 CAL PRESET DONE ldo_logic
 
+* Solve the t = 0 point by gmin stepping alone. With VIN at 0 V, the plain Newton solve from a zero guess
+* drove a divider segment out of the kit model's range ("out of range for sqrt") and voided the run.
+.option noopiter
+
 .control
 save v(VIN) v(VOUT) v(VREF) v(xdut.inn) i(vin) i(v.xload.vmeter) i(v.xlogic.vmeter) v(CAL) v(DONE) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(xlogic.unknown)
 tran 100n 1000u
@@ -54,7 +58,17 @@ meas tran i_supply avg i(vin) from=750u to=850u
 meas tran i_load avg i(v.xload.vmeter) from=750u to=850u
 meas tran i_logic avg i(v.xlogic.vmeter) from=750u to=850u
 
+* overshoot after the hand-over: highest VOUT from CAL falling to the load step
+* A search that never ends leaves CAL high, so the fall must be found inside the window, or the run is void.
+let cal_over_half = v(CAL) - 0.5 * v(VIN)
+meas tran t_cal_fall when cal_over_half=0 fall=last from=60u to=650u
+if t_cal_fall lt 60u or t_cal_fall gt 640u
+  echo "Error: CAL does not fall between 60 us and 640 us, so the overshoot has no window"
+end
+meas tran vout_peak max v(VOUT) from=$&t_cal_fall to=650u
+
 let startup_us = (t_band - 50u) * 1e6
+let overshoot_mv = 1000 * (vout_peak - 1.2)
 let vout_error_mv = 1000 * max(max(err_heavy, err_light), err_far)
 let offset_residual_mv = 1000 * max(abs(os_heavy), abs(os_light))
 let iq_ua = (-i_supply - i_load) * 1e6
@@ -62,6 +76,7 @@ echo "vout_error_mv = $&vout_error_mv"
 echo "offset_residual_mv = $&offset_residual_mv"
 echo "iq_ua = $&iq_ua"
 echo "startup_us = $&startup_us"
+echo "overshoot_mv = $&overshoot_mv"
 let logic_na = i_logic * 1e9
 echo "supply current of ldo_logic, included in iq_ua: $&logic_na nA"
 
