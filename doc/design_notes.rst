@@ -13,10 +13,25 @@ DAC unit current, and a PMOS diode branch for the tail and cascode bias. A resis
 zero-current state, so no start-up circuit is used.
 
 The OTA has an lvt PMOS input pair of 560 um2 per side (four fingers of 35 um by 4 um), a tail of 80 nA, mirrors
-of ratio 3 into cascoded outputs, and a class-AB boost. The boost rectifies the difference between a copy of each input-pair load current
-and a copy of the output pull-up current and feeds it back with a loop gain below one, so that the output current
-grows about threefold only when the amplifier is far from balance. The trim DAC has 63 units and one balancing
-unit of 26 um2 each, mirrored from the bias diode and steered by long switches.
+of ratio 3 into cascoded outputs, and a class-AB boost. The boost rectifies the difference between a copy of each
+input-pair load current and a copy of the output pull-up current and feeds it back with a loop gain of 8/15, so
+that the output current grows about twofold only when the amplifier is far from balance. Its own diodes and
+copies are quarter-area units (1 um by 4 um NMOS, 2 um by 4 um PMOS), so that it lets go within a few
+microseconds once the input pair is back near balance. While PRESET is high, an NMOS switch (XMEQ) joins DP and
+DN, so every search decision starts from the same mirror state. The trim DAC has 63 units and one balancing unit
+of 26 um2 each, mirrored from the bias diode and steered by long switches.
+
+=========== ========================================================================
+Port        Use
+=========== ========================================================================
+VIN, VSS    supply
+NBIAS       bias diode gate from ldo_bias, sets the DAC unit
+PBIAS       PMOS bias from ldo_bias, sets the tail and the cascode bias
+INP, INN    inputs (REF, and REF or FB)
+OUT         output, to GATE in closed loop and to SENSE during the search
+T0 to T5    trim code, offset binary, 32 is no trim
+PRESET      high while the sense stage is preset, joins DP and DN
+=========== ========================================================================
 
 Block figures of the first amplifier (140 um2 input devices, 1 um by 8 um NMOS and 2 um by 8 um PMOS mirror units)
 with OUT held at 1.1 V by a servo and 14 pF on OUT, trim code 32:
@@ -75,8 +90,9 @@ Failures met
   after the swing give -64.4 mV and +21.4 mV, a memory of about 1.5 steps after the downward swing and 0.6 step
   after the upward one. In the calibration bench with one settle cycle the search at ss_1v50_0C also started
   before the amplifier had settled, which the section on the extracted amplifier in the system benches describes.
-  Not fixed: the row comparator_after_swing is listed in ``signoff/pending``. The section that follows shows that
-  the boost carries no current in these decisions and records three attempts at the real cause.
+  The section that follows shows that the boost carries no current in these decisions, records three attempts
+  at the real cause, and gives the fix: the mirror nodes are equalised during the preset, and OUT follows SENSE
+  through a wider switch.
 * A run of the comparator deck from the supply ramp put the balance 0.05 mV (0.12 step) higher, in decisions
   180 us to 300 us after the ramp began, than a run from the settled operating point. The calibration made its
   first search decisions in that window while the search followed a single settle cycle.
@@ -125,6 +141,36 @@ attempt 3 and 2.1 mV for attempt 1, against the specification's 2 mV and 1.9 mV 
 is in the netlist, because the layout must be redrawn for any of them. The offset and trim_drift benches with
 mismatch samples, the model at 3 sigma, and the comparator bench on an extracted layout were not run for them.
 
+Three levers were weighed against the 103 us that the 450 us start-up target leaves after DONE. Shorter mirror
+units cost matching, as above, and the layout. A redundant decision of sub-binary weight costs a 30.5 us clock
+period unless it also removes a settle cycle, and it changes the logic. A reset of the mirror nodes during the
+preset costs no time, since the preset is already there, one 0.42 um by 1 um switch, and a PRESET port on the
+amplifier. The reset was chosen. XMEQ joins DP and DN while PRESET is high, so the input pair's current splits
+evenly between the two loads and PU is driven by their mean, whatever the last decision was. It is open in
+closed loop, where DP and DN differ by millivolts, so its leakage has nothing to drive. The untrimmed offset,
+trim drift and calibration rows over their samples (under Margin at the corners) include its off state at
+ff_1v95_70C.
+
+The runs below are `signoff sim` runs of the comparator bench at ss_1v50_0C, nominal sample, with the boost and
+compensation changes described under Margin at the corners. SENSE gives the excursion for the +0.1 and -0.1 step.
+
+================================================ ================ ================ ==========
+Change                                           SENSE settled    SENSE after      after
+================================================ ================ ================ ==========
+XMEQ, schematic amplifier                        +5.37/-8.79 mV   +5.90/-7.73 mV   0.0003 V
+XMEQ, extracted amplifier                        +4.24/-4.73 mV   -11.70/-4.18 mV  1.5 V
+XMEQ, sense switch 0.84 um by 0.5 um, extracted  +4.22/-4.40 mV   +2.84/-5.54 mV   0.0003 V
+XMEQ, sense switch 1.5 um by 0.5 um, extracted   +4.21/-4.36 mV   +2.77/-5.62 mV   0.0003 V
+As built, extracted                              +4.30/-4.40 mV   +2.89/-5.69 mV   0.0003 V
+================================================ ================ ================ ==========
+
+With XMEQ alone the extracted amplifier still failed the +0.1 step. A written waveform of that decision showed
+that DP, DN and PU were back at their settled levels by the end of the preset, but OUT was not: after the
+decision at code 48 SENSE fell to 0.47 V, and in the next preset the sense stage pulled SENSE back to its trip
+point within 2 us, while OUT came up only from 0.80 V to 0.92 V through the 0.42 um by 2 um sense switch in
+ldo_calsw. When PRESET fell, OUT and SENSE shared charge and SENSE started 20 mV low. The sense switch is now
+0.84 um by 0.5 um, and a wider one gained nothing.
+
 Margin at the corners
 ---------------------
 
@@ -157,6 +203,107 @@ phase margin of 50.0 degrees at ff_1v95_70C, 1 uA, so the extracted wiring on th
 With the bias resistor 10% long (its eight segments at l = 693 um in a copy of the run deck), settle_us at
 ss_1v50_0C is 37.7 us, and 31.5 us with it 10% short. At tt and ff the settling is 34.2 us and 32.6 us.
 
+In the crossings the recovery from the 50 uA to 1 uA edge rang, and settling took up to 48.1 us
+(ff_1v95_70C_rc_high). The plan's targets are now 55 degrees at ff_1v95_70C, 1 uA, with the amplifier
+extracted, and 40 us at every crossing. The compensation is now a res_xhigh_po resistor in series with the MIM
+units (ldo_pass). Its zero lifts the phase near the output pole, and the loop gain above the zero flattens at
+Gm R times the feedback, so the crossover moves up. The resistor also slows the small-signal recovery, since
+the closed-loop pole moves to C (1 + Gm R beta) / (Gm beta), so fewer capacitor units are used with it. The
+choice of R and C was set together with the start-up overshoot below. The runs are `signoff sim` on the
+extracted amplifier, except the first row, which comes from the whole sign-off run behind the README and a
+written waveform of its calibration run. The boost column gives its copies: the first boost had ten 2 um by
+8 um units, and the quarter-area units are described under Start-up and the hand-over.
+
+========================= =============== ========= ============= =========== ===========
+Compensation              Boost           settle_us pm_deg, ff,   startup_us  overshoot_mv
+                                          ss        1 uA          ss, 1 uA    ss, 1 uA
+========================= =============== ========= ============= =========== ===========
+10.6 pF, no resistor      first           33.7      50.0          491.9       175
+10.6 pF, 0.15 MOhm        first           not run   57.9          not run     not run
+10.6 pF, 0.3 MOhm         first           not run   65.1          not run     not run
+10.6 pF, 0.6 MOhm         first           not run   77.1          446.1       95.8
+7.1 pF, 0.3 MOhm          first           not run   50.4          459.4       165.9
+7.1 pF, 0.6 MOhm          first           26.9      60.7          432.0       136.8
+3.55 pF, 0.9 MOhm         first           not run   35.7          not run     not run
+10.6 pF, 0.6 MOhm         quarter, ten    not run   77.0          415.6       61.7
+10.6 pF, 0.9 MOhm         quarter, ten    46.7      not run       420.4       40.5
+10.6 pF, 1.2 MOhm         quarter, ten    49.5      not run       418.1       23.6
+7.1 pF, 0.9 MOhm          quarter, ten    29.7      not run       400.2       78.7
+7.1 pF, 1.2 MOhm          quarter, ten    31.9      not run       410.0       63.1
+7.1 pF, 1.5 MOhm          quarter, ten    not run   not run       407.1       49.9
+7.1 pF, 1.2 MOhm          quarter, eight  not run   not run       413.3       39.0
+7.1 pF, 1.5 MOhm (built)  quarter, eight  33.6      57.7          411.6       26.0
+========================= =============== ========= ============= =========== ===========
+
+The last two columns come from the calibration bench at ss_1v50_0C with 1 uA from the start.
+In the crossings of `bench/crossings.toml` the design as built settles within 36.7 us (ss_1v50_0C_res_long), and
+the worst excursion is 159.8 mV:
+
+======================== ========= ============
+Crossing                 settle_us excursion_mv
+======================== ========= ============
+ss_1v50_0C               33.6      131.2
+ff_1v50_70C              21.7      158.1
+ss_1v50_0C_rc_low        19.3      130.3
+ff_1v95_70C_rc_high      28.7      159.3
+ff_1v95_70C              16.7      158.2
+ss_1v50_0C_res_long      36.7      132.5
+ss_1v50_0C_res_short     30.4      129.8
+ff_1v95_70C_res_long     18.3      159.8
+ff_1v95_70C_res_short    16.1      156.2
+======================== ========= ============
+
+At the sign-off corners the settling is 33.6 us (ss_1v50_0C), 23.3 us (tt_1v80_27C) and 16.7 us (ff_1v95_70C).
+The phase margin over trim codes 0, 32 and 63 is at least 57.7 degrees at ff_1v95_70C, 64.5 at tt_1v80_27C and
+83.8 at ss_1v50_0C with 1 uA, and at least 83.2 degrees with 50 uA. The crossover at 1 uA is now 23 kHz to
+53 kHz, against 19 kHz at ff_1v95_70C before. The held-out sf_1v50_0C corner is not in the crossings file and was
+not run.
+
+Start-up and the hand-over
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+DONE and the fall of CAL come 396.7 us into the calibration bench, so the 450 us start-up target leaves 103 us
+for the hand-over. Before the change, GATE slewed from 0 V to its working level in about 70 us at ss_1v50_0C
+with 1 uA, and VOUT then overshot to 1.375 V and took another 60 us to come back into the 15 mV band. The row
+startup_overshoot holds the highest VOUT between the fall of CAL and the load step at 650 us, less 1.2 V, at
+60 mV at both start-up loads.
+
+Written waveforms of the calibration bench at ss_1v50_0C and ff_1v95_70C with 1 uA (scratch reruns of the run
+decks, extracted amplifier) show three delays after FB crosses REF. DP, starved through the slew, must recharge
+the gates of its eighteen mirror units before the pull-down returns, which takes 5 us to 12 us. The boost node
+RU, fed by its own positive feedback, holds PU low until its large gates discharge, which took 15 us with the
+2 um by 8 um units. Meanwhile the amplifier keeps 250 nA (ss) to 420 nA (ff) flowing into the compensation, so
+GATE runs on past its level. Three changes remove most of it:
+
+* The boost's diodes and copies are quarter-area units, so RU and RD let go about four times faster. On the
+  amplifier's schematic at ss_1v50_0C, 1 uA, this alone took the overshoot from 60.7 mV to 27.1 mV and the
+  start-up from 424.7 us to 399.5 us.
+* The resistor in series with the compensation moves GATE back by I R as soon as the amplifier current falls,
+  without waiting for the capacitor.
+* The boost loop gain is 8/15 instead of 10/15, which lowers the slew current by about a third and the hold after
+  the crossing with it.
+
+Two more changes were tried on the schematic and not kept: mirror units of 1 um by 4 um (NMOS) and 2 um by 4 um
+(PMOS) gave 4.8 mV and 412.5 us, but raise the untrimmed sigma to an estimated 2.05 mV, and no boost at all gave
+5.4 mV and 458.1 us. The figures of the schematic ran two to three times below those of the extracted amplifier,
+so the choice was made on extracted runs only.
+
+As built, the calibration bench gives the figures below (extracted amplifier, nominal sample, `signoff sim`).
+The res_long rows are the crossing ss_1v50_0C_res_long, every res_xhigh_po 10% long.
+
+====================== ============== ============== =============== ===============
+Corner                 startup_us,    startup_us,    overshoot_mv,   overshoot_mv,
+                       50 uA          1 uA           50 uA           1 uA
+====================== ============== ============== =============== ===============
+tt_1v80_27C            390.1          397.8          0.8             32.1
+ss_1v50_0C             411.7          411.6          15.0            26.0
+ff_1v95_70C            376.6          382.9          -0.2            15.0
+ss_1v50_0C_res_long    421.8          417.4          9.7             19.9
+====================== ============== ============== =============== ===============
+
+Over eight mismatch samples at each corner (50 uA) start-up stays within 374.1 us to 417.6 us and the overshoot
+within -1.1 mV to 24.8 mV.
+
 Untrimmed offset
 ~~~~~~~~~~~~~~~~
 
@@ -186,6 +333,14 @@ untrimmed offset. With 1.17 mV sigma a part at 3 sigma (3.5 mV) drifts 0.91 mV, 
 budget gives 1.9 mV against the specification's 2 mV. The trim-drift bench holds the 2 mV limit on eight
 samples at each corner, and the model's 10,000 draws are to give the figure at 3 sigma.
 
+With the equaliser, the quarter-area boost and the new compensation (extracted amplifier, `signoff sim`), the
+offset bench reads -1.78 mV to 0.82 mV over eight tt samples (0.88 mV sigma). These are not the same parts as
+before, since the kit draws mismatch per instance in netlist order and the extracted netlist changed. The
+estimate from the matched areas stays at 1.17 mV, because the boost is off near balance and XMEQ is open in
+closed loop. The trim-drift bench gives at most 0.54 mV (tt_1v80_27C sample 3) over eight samples at each
+corner, and the calibration bench at most 0.74 mV of residual offset (ss_1v50_0C sample 3) and 4.78 mV of
+output error (ss_1v50_0C sample 6) over eight samples at each corner.
+
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
@@ -206,6 +361,10 @@ The stretch row asks for 30 dB at 10 kHz and 50 uA at tt. Three attempts were ma
    size showed a 15 mV output error at ss_1v50_0C, but that run still had the divider flattened for the input
    pair, whose start-up fault is described under ldo_divider; with the divider as now the calibration at
    ss_1v50_0C gives 3.05 mV and 395 us.
+
+With the resistor in series with the compensation (ldo_pass), the psrr bench reads 35.99 dB at tt_1v80_27C and
+50 uA (extracted amplifier, `signoff sim`), since the crossover at 50 uA rose from about 17 kHz to 55 kHz and
+the loop gain at 10 kHz with it. The pass device is unchanged.
 
 ldo_erramp layout
 -----------------
@@ -236,13 +395,13 @@ labelled once, on a spine. The rows of the right stack are, from the bottom:
 Rows Contents
 ==== ====================================================================================
 15   trim DAC: 13 by 5 units of w = 1.3 um, l = 20 um in a ring of dummies
-1    steering switches, the NMOS of the trim inverters, cascode bias diode
-3    input-pair loads with their mirror copies, boost NMOS, output cascodes
-3    PMOS mirrors, pull-down boost, tail, cascode bias source, PMOS of the trim inverters
+1    steering switches, the mirror equaliser XMEQ, the NMOS of the trim inverters, cascode bias diode
+3    input-pair loads with their mirror copies, quarter-area boost NMOS, output cascodes
+3    PMOS mirrors, quarter-area pull-down boost, tail, cascode bias source, PMOS of the trim inverters
 ==== ====================================================================================
 
-The left stack holds the input pair's two rows in their own n-well at TAIL. The cell is 232.4 um by 155.4 um
-(36,107 um2). With the input pair on top of the other rows it was 204.1 um by 233.7 um (47,694 um2), because the
+The left stack holds the input pair's two rows in their own n-well at TAIL. The cell is 232.4 um by 155.8 um
+(36,219 um2). With the input pair on top of the other rows it was 204.1 um by 233.7 um (47,694 um2), because the
 35 um fingers of the pair left most of the width of their rows empty.
 
 Matching
@@ -252,7 +411,8 @@ Matching
   both ends of each row and a tap at the centre of each row. The dummies are tied to TAIL.
 * Input-pair loads: each of the two mirror rows holds two DP loads, two DN loads, six OC copies and six UC copies,
   placed symmetrically about the row's centre, which holds one boost copy (XMRUN in one row, XMRDN in the other).
-  In the boost row XMRUD stands between two groups of five XMBU units. Each mirror row ends in a dummy.
+  In the boost row XMRUD stands between two groups of four XMBU units, with a dummy of their size at each end.
+  Each mirror row ends in a dummy.
 * PMOS mirrors: the PU diodes and the OUT copies alternate along two rows, with XMRUP at the centre of the first.
 * Trim DAC: the 64 units fill a 13 by 5 core whose centre is XDUH. Every other position is paired with its mirror
   image through the centre, and both positions of a pair belong to the same bit, so each bit's centroid is the
@@ -297,23 +457,25 @@ the whole sign-off run behind the README gives the figures with the extracted am
 Sign-off figures
 ~~~~~~~~~~~~~~~~
 
-The figures below come from `signoff run signoff/ldo_erramp.toml -j 2` on the extracted layout, at the commit
-"Follow the layout script in the layout fault". The run took 5 min 34 s with two ngspice processes on a shared
-machine, and its verdict was SIGNOFF PASS.
+The figures below come from `signoff run signoff/ldo_erramp.toml -j 2` on the extracted layout, with XMEQ, the
+PRESET port and the quarter-area boost units, at the commit "Follow the compensation network and the layout
+script in the planted faults". The spec and fault checks took 129 s and 137 s with two ngspice processes on a
+shared machine, and the verdict was SIGNOFF PASS. The first layout's run, at the commit "Follow the layout script
+in the layout fault", gave trim steps of 0.409 mV to 0.488 mV over the three corners and 36,107 um2.
 
 ================================================== ============================================================
 Check                                              Result
 ================================================== ============================================================
 DRC (the kit's KLayout deck, Magic's full rules)   no violation
-LVS                                                188 devices and 13 ports match
-Area                                               36,107 um2
-Extracted wiring capacitance                       3.76 pF
-Trim step, 63 steps, tt_1v80_27C                   0.437 mV to 0.472 mV
-Trim step, 63 steps, ss_1v50_0C                    0.409 mV to 0.478 mV
-Trim step, 63 steps, ff_1v95_70C                   0.454 mV to 0.488 mV
-Trim range, code 0 and code 63, tt_1v80_27C        +14.51 mV and -14.18 mV
-Planted fault dac_wrong_half                       caught by trim_step at every corner: odd steps -0.43 mV
-                                                   to -0.48 mV, even steps 1.31 mV to 1.43 mV
+LVS                                                187 devices and 14 ports match
+Area                                               36,219 um2
+Extracted wiring capacitance                       3.71 pF
+Trim step, 63 steps, tt_1v80_27C                   0.428 mV to 0.485 mV
+Trim step, 63 steps, ss_1v50_0C                    0.357 mV to 0.545 mV
+Trim step, 63 steps, ff_1v95_70C                   0.462 mV to 0.484 mV
+Trim range, code 0 and code 63, tt_1v80_27C        +14.46 mV and -14.21 mV
+Planted fault dac_wrong_half                       caught by trim_step at every corner: odd steps -0.42 mV
+                                                   to -0.48 mV, even steps 1.32 mV to 1.44 mV
 ================================================== ============================================================
 
 The trim sweep is one transient of 5.12 ms with the loop closed at 50 uA, the other blocks as schematic, and the
@@ -323,9 +485,14 @@ simulated in this row.
 ldo_pass
 --------
 
-The pass device is nfet_03v3_nvt, w = 300 um in thirty fingers at l = 0.59 um, with three MIM capacitors of
-42 um by 42 um (10.6 pF nominal, 9.5 pF at cap low) from GATE to VSS. MIM was chosen over a MOS capacitor
-because it stays linear over the whole swing of GATE, leaks nothing, and follows the kit's cap corners.
+The pass device is nfet_03v3_nvt, w = 300 um in thirty fingers at l = 0.59 um. The compensation from GATE to
+VSS is a res_xhigh_po resistor of w = 0.35 um, l = 205 um (about 1.5 MOhm) in series with two MIM capacitors of
+42 um by 42 um (7.1 pF nominal). MIM was chosen over a MOS capacitor because it stays linear over the whole
+swing of GATE, leaks nothing, and follows the kit's cap corners. The resistor gives a zero near 15 kHz, which
+lifts the phase at the output pole, and it lets GATE step back by the amplifier current times R as soon as
+that current reverses, which is what keeps the overshoot after the hand-over small (Margin at the corners).
+With three capacitor units and no resistor the light-load margin at ff_1v95_70C was 50.0 degrees with the
+amplifier extracted, and the overshoot after the hand-over 175 mV at ss_1v50_0C.
 
 Figures of the device alone with VOUT at 1.2 V (scratch DC runs on the kit's tt, ss and ff sections):
 
@@ -351,6 +518,10 @@ Failures met
   0.5 um. The supply rejection then missed its stretch row by 1.4 dB because of the device's drain conductance
   (see Margin at the corners), and w = 300 um, l = 0.59 um was taken, which gives back 0.03 V of the rise by
   width and leaves 0.22 V of headroom at ss_1v50_0C.
+* With 0.9 MOhm or 1.2 MOhm in series with three capacitor units, the overshoot after the hand-over met its
+  60 mV, but the load step at ss_1v50_0C settled in 46.7 us and 49.5 us, because the resistor moves the
+  closed-loop pole to C (1 + Gm R beta) / (Gm beta). Two units with 1.5 MOhm settle in 33.6 us and keep the
+  overshoot at 26.0 mV (Margin at the corners).
 
 ldo_divider
 -----------
@@ -404,6 +575,11 @@ Failures met
 * At ss 1.5 V the OUT to GATE gate peaks at 2.4 MOhm near GATE = 1.0 V, since both devices are below threshold
   at mid-rail. It was kept, because GATE sits at 1.05 V or above at ss and the pole it makes is Ron times the
   capacitance at OUT, above 1 MHz.
+* The transmission gate from OUT to SENSE was first 0.42 um by 2 um, chosen long for its leakage across GATE in
+  closed loop. During the search it left OUT several microseconds behind SENSE after a large decision at
+  ss_1v50_0C, so the next decision inherited the last one (Comparator memory after a swing). It is now
+  0.84 um by 0.5 um. In closed loop SENSE drives only the sense stage's gates, so the open switch's leakage
+  charges it to the level of OUT and then stops. The leakage rows of the table above were not rerun for it.
 * Leakage first read 1.8 pA at every corner. That was ngspice's default gmin across each junction, so leakage
   was measured with gmin = 1e-15 S.
 * When CAL fell at the end of the search, VREF dipped by 143 mV (56 mV before the input pair grew to 560 um2 a
@@ -553,6 +729,14 @@ Failures met
   (calibration runs with the extracted amplifier, signoff sim). After the hand-over VOUT overshoots to about
   1.34 V at ss_1v50_0C, because PU turns the pull-up off slowly, and the overshoot takes most of the
   start-up margin that is left.
+* With the equaliser, the sense switch and the new compensation in place, the calibration run at tt_1v80_27C
+  and 50 uA printed "Error: -867614 out of range for sqrt" in the divider segment xtop12 during the operating
+  point at t = 0, where VIN is 0 V and the load already sinks 50 uA. Gmin stepping then converged, but the error
+  line voided the run. None of the three changes alone caused it, and changing the sense switch's size only
+  changed the number. The Newton solve from a zero guess takes a first step that is far out of the resistor
+  model's range. The calibration core now sets ngspice's noopiter option, so that the t = 0 point is found by
+  gmin stepping alone. A scratch copy of the failing deck gave no error with it, and the 24 mismatch runs and
+  the three nominal runs at 50 uA then gave none either (`signoff sim`, extracted amplifier).
 * With the default d_cosim output delay of 1 ns, the calibration bench printed "time reversal ... in Icarus
   Shim VPI" three times at tt (on clock edges near 244 us, 290 us and 305 us) and up to 15 times in the mismatch
   samples. An output that arrived more than 1 ns after the analog step began forced the step back, and a

@@ -74,7 +74,7 @@ exactly as the co-simulated logic does. At ss_1v50_0C its search ends eight code
 though the output error stays within its limit), and at ff_1v95_70C ngspice stops on the kit's model. The Design
 notes record these runs with the four attempts made (section ldo_cal in the system benches).
 
-The drawn ldo_erramp is 232 um by 155 um (36,107 um2), DRC-clean in the kit's KLayout deck and in Magic's full
+The drawn ldo_erramp is 232 um by 156 um (36,219 um2), DRC-clean in the kit's KLayout deck and in Magic's full
 rules, and matches its schematic in LVS. Its trim steps come from one transient through all 64
 codes on the extracted amplifier, with the other blocks as schematics.
 
@@ -87,18 +87,44 @@ ngspice's .noise at tt_1v80_27C and 1 uA with the resistors' noise on, integrate
 ngspice has no periodic noise analysis and the search is not in it.
 
 The comparator bench holds the smallest decision of the search at ss_1v50_0C: an input 0.1 trim step from
-balance puts CMP on the right rail within the half clock period after PRESET falls when the amplifier is settled,
-but not right after a decision 16 steps the other way, which stays listed in `signoff/pending` with three
-recorded attempts. Two of them, shorter mirror units, meet it on the amplifier's schematic but raise the
-untrimmed offset (an estimated 1.41 mV and 2.05 mV sigma against 1.17 mV) and would need the layout redrawn, so
-they are not in the design. Such a decision can move the final code by one step at most.
+balance must put CMP on the right rail within the half clock period after PRESET falls, both when the amplifier is
+settled and right after a decision 16 steps the other way.
+
+### Since that run
+
+The amplifier, the compensation and the sense switch changed after the run above, and the figures in this
+section come from `signoff sim` runs of single benches on the extracted amplifier (other blocks schematic),
+nominal sample unless samples are named. The whole sign-off run was not repeated. While PRESET is high, a switch
+in ldo_erramp joins the input-pair loads DP and DN, so a decision no longer inherits the last one's mirror state,
+and OUT reaches SENSE through a wider switch. The class-AB boost has quarter-area units and a loop gain of 8/15,
+and a 1.5 MOhm res_xhigh_po resistor stands in series with two MIM units (7.1 pF) in ldo_pass.
+
+| Figure | Limit | tt 1.8 V 27 C | ss 1.5 V 0 C | ff 1.95 V 70 C |
+|---|---|---|---|---|
+| Comparator after a 16-step swing, CMP off its rail, V (project row) | at most 0.15 | not run | 0.0003 | not run |
+| Start-up, 50 uA and 1 uA from the start, us (project rows at most 450) | at most 500 | 390.1, 397.8 | 411.7, 411.6 | 376.6, 382.9 |
+| Overshoot after the hand-over, 50 uA and 1 uA, mV (project rows) | at most 60 | 0.8, 32.1 | 15.0, 26.0 | -0.2, 15.0 |
+| Load-step settling, us (project row at most 40) | at most 50 | 23.3 | 33.6 | 16.7 |
+| Phase margin, codes 0, 32, 63, 1 uA and 50 uA, degrees (project row 55 at ff, 1 uA) | at least 45 | 64.5 | 83.8 | 57.7 |
+| Output error, 8 samples, mV | at most 15 | 3.72 | 4.78 | 4.47 |
+| Residual input offset, 8 samples, mV | at most 2 | 0.49 | 0.74 | 0.45 |
+| Residual offset after a 0 C to 70 C swing, 8 samples, mV (project row) | at most 2 | 0.54 | 0.34 | 0.47 |
+| Quiescent current, logic co-simulated, uA | at most 1 (tt) | 0.439 | 0.271 | 0.643 |
+| PSRR at 10 kHz, 50 uA, dB (stretch) | at least 30 | 35.99 | not run | not run |
+| Untrimmed offset, 8 samples, mV (no limit) | none | -1.78 to 0.82 | not run | not run |
+| Trim step between adjacent codes, ldo_erramp alone, mV | 0 to 1 | 0.428 to 0.485 | 0.357 to 0.545 | 0.462 to 0.484 |
+
+With every res_xhigh_po 10% long at ss_1v50_0C, start-up takes 421.8 us at 50 uA and 417.4 us at 1 uA, and the
+load step settles in 36.7 us, the slowest of the crossings. `signoff run signoff/ldo_erramp.toml` gave SIGNOFF
+PASS on the new layout. The Design notes record the attempts behind each change (sections Comparator memory
+after a swing and Margin at the corners).
 
 ### Layout
 
 ![ldo_erramp layout](doc/ldo_erramp_layout.png)
 
 ldo_erramp as drawn by `layout/ldo_erramp.py` and rendered by `layout/render.py` (`make png`), 232 um by
-155 um. Left: the lvt input pair as a cross-quad in its own n-well at TAIL. Centre: the met3 spines. Right, from
+156 um. Left: the lvt input pair as a cross-quad in its own n-well at TAIL. Centre: the met3 spines. Right, from
 the bottom: the trim DAC array in its ring of dummies, the steering switches, the NMOS mirrors and the PMOS
 mirrors.
 
