@@ -482,6 +482,13 @@ The trim sweep is one transient of 5.12 ms with the loop closed at 50 uA, the ot
 trim code stepped from 0 to 63 every 80 us by bench sources with 100 ns edges through 1 kOhm. Mismatch was not
 simulated in this row.
 
+At ss_1v50_0C the steps now alternate between about 0.37 mV (the steps that set bit 0) and 0.52 mV (the steps
+that carry), against 0.41 mV to 0.48 mV with the first compensation. The resistor in series with the
+compensation slows the closed loop's small-signal tail, so 60 us into each code the offset has not quite settled.
+A rerun of the sweep at ss_1v50_0C with 160 us a code (`signoff sim signoff/ldo_erramp.toml trim_sweep --at
+tcode=160e-6`) gave 0.427 mV to 0.461 mV with no alternation. The bench keeps 80 us a code, since the row holds
+with a wide margin either way and the longer sweep would double its time in CI.
+
 ldo_pass
 --------
 
