@@ -66,9 +66,9 @@ if t_cal_fall lt 60u or t_cal_fall gt 640u
   echo "Error: CAL does not fall between 60 us and 640 us, so the overshoot has no window"
 end
 meas tran vout_peak max v(VOUT) from=$&t_cal_fall to=650u
+let overshoot_mv = 1000 * (vout_peak - 1.2)
 
 let startup_us = (t_band - 50u) * 1e6
-let overshoot_mv = 1000 * (vout_peak - 1.2)
 let vout_error_mv = 1000 * max(max(err_heavy, err_light), err_far)
 let offset_residual_mv = 1000 * max(abs(os_heavy), abs(os_light))
 let iq_ua = (-i_supply - i_load) * 1e6
