@@ -112,7 +112,8 @@ Rising edges   Step                                             CAL TRIM
 ============== ================================================ === ===========
 
 In each search cycle the trial code is applied on the rising edge while PRESET holds the amplifier output at the
-sense stage's trip point. PRESET falls on the falling edge, the amplifier integrates its input offset for half a
+sense stage's trip point and joins the amplifier's two input-pair loads, so that no decision inherits the last
+one's internal state. PRESET falls on the falling edge, the amplifier integrates its input offset for half a
 period, and CMP is sampled on the next rising edge. A trial bit is kept while CMP is low, since a higher code moves
 the amplifier output down.
 
@@ -127,15 +128,17 @@ and DONE rises at 396.8 us. Both ends of the sequence are close to this timing:
 * At ss_1v50_0C the amplifier needs about 160 us after the ramp to start. With one settle cycle fewer, which
   moves the first decision 30.5 us earlier, one mismatch sample at ss_1v50_0C ended 2.6 mV off (Design notes,
   section ldo_cal in the system benches).
-* At ss_1v50_0C with 1 uA of load from the start, VOUT was within 15 mV of 1.2 V 492 us after the end of the ramp,
-  against the specification's 500 us, so a first edge more than about 8 us later would miss the limit.
+* At ss_1v50_0C with 1 uA of load from the start, VOUT is within 15 mV of 1.2 V 411.6 us after the end of the
+  ramp, and 417.4 us with every res_xhigh_po 10% long, against the specification's 500 us, so a first edge up to
+  about 80 us later would still meet the limit. That was not simulated.
 
 You should therefore release RST_N so that the first rising edge of CLK after the release comes 41 us to 49 us
 after the end of the supply ramp. Other release times were not simulated.
 
-VOUT overshoots when the loop closes, because the amplifier's pull-up mirror turns off slowly. It peaks at
-1.394 V at tt_1v80_27C with 50 uA of load (the run of the figure below), and at about 1.34 V at ss_1v50_0C (Design
-notes, section ldo_cal in the system benches). Circuits in the retention domain must tolerate this level.
+VOUT rises by at most 32.1 mV above 1.2 V when the loop closes (tt_1v80_27C with 1 uA of load from the start),
+and by at most 26.0 mV at ss_1v50_0C and 15.0 mV at ff_1v95_70C. With 50 uA of load the overshoot is at most
+15.0 mV (ss_1v50_0C), and over eight mismatch samples at each corner at most 24.8 mV (Design notes, section
+Start-up and the hand-over). Circuits in the retention domain must tolerate this level.
 
 .. figure:: calibration.png
    :alt: VIN, VOUT, CAL, DONE and the trim code during start-up
@@ -295,6 +298,9 @@ and fast Liberty corners with a 5% derate.
 This run is not a sign-off. Its verdict on the regulator's configuration was SIGNOFF OPEN, because the stretch
 row, one comparator case and the logic as transistors at ff_1v95_70C are unmet (see Known limits) and the
 brown-out flag of a later revision is not built. The verdict on the amplifier's configuration was SIGNOFF PASS.
+The amplifier, its compensation and the sense switch changed after this run. The README's section "Since that
+run" and the Known limits below give the figures of single testbench runs on the present circuits, and the
+whole sign-off run has not been repeated.
 
 Model and yield
 ~~~~~~~~~~~~~~~
@@ -384,29 +390,28 @@ The lost coefficient moves the resistor the way of the long case at 0 C and the 
 least margins were a start-up of 479.9 us at ss_1v50_0C, a load-step settling of 36.6 us at ss_1v50_0C and a
 phase margin of 48.6 degrees at ff_1v95_70C and 1 uA. The Crossings document gives every case.
 
-The start-up with 1 uA of load from the start was not run in these cases. It took 492 us at ss_1v50_0C with the
-nominal resistor, and the long resistor added 11 us to the start-up at 50 uA there, so this case may reach the
-specification's 500 us.
+Those runs came before the amplifier's boost and the compensation changed. With the present circuits (single
+`signoff sim` runs, extracted ldo_erramp), the case with every res_xhigh_po 10% long at ss_1v50_0C starts up in
+421.8 us at 50 uA and 417.4 us with 1 uA from the start, and the load step there settles in 36.7 us, the slowest
+of the crossings. The other crossings were rerun for the load step only.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
-The stretch row asks for 30 dB of supply rejection at 10 kHz and 50 uA at the typical corner. It is unmet: the
-whole sign-off run gives 28.49 dB with the extracted amplifier, and the best figure reached was 29.82 dB with
-the amplifier as schematic. The drain conductance of the pass device sets it, and its length cannot grow past
-0.6 um without leaving the model bin that keeps the gate low enough at 1.5 V. The three attempts are described in
-the Design notes, section Margin at the corners. The row gates nothing.
+The stretch row asks for 30 dB of supply rejection at 10 kHz and 50 uA at the typical corner. The whole sign-off
+run above gave 28.49 dB, since the drain conductance of the pass device sets it and the loop gain at 10 kHz was
+only about 1.5. With the resistor now in series with the compensation, the loop's crossover at 50 uA is about
+55 kHz, and a single run of the psrr testbench gives 35.99 dB (tt_1v80_27C, extracted ldo_erramp). The whole
+sign-off run has not been repeated with it.
 
 Comparator decision after a large swing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss_1v50_0C the amplifier, used as the comparator, resolves an input 0.1 trim step from balance when it is
-settled, but decides it wrongly right after a decision 16 steps the other way (comparator testbench, extracted
-ldo_erramp). Such a decision can move the final code by one step at most, about 0.45 mV at the input. The
-residual offsets in Results include whatever the searches of those runs decided. The memory sits in the slow
-mirror nodes of the amplifier. Shorter mirror units remove it on the schematic, but they raise the untrimmed
-offset and would need the layout redrawn, so they are not in the design (Design notes, Comparator memory after a
-swing).
+In the whole sign-off run above, the amplifier, used as the comparator at ss_1v50_0C, decided an input 0.1 trim
+step from balance wrongly right after a decision 16 steps the other way. The input-pair loads are now joined
+while PRESET is high and OUT follows SENSE through a wider switch, and the comparator testbench then puts CMP
+within 0.3 mV of the right rail in every decision (extracted ldo_erramp, Design notes, Comparator memory after
+a swing).
 
 The logic as transistors at ff_1v95_70C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
