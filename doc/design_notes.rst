@@ -151,8 +151,9 @@ closed loop, where DP and DN differ by millivolts, so its leakage has nothing to
 trim drift and calibration rows over their samples (under Margin at the corners) include its off state at
 ff_1v95_70C.
 
-The runs below are `signoff sim` runs of the comparator bench at ss_1v50_0C, nominal sample, with the boost and
-compensation changes described under Margin at the corners. SENSE gives the excursion for the +0.1 and -0.1 step.
+The runs below are `signoff sim` runs of the comparator bench at ss_1v50_0C, nominal sample. All have the
+quarter-area boost units described under Margin at the corners, the first four with ten boost copies and an
+earlier compensation, and the last one the design as built. SENSE gives the excursion for the +0.1 and -0.1 step.
 
 ================================================ ================ ================ ==========
 Change                                           SENSE settled    SENSE after      after
@@ -169,7 +170,10 @@ that DP, DN and PU were back at their settled levels by the end of the preset, b
 decision at code 48 SENSE fell to 0.47 V, and in the next preset the sense stage pulled SENSE back to its trip
 point within 2 us, while OUT came up only from 0.80 V to 0.92 V through the 0.42 um by 2 um sense switch in
 ldo_calsw. When PRESET fell, OUT and SENSE shared charge and SENSE started 20 mV low. The sense switch is now
-0.84 um by 0.5 um, and a wider one gained nothing.
+0.84 um by 0.5 um, and a wider one gained nothing. Whether the wider switch alone, without XMEQ, would meet the
+row on the extracted amplifier is not known: that run (PRESET of the amplifier tied low in a scratch copy of the
+deck) was void, since its operating point printed the kit's square-root error in a divider segment, and it was
+not repeated.
 
 Margin at the corners
 ---------------------
@@ -303,6 +307,15 @@ ss_1v50_0C_res_long    421.8          417.4          9.7             19.9
 
 Over eight mismatch samples at each corner (50 uA) start-up stays within 374.1 us to 417.6 us and the overshoot
 within -1.1 mV to 24.8 mV.
+
+The row model_agreement still holds, at most 2.48 mV over four samples at each corner against 1.36 mV before
+(`signoff sim signoff/ldo.toml model --samples 4`, ff_1v95_70C sample 2 the worst), but with less margin. At
+tt_1v80_27C sample 2 the model and the transistors found the same code 33 and residual (0.10 mV and 0.09 mV),
+and the model predicted 5.05 mV of output error against 2.58 mV. A written waveform of that sample's calibration
+deck showed VOUT still rising slowly through the error windows: 1.1996 V at 560 us, 1.2002 V at 640 us and
+1.2005 V at 840 us, against the 1.2028 V that the divider ratio of the codes deck gives. The cause of the slow
+rise after the new hand-over was not traced. Until it is, the calibration bench's output error can read up to
+about 2.5 mV below its settled value, and the model's figure is the settled one.
 
 Untrimmed offset
 ~~~~~~~~~~~~~~~~
