@@ -313,9 +313,10 @@ The row model_agreement still holds, at most 2.48 mV over four samples at each c
 tt_1v80_27C sample 2 the model and the transistors found the same code 33 and residual (0.10 mV and 0.09 mV),
 and the model predicted 5.05 mV of output error against 2.58 mV. A written waveform of that sample's calibration
 deck showed VOUT still rising slowly through the error windows: 1.1996 V at 560 us, 1.2002 V at 640 us and
-1.2005 V at 840 us, against the 1.2028 V that the divider ratio of the codes deck gives. The cause of the slow
-rise after the new hand-over was not traced. Until it is, the calibration bench's output error can read up to
-about 2.5 mV below its settled value, and the model's figure is the settled one.
+1.2005 V at 840 us, against the 1.2028 V that the divider ratio of the codes deck gives. FB stood within
+0.01 mV of its final level from 560 us on, and RU, RD and PU were at rest, so the drift lies in the feedback
+divider's relaxation, which the Model section also found in the earlier design. The calibration bench's output
+error can therefore read up to about 2.5 mV below its settled value, and the model's figure is the settled one.
 
 Untrimmed offset
 ~~~~~~~~~~~~~~~~
