@@ -144,8 +144,9 @@ Start-up and the hand-over). Circuits in the retention domain must tolerate this
    :alt: VIN, VOUT, CAL, DONE and the trim code during start-up
 
    Start-up and calibration at tt_1v80_27C with 50 uA of load, then 1 uA from 650 us and VIN moved to 1.5 V at
-   850 us. The dotted line marks DONE, at 396.8 us, and the search ends at code 31. The spike of the trim code at
-   the first decision lasts under 1 ns, while T4 rises and T5 falls. Drawn by ``doc/plots/calibration.py``
+   850 us. The dotted line marks DONE, at 396.8 us, and the search ends at code 31. VOUT is within 15 mV of
+   1.2 V 390.1 us after the end of the ramp. The spike of the trim code at the first decision lasts under 1 ns,
+   while T4 rises and T5 falls. Drawn by ``doc/plots/calibration.py``
    (``make plots``) from a rerun of the calibration testbench through ``signoff sim``, nominal sample, extracted
    ldo_erramp with the other blocks as schematics.
 
@@ -330,29 +331,29 @@ resistors' noise on, is 133 uV rms from 10 Hz to 100 kHz (the model bench's reco
 estimate: ngspice has no periodic noise analysis, its devices are silent in transient, and the calibration logic
 is idle in the closed loop that the spectrum describes.
 
-The plots below are from single ``signoff sim`` runs at tt_1v80_27C on the same circuits as the table, each
-rerun with a copy of its deck that writes the waveforms.
+The plots below are from single ``signoff sim`` runs at tt_1v80_27C on the present circuits, after the table's
+run, each rerun with a copy of its deck that writes the waveforms.
 
 .. figure:: load_step.png
    :alt: VOUT during load steps from 1 uA to 50 uA and back
 
    VOUT during the load steps, 1 uA to 50 uA at 200 us and back at 400 us, each in 100 ns. From 1 uA to 50 uA
-   the excursion is 111.5 mV and VOUT is back within 10 mV in 19.8 us. From 50 uA to 1 uA the excursion is
-   101.5 mV and the settling 40.8 us. Drawn by ``doc/plots/load_step.py`` (``make plots``) from a rerun of the load_step testbench at tt_1v80_27C, trim code
+   the excursion is 141.5 mV and VOUT is back within 10 mV in 21.9 us. From 50 uA to 1 uA the excursion is
+   98.0 mV and the settling 23.3 us. Drawn by ``doc/plots/load_step.py`` (``make plots``) from a rerun of the load_step testbench at tt_1v80_27C, trim code
    32, extracted ldo_erramp with the other blocks as schematics.
 
 .. figure:: loop_gain.png
    :alt: Loop gain and phase at 1 uA and 50 uA
 
    Loop gain and phase at trim code 32, 1 uA and 50 uA of load. The dotted lines mark the unity-gain
-   frequencies. At 1 uA the phase margin is 56.4 degrees at 14.2 kHz, and at 50 uA 68.3 degrees at 14.6 kHz.
+   frequencies. At 1 uA the phase margin is 64.5 degrees at 42.1 kHz, and at 50 uA 88.8 degrees at 54.2 kHz.
    Drawn by ``doc/plots/loop_gain.py`` (``make plots``) from a rerun of the loop testbench at tt_1v80_27C,
    extracted ldo_erramp with the other blocks as schematics.
 
 .. figure:: psrr.png
    :alt: Supply rejection from VIN to VOUT at 50 uA
 
-   Supply rejection from VIN to VOUT at 50 uA: 28.49 dB at 10 kHz, against the stretch row's 30 dB. Drawn by
+   Supply rejection from VIN to VOUT at 50 uA: 35.99 dB at 10 kHz, against the stretch row's 30 dB. Drawn by
    ``doc/plots/psrr.py`` (``make plots``) from a rerun of the psrr testbench at tt_1v80_27C, trim code 32,
    extracted ldo_erramp with the other blocks as schematics.
 
