@@ -332,3 +332,36 @@ An earlier run, on commit 6ed176a with one settle cycle before the search, misse
 ss_1v50_0C (7.24 mV, code 15) and at ss_1v50_0C_res_long (7.18 mV, code 15), while ss_1v50_0C_res_short and
 ss_1v50_0C_rc_low, with 11% and 34% more bias, ended at code 31. The three settle cycles of commit acd9cb7
 cleared both.
+
+Results on the changed amplifier and compensation
+-------------------------------------------------
+
+The amplifier's boost, its mirror equaliser, the sense switch and the compensation changed after the run above
+(Design notes, Margin at the corners). The crossings were then rerun bench by bench with `signoff sim
+bench/crossings.toml`, not with ``make crossings``, on the circuits of the commit "Place the slow output drift
+in the feedback divider", extracted ldo_erramp and the other blocks as schematics. The phase margin is the worst
+of codes 0, 32 and 63. The calibration columns are at 50 uA, and the last column repeats the start-up and the
+overshoot with 1 uA from the start where it was run (for ss_1v50_0C and ff_1v95_70C, from
+``signoff/ldo.toml``, whose corners of those names are the same).
+
+======================== ============ ============== ============================ ================
+Crossing                 Phase margin Load step      Calibration at 50 uA         At 1 uA
+                         1 / 50 uA,   excursion mV,  error mV, residual mV,       start-up us,
+                         deg          settling us    start-up us, overshoot mV    overshoot mV
+======================== ============ ============== ============================ ================
+ss_1v50_0C               83.8 / 101.4 131.2, 33.6    2.06, 0.64, 411.7, 15.0      411.6, 26.0
+ff_1v50_70C              73.2 / 95.0  158.1, 21.7    1.71, 0.37, 378.9, 17.8      385.4, 36.2
+ss_1v50_0C_rc_low        76.2 / 94.8  130.3, 19.3    1.80, 0.18, 388.6, 34.2      393.9, 49.0
+ff_1v95_70C_rc_high      60.0 / 83.8  159.3, 28.7    3.43, 0.07, 397.6, -0.4      395.3, -0.3
+ff_1v95_70C              57.7 / 83.2  158.2, 16.7    2.37, 0.06, 376.6, -0.2      382.9, 15.0
+ss_1v50_0C_res_long      84.6 / 101.4 132.5, 36.7    3.94, 0.39, 421.8, 9.7       417.4, 19.9
+ss_1v50_0C_res_short     82.8 / 101.3 129.8, 30.4    1.75, 0.63, 405.4, 15.6      not run
+ff_1v95_70C_res_long     57.8 / 83.1  159.8, 18.3    2.77, 0.06, 379.6, -0.2      not run
+ff_1v95_70C_res_short    57.6 / 83.3  156.2, 16.1    2.97, 0.52, 372.7, 0.8       not run
+======================== ============ ============== ============================ ================
+
+Every row of the specification was met, and so were the plan's targets: settling within 40 us, start-up within
+450 us and an overshoot within 60 mV wherever they were run. The least margins are the load-step settling at
+ss_1v50_0C_res_long (36.7 us), the overshoot at ss_1v50_0C_rc_low with 1 uA (49.0 mV), where the capacitor is
+low and GATE slews fastest, and the phase margin at ff_1v95_70C_res_short, 1 uA (57.6 degrees). The bias bench
+gave 25.9 nA at ss_1v50_0C and 55.4 nA at ff_1v95_70C, as before.
