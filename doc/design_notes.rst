@@ -175,6 +175,10 @@ row on the extracted amplifier is not known: that run (PRESET of the amplifier t
 deck) was void, since its operating point printed the kit's square-root error in a divider segment, and it was
 not repeated.
 
+At tt_1v80_27C and ff_1v95_70C the bench, which holds no row there, gives +6.11/-5.98 mV and +7.97/-7.97 mV
+settled and +5.89/-6.21 mV and +7.98/-7.99 mV after the swing, so the charge that XMEQ injects when PRESET falls
+moves no decision at the fast corner either.
+
 Margin at the corners
 ---------------------
 
