@@ -14,7 +14,7 @@ xcc2 CZ VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 * wire estimates
 Cw1 GATE VSS 20f $ gate strap along the thirty fingers
-Cw3 CZ VSS 10f $ resistor to the capacitor plates
 Cw2 VOUT VSS 40f $ source strap of the 300 um device to the output pin
+Cw3 CZ VSS 10f $ resistor to the capacitor plates
 
 .ends ldo_pass
