@@ -264,8 +264,9 @@ ff_1v95_70C_res_short    16.1      156.2
 At the sign-off corners the settling is 33.6 us (ss_1v50_0C), 23.3 us (tt_1v80_27C) and 16.7 us (ff_1v95_70C).
 The phase margin over trim codes 0, 32 and 63 is at least 57.7 degrees at ff_1v95_70C, 64.5 at tt_1v80_27C and
 83.8 at ss_1v50_0C with 1 uA, and at least 83.2 degrees with 50 uA. The crossover at 1 uA is now 23 kHz to
-53 kHz, against 19 kHz at ff_1v95_70C before. The held-out sf_1v50_0C corner is not in the crossings file and was
-not run.
+53 kHz, against 19 kHz at ff_1v95_70C before. The crossings file has no skewed corners, so a scratch copy of it
+with sf_1v50_0C and fs_1v50_0C added (res and cap high) was run for the load step and the loop: settling 34.0 us
+and 34.8 us (47.2 us at sf_1v50_0C before), and at least 79.8 degrees of phase margin.
 
 Start-up and the hand-over
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
