@@ -266,7 +266,8 @@ The phase margin over trim codes 0, 32 and 63 is at least 57.7 degrees at ff_1v9
 83.8 at ss_1v50_0C with 1 uA, and at least 83.2 degrees with 50 uA. The crossover at 1 uA is now 23 kHz to
 53 kHz, against 19 kHz at ff_1v95_70C before. The crossings file has no skewed corners, so a scratch copy of it
 with sf_1v50_0C and fs_1v50_0C added (res and cap high) was run for the load step and the loop: settling 34.0 us
-and 34.8 us (47.2 us at sf_1v50_0C before), and at least 79.8 degrees of phase margin.
+and 34.8 us (47.2 us at sf_1v50_0C before), and at least 79.8 degrees of phase margin. The calibration with
+1 uA from the start gave 408.5 us and 32.0 mV at sf_1v50_0C, and 410.6 us and 25.2 mV at fs_1v50_0C.
 
 Start-up and the hand-over
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
