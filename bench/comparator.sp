@@ -53,9 +53,9 @@ xload VOUT 0 IREF ldo_load
 
 * regulator as ldo_top joins it, with INP apart from REF
 xbias VIN 0 NBIAS PBIAS ldo_bias
-xamp VIN 0 NBIAS PBIAS INP INN OUT T0 T1 T2 T3 T4 T5 PRESET ldo_erramp
+xamp VIN 0 NBIAS PBIAS INP INN OUT T0 T1 T2 T3 T4 T5 EQ ldo_erramp
 xsw VIN 0 CAL VREF FB INN OUT GATE SENSE ldo_calsw
-xsense VIN 0 CAL PRESET SENSE CMP ldo_sense
+xsense VIN 0 CAL PRESET SENSE CMP EQ ldo_sense
 xpass VIN 0 GATE VOUT ldo_pass
 xdiv VOUT 0 FB ldo_divider
 

@@ -21,9 +21,9 @@ xload VOUT 0 IREF ldo_load
 
 * regulator, calibration switches released
 xbias VIN 0 NBIAS PBIAS ldo_bias
-xamp VIN 0 NBIAS PBIAS VREF INN OUT T0 T1 T2 T3 T4 T5 0 ldo_erramp
+xamp VIN 0 NBIAS PBIAS VREF INN OUT T0 T1 T2 T3 T4 T5 EQ ldo_erramp
 xsw VIN 0 0 VREF FB INN OUT GATE SENSE ldo_calsw
-xsense VIN 0 0 0 SENSE CMP ldo_sense
+xsense VIN 0 0 0 SENSE CMP EQ ldo_sense
 xpass VIN 0 GATE VOUT ldo_pass
 xdiv DIVIDER_IN 0 FB ldo_divider
 

@@ -430,7 +430,7 @@ STEERING = [
 
 SPINES = ["VSS", "NBIAS", "XH", "X0", "X1", "X2", "X3", "X4", "X5",
           "T0", "T1", "T2", "T3", "T4", "T5", "TB0", "TB1", "TB2", "TB3", "TB4", "TB5",
-          "PRESET", "DP", "DN", "OC", "UC", "RU", "RD", "PU", "VCN", "OUT", "VIN", "PBIAS", "TAIL"]
+          "EQ", "DP", "DN", "OC", "UC", "RU", "RD", "PU", "VCN", "OUT", "VIN", "PBIAS", "TAIL"]
 PAIR_SPINES = ["INP", "INN", "TAIL", "DP", "DN"]
 
 
@@ -479,7 +479,7 @@ def amplifier_rows():
     for on, off in STEERING:
         switches += [nfet(*SWITCH, *on), nfet(*SWITCH, *off)]
     switches.append(nfet(*SWITCH, "XH", "VIN", "DP"))
-    switches.append(nfet(*EQUALISER, "DP", "PRESET", "DN"))
+    switches.append(nfet(*EQUALISER, "DP", "EQ", "DN"))
     inverters = [nfet(*INVERTER, f"TB{bit}", f"T{bit}") for bit in range(6)]
     switch_row = tapped("n", switches + inverters + [nfet(*CASCODE_DIODE, "VCN", "VCN")], "VSS", 5)
 

@@ -1,5 +1,5 @@
 * Class-AB OTA with trim DAC
-.subckt ldo_erramp VIN VSS NBIAS PBIAS INP INN OUT T0 T1 T2 T3 T4 T5 PRESET
+.subckt ldo_erramp VIN VSS NBIAS PBIAS INP INN OUT T0 T1 T2 T3 T4 T5 EQ
 
 * cascode bias
 XMCB VCN PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 10 nA
@@ -123,7 +123,7 @@ XMBD5 DP RD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58
 
 * mirror reset during the preset
 * Equalise DP and DN while SENSE is preset, so that no decision inherits the last one's mirror state.
-XMEQ DP PRESET DN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ under 100 kOhm with PRESET high; l = 1 um keeps its leakage and charge small
+XMEQ DP EQ DN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ under 100 kOhm with EQ high; l = 1 um keeps its leakage and charge small
 
 * trim bit inverters
 XMIP0 TB0 T0 VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width: drives only two switch gates; l = 1 um keeps leakage low

@@ -1,5 +1,5 @@
 * Calibration sense comparator
-.subckt ldo_sense VIN VSS CAL PRESET SENSE CMP
+.subckt ldo_sense VIN VSS CAL PRESET SENSE CMP EQ
 
 * control inversions
 XCALINV CAL VSS VSS VIN VIN CALB sky130_fd_sc_hd__inv_1
@@ -29,9 +29,15 @@ XMPARK2 AMP CAL VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 XREGEN AMP PRESET VSS VSS VIN VIN CMPI sky130_fd_sc_hd__nor2_1
 XCMPBUF CMPI VSS VSS VIN VIN CMP sky130_fd_sc_hd__buf_2
 
+* amplifier mirror reset
+* High only while both PRESET and CAL are, so a PRESET left high after the search cannot reach the
+* amplifier in closed loop.
+XEQUAL PRESETB CALB VSS VSS VIN VIN EQ sky130_fd_sc_hd__nor2_1
+
 * wire estimates
 Cw1 SENSE VSS 2f
 Cw2 TRIP VSS 2f
 Cw3 AMP VSS 2f
 Cw4 CMPI VSS 1f
+Cw5 EQ VSS 5f $ route to the amplifier
 .ends

@@ -9,9 +9,9 @@
 
 .subckt ldo_top VIN VSS VREF VOUT CAL PRESET CMP T0 T1 T2 T3 T4 T5
 xbias VIN VSS NBIAS PBIAS ldo_bias
-xamp VIN VSS NBIAS PBIAS VREF INN OUT T0 T1 T2 T3 T4 T5 PRESET ldo_erramp
+xamp VIN VSS NBIAS PBIAS VREF INN OUT T0 T1 T2 T3 T4 T5 EQ ldo_erramp
 xsw VIN VSS CAL VREF FB INN OUT GATE SENSE ldo_calsw
-xsense VIN VSS CAL PRESET SENSE CMP ldo_sense
+xsense VIN VSS CAL PRESET SENSE CMP EQ ldo_sense
 xpass VIN VSS GATE VOUT ldo_pass
 xdiv VOUT VSS FB ldo_divider
 .ends ldo_top
