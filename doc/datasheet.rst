@@ -410,7 +410,7 @@ Comparator decision after a large swing
 
 In the whole sign-off run above, the amplifier, used as the comparator at ss_1v50_0C, decided an input 0.1 trim
 step from balance wrongly right after a decision 16 steps the other way. The input-pair loads are now joined
-while PRESET is high and OUT follows SENSE through a wider switch, and the comparator testbench then puts CMP
+while PRESET and CAL are high and OUT follows SENSE through a wider switch, and the comparator testbench then puts CMP
 within 0.3 mV of the right rail in every decision (extracted ldo_erramp, Design notes, Comparator memory after
 a swing).
 

@@ -17,8 +17,9 @@ of ratio 3 into cascoded outputs, and a class-AB boost. The boost rectifies the 
 input-pair load current and a copy of the output pull-up current and feeds it back with a loop gain of 8/15, so
 that the output current grows about twofold only when the amplifier is far from balance. Its own diodes and
 copies are quarter-area units (1 um by 4 um NMOS, 2 um by 4 um PMOS), so that it lets go within a few
-microseconds once the input pair is back near balance. While PRESET is high, an NMOS switch (XMEQ) joins DP and
-DN, so every search decision starts from the same mirror state. The trim DAC has 63 units and one balancing unit
+microseconds once the input pair is back near balance. While EQ is high, an NMOS switch (XMEQ) joins DP and
+DN, so every search decision starts from the same mirror state. EQ comes from ldo_sense and is high only while
+both PRESET and CAL are. The trim DAC has 63 units and one balancing unit
 of 26 um2 each, mirrored from the bias diode and steered by long switches.
 
 =========== ========================================================================
@@ -30,7 +31,7 @@ PBIAS       PMOS bias from ldo_bias, sets the tail and the cascode bias
 INP, INN    inputs (REF, and REF or FB)
 OUT         output, to GATE in closed loop and to SENSE during the search
 T0 to T5    trim code, offset binary, 32 is no trim
-PRESET      high while the sense stage is preset, joins DP and DN
+EQ          high while the sense stage is preset during the search, joins DP and DN
 =========== ========================================================================
 
 Block figures of the first amplifier (140 um2 input devices, 1 um by 8 um NMOS and 2 um by 8 um PMOS mirror units)
@@ -144,8 +145,8 @@ mismatch samples, the model at 3 sigma, and the comparator bench on an extracted
 Three levers were weighed against the 103 us that the 450 us start-up target leaves after DONE. Shorter mirror
 units cost matching, as above, and the layout. A redundant decision of sub-binary weight costs a 30.5 us clock
 period unless it also removes a settle cycle, and it changes the logic. A reset of the mirror nodes during the
-preset costs no time, since the preset is already there, one 0.42 um by 1 um switch, and a PRESET port on the
-amplifier. The reset was chosen. XMEQ joins DP and DN while PRESET is high, so the input pair's current splits
+preset costs no time, since the preset is already there, one 0.42 um by 1 um switch, a kit nor2 in ldo_sense
+and an EQ port on the amplifier. The reset was chosen. XMEQ joins DP and DN while EQ is high, so the input pair's current splits
 evenly between the two loads and PU is driven by their mean, whatever the last decision was. It is open in
 closed loop, where DP and DN differ by millivolts, so its leakage has nothing to drive. The untrimmed offset,
 trim drift and calibration rows over their samples (under Margin at the corners) include its off state at
@@ -178,6 +179,12 @@ not repeated.
 At tt_1v80_27C and ff_1v95_70C the bench, which holds no row there, gives +6.11/-5.98 mV and +7.97/-7.97 mV
 settled and +5.89/-6.21 mV and +7.98/-7.99 mV after the swing, so the charge that XMEQ injects when PRESET falls
 moves no decision at the fast corner either.
+
+XMEQ was first driven by PRESET alone. A run of the calibration_cells bench at tt_1v80_27C (logic as transistors,
+`signoff sim`) then ended with PRESET high after DONE, as that view's flops can land in a wrong state (see ldo_cal
+in the system benches), and XMEQ held DP and DN together in closed loop: VOUT stayed near 0.25 V. A kit nor2 in
+ldo_sense now forms EQ from PRESETB and CALB, so XMEQ is open whenever CAL is low, whatever PRESET does. The
+comparator, calibration and loop figures did not move with it (ss_1v50_0C, extracted amplifier, nominal sample).
 
 Margin at the corners
 ---------------------
@@ -478,7 +485,7 @@ Sign-off figures
 ~~~~~~~~~~~~~~~~
 
 The figures below come from `signoff run signoff/ldo_erramp.toml -j 2` on the extracted layout, with XMEQ, the
-PRESET port and the quarter-area boost units, at the commit "Follow the compensation network and the layout
+EQ port and the quarter-area boost units, at the commit "Follow the compensation network and the layout
 script in the planted faults". The spec and fault checks took 129 s and 137 s with two ngspice processes on a
 shared machine, and the verdict was SIGNOFF PASS. The first layout's run, at the commit "Follow the layout script
 in the layout fault", gave trim steps of 0.409 mV to 0.488 mV over the three corners and 36,107 um2.
@@ -648,7 +655,9 @@ PRESET, shorts the inverter's output to its input (SENSE, the amplifier output d
 SENSE at the trip point. A second copy of the inverter follows, so that its resting level during the preset is
 the same, and a kit nor2 with PRESET and a kit buf_2 regenerate CMP. The NOR holds CMP low during the preset, so
 the kit gate never rests at mid-rail. After the search the load is off, the first output is parked low and the
-second high, and the stage draws leakage only. CMP is high when SENSE is below the trip point.
+second high, and the stage draws leakage only. CMP is high when SENSE is below the trip point. A third kit nor2
+forms EQ, high while both PRESET and CAL are, which drives the amplifier's mirror equaliser (ldo_bias and
+ldo_erramp).
 
 Figures from a DC sweep of SENSE with CAL high and PRESET low, one scratch deck of ldo_sense alone on the
 schematic with the kit's combined model sections:

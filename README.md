@@ -95,7 +95,7 @@ settled and right after a decision 16 steps the other way.
 The amplifier, the compensation and the sense switch changed after the run above, and the figures in this
 section come from `signoff sim` runs of single benches on the extracted amplifier (other blocks schematic),
 nominal sample unless samples are named. The whole sign-off run was not repeated. While PRESET is high, a switch
-in ldo_erramp joins the input-pair loads DP and DN, so a decision no longer inherits the last one's mirror state,
+in ldo_erramp joins the input-pair loads DP and DN (only while CAL is high as well), so a decision no longer inherits the last one's mirror state,
 and OUT reaches SENSE through a wider switch. The class-AB boost has quarter-area units and a loop gain of 8/15,
 and a 1.5 MOhm res_xhigh_po resistor stands in series with two MIM units (7.1 pF) in ldo_pass.
 
