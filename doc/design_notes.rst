@@ -773,6 +773,15 @@ Failures met
   model's range. The calibration core now sets ngspice's noopiter option, so that the t = 0 point is found by
   gmin stepping alone. A scratch copy of the failing deck gave no error with it, and the 24 mismatch runs and
   the three nominal runs at 50 uA then gave none either (`signoff sim`, extracted amplifier).
+* With the changed amplifier, compensation and sense switch, the calibration_cells bench at tt_1v80_27C no longer
+  calibrates as the co-simulated logic does. With XMEQ driven by PRESET alone it ended at code 34 with DONE
+  half a clock period late and PRESET left high; with EQ from PRESET and CAL it ended with DONE low (`signoff
+  sim`, nominal sample). A written waveform of the second run showed the reset release followed by PRESET pulses
+  and CMP decisions, but TRIM did not move for the first 450 us. The netlists before the change, with the
+  noopiter option, still calibrate in that bench (code 31, 2.79 mV, 416.8 us), and the changed netlists
+  without the option also end with DONE low, so the option is not the cause. The transistor view's flops, which
+  ngspice crosses in single steps of about 20 ns at each clock edge, are the suspect. Not fixed here: the
+  co-simulated calibration meets every row, and quiescent_logic_cells and function_logic_cells gave no value.
 * With the default d_cosim output delay of 1 ns, the calibration bench printed "time reversal ... in Icarus
   Shim VPI" three times at tt (on clock edges near 244 us, 290 us and 305 us) and up to 15 times in the mismatch
   samples. An output that arrived more than 1 ns after the analog step began forced the step back, and a
