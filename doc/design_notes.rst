@@ -485,9 +485,9 @@ Sign-off figures
 ~~~~~~~~~~~~~~~~
 
 The figures below come from `signoff run signoff/ldo_erramp.toml -j 2` on the extracted layout, with XMEQ, the
-EQ port and the quarter-area boost units, at the commit "Follow the compensation network and the layout
-script in the planted faults". The spec and fault checks took 129 s and 137 s with two ngspice processes on a
-shared machine, and the verdict was SIGNOFF PASS. The first layout's run, at the commit "Follow the layout script
+EQ port and the quarter-area boost units, at the commit "Drive the mirror equaliser from PRESET and CAL
+together, so that it cannot act in closed loop". The spec and fault checks took 240 s and 169 s with two ngspice
+processes on a machine that ran two calibration runs beside them, and the verdict was SIGNOFF PASS. The first layout's run, at the commit "Follow the layout script
 in the layout fault", gave trim steps of 0.409 mV to 0.488 mV over the three corners and 36,107 um2.
 
 ================================================== ============================================================
