@@ -137,7 +137,7 @@ after the end of the supply ramp. Other release times were not simulated.
 
 VOUT rises by at most 32.1 mV above 1.2 V when the loop closes (tt_1v80_27C with 1 uA of load from the start),
 and by at most 26.0 mV at ss_1v50_0C and 15.0 mV at ff_1v95_70C. With 50 uA of load the overshoot is at most
-15.0 mV (ss_1v50_0C), and over eight mismatch samples at each corner at most 24.8 mV (Design notes, section
+15.0 mV (ss_1v50_0C), and over eight mismatch samples at each corner at most 24.1 mV (Design notes, section
 Start-up and the hand-over). Circuits in the retention domain must tolerate this level.
 
 .. figure:: calibration.png

@@ -318,8 +318,8 @@ ff_1v95_70C            376.6          382.9          -0.2            15.0
 ss_1v50_0C_res_long    421.8          417.4          9.7             19.9
 ====================== ============== ============== =============== ===============
 
-Over eight mismatch samples at each corner (50 uA) start-up stays within 374.1 us to 417.6 us and the overshoot
-within -1.1 mV to 24.8 mV.
+Over eight mismatch samples at each corner (50 uA) start-up stays within 373.9 us to 417.3 us and the overshoot
+within -1.0 mV to 24.1 mV.
 
 The row model_agreement still holds, at most 2.48 mV over four samples at each corner against 1.36 mV before
 (`signoff sim signoff/ldo.toml model --samples 4`, ff_1v95_70C sample 2 the worst), but with less margin. At
@@ -364,9 +364,10 @@ With the equaliser, the quarter-area boost and the new compensation (extracted a
 offset bench reads -1.78 mV to 0.82 mV over eight tt samples (0.88 mV sigma). These are not the same parts as
 before, since the kit draws mismatch per instance in netlist order and the extracted netlist changed. The
 estimate from the matched areas stays at 1.17 mV, because the boost is off near balance and XMEQ is open in
-closed loop. The trim-drift bench gives at most 0.54 mV (tt_1v80_27C sample 3) over eight samples at each
-corner, and the calibration bench at most 0.74 mV of residual offset (ss_1v50_0C sample 3) and 4.78 mV of
-output error (ss_1v50_0C sample 6) over eight samples at each corner.
+closed loop. With EQ driven from PRESET and CAL (which moves the later instances' mismatch draws), the offset
+bench reads -1.78 mV to 0.82 mV again, the trim-drift bench gives at most 0.54 mV (tt_1v80_27C sample 3) over
+eight samples at each corner, and the calibration bench at most 0.74 mV of residual offset (ss_1v50_0C sample 3)
+and 4.25 mV of output error (ss_1v50_0C sample 1) over eight samples at each corner.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~

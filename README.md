@@ -106,10 +106,10 @@ and a 1.5 MOhm res_xhigh_po resistor stands in series with two MIM units (7.1 pF
 | Overshoot after the hand-over, 50 uA and 1 uA, mV (project rows) | at most 60 | 0.8, 32.1 | 15.0, 26.0 | -0.2, 15.0 |
 | Load-step settling, us (project row at most 40) | at most 50 | 23.3 | 33.6 | 16.7 |
 | Phase margin, codes 0, 32, 63, 1 uA and 50 uA, degrees (project row 55 at ff, 1 uA) | at least 45 | 64.5 | 83.8 | 57.7 |
-| Output error, 8 samples, mV | at most 15 | 3.72 | 4.78 | 4.47 |
+| Output error, 8 samples, mV | at most 15 | 3.25 | 4.25 | 3.91 |
 | Residual input offset, 8 samples, mV | at most 2 | 0.49 | 0.74 | 0.45 |
-| Residual offset after a 0 C to 70 C swing, 8 samples, mV (project row) | at most 2 | 0.54 | 0.34 | 0.47 |
-| Quiescent current, logic co-simulated, uA | at most 1 (tt) | 0.439 | 0.271 | 0.643 |
+| Residual offset after a 0 C to 70 C swing, 8 samples, mV (project row) | at most 2 | 0.54 | 0.33 | 0.47 |
+| Quiescent current, logic co-simulated, uA | at most 1 (tt) | 0.439 | 0.271 | 0.645 |
 | PSRR at 10 kHz, 50 uA, dB (stretch) | at least 30 | 35.99 | not run | not run |
 | Untrimmed offset, 8 samples, mV (no limit) | none | -1.78 to 0.82 | not run | not run |
 | Trim step between adjacent codes, ldo_erramp alone, mV | 0 to 1 | 0.428 to 0.485 | 0.357 to 0.545 | 0.462 to 0.484 |
