@@ -321,9 +321,10 @@ ss_1v50_0C_res_long    421.8          417.4          9.7             19.9
 Over eight mismatch samples at each corner (50 uA) start-up stays within 373.9 us to 417.3 us and the overshoot
 within -1.0 mV to 24.1 mV.
 
-The row model_agreement still holds, at most 2.48 mV over four samples at each corner against 1.36 mV before
-(`signoff sim signoff/ldo.toml model --samples 4`, ff_1v95_70C sample 2 the worst), but with less margin. At
-tt_1v80_27C sample 2 the model and the transistors found the same code 33 and residual (0.10 mV and 0.09 mV),
+The row model_agreement still holds, but with less margin: at most 2.21 mV over four samples at each corner
+(`signoff sim signoff/ldo.toml model --samples 4`, ss_1v50_0C sample 3 the worst) against 1.36 mV before. A run
+before EQ was gated by CAL, whose samples drew other mismatch for the divider, gave at most 2.48 mV
+(ff_1v95_70C sample 2). In that run, at tt_1v80_27C sample 2 the model and the transistors found the same code 33 and residual (0.10 mV and 0.09 mV),
 and the model predicted 5.05 mV of output error against 2.58 mV. A written waveform of that sample's calibration
 deck showed VOUT still rising slowly through the error windows: 1.1996 V at 560 us, 1.2002 V at 640 us and
 1.2005 V at 840 us, against the 1.2028 V that the divider ratio of the codes deck gives. FB stood within
