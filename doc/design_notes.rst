@@ -492,18 +492,19 @@ with bench/calibration.sp) with the logic as transistors. ``make rtl`` reads the
 (``1_2_yosys.v``, 69 cells) into Yosys, and ``flow/gate_spice.py`` writes each instance as the kit's
 standard-cell subcircuit with its pins in the kit's order (``build/logic/ldo_cal_cells.sp``, generated).
 netlist/ldo_logic_cells.sp wraps it with the same buffers and meter. Its project rows are quiescent_logic_cells
-at tt_1v80_27C and function_logic_cells at every corner, nominal sample only. It is not run on the mismatch
-samples, which hold the output error and the residual offset, in which the logic has no part, and a run takes
-three times as long. ngspice's own count for one run at tt_1v80_27C, alone on the machine, is 222 s of analysis
-(6,334 equations, 10,885 time points) against 75 s with the co-simulated logic (2,031 equations, 12,630 time
-points). Device evaluation, not the number of steps, sets it, and ``.option bypass=1`` took only 13% off a
-300 us scratch run.
+at tt_1v80_27C, and function_logic_cells, search_code_error and offset_logic_cells at every corner, nominal
+sample only. It is not run on the mismatch samples, which hold the output error and the residual offset, in
+which the logic has no part, because a run takes about four times as long. Before the fine-step windows
+(below), ngspice's own count for one run at tt_1v80_27C, alone on the machine, was 222 s of analysis (6,334
+equations, 10,885 time points) against 75 s with the co-simulated logic (2,031 equations, 12,630 time points).
+Device evaluation, not the number of steps, set it, and ``.option bypass=1`` took only 13% off a 300 us scratch
+run.
 
-At tt_1v80_27C the transistor view calibrates exactly as the co-simulated logic does (code 31, vout_error_mv
-2.79, start-up 416.8 us), and the logic draws 6.26 nA after DONE, against 5.33 nA for the buffers alone in the
-co-simulated run, so iq_ua rises from 0.4389 uA to 0.4399 uA. At ss_1v50_0C and ff_1v95_70C it does not
-calibrate reliably, which four recorded attempts did not mend (extracted amplifier, other blocks as schematic,
-nominal sample unless named):
+At tt_1v80_27C the transistor view calibrated exactly as the co-simulated logic does from the start (code 31,
+vout_error_mv 2.79, start-up 416.8 us), and the logic draws 6.26 nA after DONE, against 5.33 nA for the buffers
+alone in the co-simulated run, so iq_ua rises from 0.4389 uA to 0.4399 uA. At ss_1v50_0C and ff_1v95_70C four
+recorded attempts did not make it calibrate reliably, and the fifth, which resolves the logic's clock edges,
+did (extracted amplifier, other blocks as schematic, nominal sample unless named):
 
 .. list-table::
    :header-rows: 1
@@ -527,6 +528,9 @@ nominal sample unless named):
    * - Synthesised (69 cells), PRESET from flops, as in the calibration_cells bench now
      - every corner, signoff sim
      - At tt as co-simulated (above). At ss residual offset 3.67 mV and vout_error_mv 6.79 (co-simulated 0.12 mV and 3.23 mV). At ff the kit's model stopped the run with a sqrt error, and CAL was still high at the end.
+   * - Same, with fine-step windows at the clock edges and a transient operating point (the bench now)
+     - every corner, signoff sim
+     - Every corner ends on the co-simulated code (31, 31 and 32) with search_code_error 0 (Time steps of the transistor view, below).
 
 Code 63 at ff_1v95_70C means that every decision read CMP low, which is what the sense stage gives while PRESET
 is high. With PRESET from a clock gate, PRESET rose ahead of the flops' clock tree on the same edge that sampled
@@ -535,10 +539,136 @@ because it runs through the analog sense stage. PRESET is now launched by flops 
 toggled on the rising edge, XORed with one that follows it on the falling edge), so it reaches the sense stage a
 clock-to-output delay after every flop has sampled CMP. The logic bench, the reset test and the co-simulated
 calibration give the same results with it. The transistor runs that followed still failed at ss_1v50_0C and
-ff_1v95_70C in ways that were not traced. The kit's model stopping on a square root of a negative number, and a
-latch resting at mid-rail while its supply current flows, point at the kit cells' models in ngspice rather than
-at the logic, but that was not shown. The row function_logic_cells stays listed in ``signoff/pending`` with these
-attempts.
+ff_1v95_70C. The cause was ngspice's time steps across the clock edges, not the logic or the kit's cell models,
+as the next section shows.
+
+Time steps of the transistor view
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without help, ngspice crosses each 100 ns CLK ramp in one step of 19 ns to 25 ns, and solves the clock, a
+flop's clock-to-output and the next flop's input in the same step. Waveforms of the failing runs showed two
+results of that. At ss_1v50_0C the D input of TRIM[3] fell within the step in which the clock rose (274.688 us
+to 274.707 us), so bit 3 was never tried and the search ended at code 23 against 31 co-simulated. At
+ff_1v95_70C the slave latch of the first reset-synchroniser flop closed as its master opened, inside one step
+on the falling edge 15 us after the release, and rested at mid-rail for 15 us, drawing 55.7 uA. DONE and five
+other flops then flipped together, and CAL stayed high. Every one of the 20 flops has an asynchronous reset
+or set and none is read before it is written, so neither result can happen in silicon.
+
+bench/calibration_cells.sp therefore forces short steps near the clock edges in its own ``.control`` block,
+which runs before the core's transient. A PWL source that loads nothing (vsteps) gets a breakpoint every
+0.5 ns from 40 ns to 58 ns into each rising CLK ramp and from 50 ns to 70 ns into each falling one, from the
+falling edge after the release to the falling edge after DONE. That is 23 windows and 899 breakpoints. ngspice
+cuts the step to a tenth of the gap after each breakpoint and doubles it from there, so the steps inside a
+window are at most 0.27 ns, with a median of 0.08 ns. The co-simulated view keeps the core's time steps, since
+a step limit in bench/calibration_core.sp would lengthen all of its runs. The first decision edge (6) and the
+edge of DONE (11), both counted in rising edges after the release, are set once at the top of that block, and
+the windows and the checks below are derived from them and from the core's CLK and RST_N sources.
+
+The window edges and the step come from a scratch copy of each corner's run deck with windows 20 ns to 85 ns
+into every ramp at the same 0.5 ns step, run to 420 us. Its buffer trips, the 90% point of the last edge of
+any saved logic node after a trip, and the 10% to 90% edges of the logic's nodes are:
+
+=========================================== ============== ============== ==============
+Figure                                      tt_1v80_27C    ss_1v50_0C     ff_1v95_70C
+=========================================== ============== ============== ==============
+Clock buffer trip, rising ramp              45.5 ns        49.7 ns        45.5 ns
+Clock buffer trip, falling ramp             56.1 ns        63.0 ns        55.2 ns
+End of the last logic edge after the trip   1.3 ns         3.2 ns         1.1 ns
+Clock buffer output edge                    0.65-0.76 ns   1.11-1.16 ns   1.15-1.18 ns
+Gated clock edge                            0.30-0.46 ns   0.28-0.82 ns   0.27-0.48 ns
+Flop output edges (TRIM[3], trial[3])       0.11-0.27 ns   0.15-0.27 ns   0.13-0.19 ns
+Output buffer edges (DONE, CAL, PRESET)     0.08-0.19 ns   0.08-0.20 ns   0.06-0.21 ns
+=========================================== ============== ============== ==============
+
+The step is shorter than the clock edges that the flops see and about as long as a flop's output edge. The
+output buffers' fastest edges are shorter than the window's step. Within an edge ngspice's own error control
+takes the step lower still, which the median shows. The halving check below shows that the result does not
+depend on the step.
+
+The check file bench/calibration_cells_checks.sp runs after the core's measures and voids a run in these cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Void when
+   * - Supply current of the logic, i(v.xlogic.vmeter)
+     - above 1 uA on average over any clock phase from the release to the end of the run (62 phases)
+   * - T0 to T5, CAL, PRESET and DONE
+     - between 20% and 80% of VIN at the start of the rising CLK ramp of any edge from the first after the
+       release to DONE
+   * - Clock buffer trip
+     - less than 2 ns after its window opens or less than 4 ns before it closes, on any windowed ramp
+   * - Inputs of the checks
+     - a vector missing, or a run that ends before the last decision
+
+It also prints search_code_error, the distance in codes between the final code that the drivers hold at the
+end of the run and the code that a correct search keeps from its own decisions. The latter has bit k set when
+CMP is below VIN/2 at the start of the rising ramp of decision edge 11 - k. A measure result in ngspice is kept
+to seven significant digits, so a trip near 400 us reads to about 0.1 ns. The tests in
+tests/test_search_checks.py run the check file on small decks of PWL sources in place of the logic's outputs,
+without the kit.
+
+The check file was also appended to scratch copies of the failing runs' decks, without the windows. At
+ss_1v50_0C it gave search_code_error = 8 (code 31 kept, 23 final). At ff_1v95_70C it gave 55.5 uA over the
+phase from 76.29 us and search_code_error = 35 (code 0 kept, 35 final). The level check found no output
+between the limits in either, since the mid-rail latch was inside the logic. Both runs also failed the trip
+check, because interpolation across a 20 ns step reads the buffer's trip up to 11 ns early.
+
+The runs below are signoff sim, extracted ldo_erramp, other blocks as schematic, nominal sample, at the commit
+"Add the search code error and the residual offset with the logic as transistors as project rows at every
+corner" for both views. Both views end on the same code at every corner:
+
+======================== ============ ============ ============ ============ ============ ============
+Figure                   tt_1v80_27C               ss_1v50_0C                ff_1v95_70C
+------------------------ ------------------------- ------------------------- -------------------------
+View                     co-simulated transistors  co-simulated transistors  co-simulated transistors
+======================== ============ ============ ============ ============ ============ ============
+Final code               31           31           31           31           32           32
+vout_error_mv            2.791        2.791        3.235        3.236        2.525        2.526
+offset_residual_mv       0.365        0.365        0.122        0.122        0.057        0.057
+iq_ua                    0.4389       0.4399       0.2724       0.2733       0.6446       0.6566
+startup_us               416.9        416.9        469.0        468.9        394.9        394.9
+Logic current, nA        5.33         6.25         0.31         1.22         35.7         47.7
+search_code_error        not printed  0            not printed  0            not printed  0
+======================== ============ ============ ============ ============ ============ ============
+
+The logic current is i_logic, averaged from 750 us to 850 us after DONE. It holds only the input buffers and
+output drivers in the co-simulated view. In the transistor runs the largest average over a clock phase after the
+release was 39.5 nA at tt, 26.2 nA at ss and 83.1 nA at ff, no output sat between 20% and 80% of VIN at a
+sampling edge, and the clock buffer tripped 45.4 ns to 45.5 ns into a rising ramp and 56.0 ns to 56.1 ns into a
+falling one at tt, 49.6 ns to 49.7 ns and 62.9 ns to 63.0 ns at ss, and 45.4 ns to 45.5 ns and 55.2 ns to
+55.3 ns at ff.
+
+With the window's step halved to 0.25 ns (a copy of the bench with that one line changed, 1,775 breakpoints,
+signoff sim), the figures are:
+
+==================== ==================== ==================== ==================== ====================
+Figure               ss_1v50_0C, 0.5 ns   ss_1v50_0C, 0.25 ns  ff_1v95_70C, 0.5 ns  ff_1v95_70C, 0.25 ns
+==================== ==================== ==================== ==================== ====================
+Final code           31                   31                   32                   32
+search_code_error    0                    0                    0                    0
+vout_error_mv        3.2360               3.2360               2.5265               2.5265
+offset_residual_mv   0.12171              0.12172              0.05676              0.05676
+iq_ua                0.2733               0.2733               0.6566               0.6566
+startup_us           468.94               468.94               394.86               394.86
+Time points          14,927               18,816               15,022               18,868
+==================== ==================== ==================== ==================== ====================
+
+The transistor view starts from a transient operating point (``optran 0 0 0 1u 100u 0``) instead of Newton's
+method from VIN = 0, which at ff_1v95_70C took the voltage-coefficient expression of the divider's bottom
+res_xhigh_po segment to the square root of -4.5e7. Gmin stepping then converged, but the error line voided the
+run. With VIN at 0, 100 us of transient leaves VREF within 40 uV of its level after 1 ms, and it costs about
+2 s of analysis against 14 s for the 1 ms that the other benches use. signoff notes that the operating point
+came from a transient. The co-simulated bench keeps its operating point and its figures (table above).
+
+Run time, from the runs' own ``rusage`` lines: at tt_1v80_27C, with the earlier deck run by hand beside the
+bench at the same time on the shared machine, the transient took 209.7 s and 10,884 time points before and
+305.6 s and 14,994 time points now (307.5 s of analysis with the operating point). The windows add 4,110 points
+and 96 s, or 46%. ngspice takes four to five steps between breakpoints 0.5 ns apart, and a step in the windows
+costs 23 ms against 19 ms for an average one. The three corners' bench runs above took 14,927 to 15,022 time
+points. A whole sign-off run was not made.
 
 Failures met
 ~~~~~~~~~~~~
@@ -588,6 +718,17 @@ Failures met
   Icarus cannot read gives the "mismatched XSPICE/co-simulator input counts" warning, which voids the run. The
   calibration bench now also prints an error line when DONE is low at the end of the run, and signoff voided
   the run with the wrong image and with the unreadable one. The unchanged project passed with DONE high.
+* A scratch copy of the transistor runs with windows from the first rising edge after the release still drew
+  55.5 uA on average over the clock phase from 76.3 us at ff_1v95_70C, the falling edge 15 us after the
+  release. There the slave latch of the reset synchroniser closes as its master opens, and that edge had no
+  window. The windows now begin with the falling edge after the release, and the same corner then drew at
+  most 83 nA over any phase.
+* With the breakpoint source added and no transient operating point, the operating point at ff_1v95_70C still
+  needed gmin stepping, but printed no square-root error (a scratch copy run for 2 us). The error depends on
+  the path that Newton's method takes, so a deck that happens to avoid it is no fix. The transistor view
+  starts from a transient operating point, which takes no Newton step from the zero guess.
+* In ngspice's control language ``vector(n)`` holds 0 to n - 1, not zeros, and ``$&name[i]`` is not
+  substituted inside an echo. The checks start from ``0 * vector(n)`` and print scalars only.
 
 Calibration logic
 -----------------
