@@ -639,7 +639,9 @@ output drivers in the co-simulated view. In the transistor runs the largest aver
 release was 39.5 nA at tt, 26.2 nA at ss and 83.1 nA at ff, no output sat between 20% and 80% of VIN at a
 sampling edge, and the clock buffer tripped 45.4 ns to 45.5 ns into a rising ramp and 56.0 ns to 56.1 ns into a
 falling one at tt, 49.6 ns to 49.7 ns and 62.9 ns to 63.0 ns at ss, and 45.4 ns to 45.5 ns and 55.2 ns to
-55.3 ns at ff.
+55.3 ns at ff. signoff takes a figure well below its limit for one printed in the wrong unit, so the bench
+lists offset_residual_mv in as_printed (0.057 mV at ff_1v95_70C is inside one trim step). With that, reruns at
+ss_1v50_0C and ff_1v95_70C gave the same figures and met all four rows of the transistor view.
 
 With the window's step halved to 0.25 ns (a copy of the bench with that one line changed, 1,775 breakpoints,
 signoff sim), the figures are:
