@@ -5,6 +5,37 @@ Each block keeps here the failures met while it was designed, with their cause a
 own test decks gave. The decks were scratch runs of one block at a time, so the figures are from the schematic
 at the corner named, and they are superseded by the sign-off benches wherever those print the same figure.
 
+The sections below follow the blocks. Each block's failures are under its own "Failures met" heading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Section
+     - What you find there
+   * - `ldo_bias and ldo_erramp`_
+     - The amplifier's topology and block figures, its failures, the comparator memory after a swing and the
+       mirror equaliser that cures it
+   * - `Margin at the corners`_
+     - Load-step settling, start-up and the hand-over with their recorded attempts, the untrimmed offset and the
+       supply rejection
+   * - `ldo_erramp layout`_
+     - Floorplan, matching, layout failures, the extracted amplifier in the system benches and its sign-off
+   * - `ldo_pass`_, `ldo_divider`_, `ldo_calsw`_, `ldo_sense`_
+     - Each block's sizes, figures and failures
+   * - `Testbenches`_
+     - How the benches load and drive each block
+   * - `ldo_cal in the system benches`_
+     - The logic co-simulated and as transistors, the transistor view's time steps and checks, the re-calibration
+       and their failures
+   * - `Calibration logic`_
+     - The logic bench, the reset test and the flow
+   * - `Operating points`_
+     - The transient operating point that the benches share
+   * - `Model`_
+     - The model bench, its agreement with the transistors, the record and its digest, the seed draw and the
+       planted divider fault
+
 ldo_bias and ldo_erramp
 -----------------------
 
