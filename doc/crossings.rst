@@ -12,8 +12,8 @@ Run the crossings with::
     make crossings
 
 The target runs ``signoff run bench/crossings.toml --only spec -j 2``, two simulations at a time, and prints the
-table that signoff leaves in ``build/signoff/crossings/spec/table.md``. A whole run took about 14 minutes before
-the 1 uA start-up runs were added, and those nine runs are expected to add about 5 minutes.
+table that signoff leaves in ``build/signoff/crossings/spec/table.md``. The last whole run, with the 1 uA start-up
+runs, took 22 minutes (42.8 core-minutes of simulation) while other simulations shared the machine.
 
 Crossings
 ---------
@@ -245,15 +245,18 @@ The bias bench shows that the resistance and the bias current move as they shoul
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` on 2026-12-23, 01:49 to 02:03 UTC, on the
-netlists, layout script and logic of commit acd9cb7. ldo_erramp is simulated as its extracted layout, as in the
+Every figure below comes from one run of ``make crossings`` on 2026-12-23, 17:04 to 17:26 UTC, on the netlists,
+layout script and logic of the commit "Regenerate the model's record and the seed histogram from the merged
+netlists", while other simulations shared the machine. ldo_erramp is simulated as its extracted layout, as in the
 sign-off, and the other blocks as schematic netlists with estimated wire loads. The calibration logic is
 co-simulated in Icarus. The phase margin is the worst of codes 0, 32 and 63. The quiescent current has the
-specification's limit at the typical corner only, so it is printed here and judged nowhere.
+specification's limit at the typical corner only, so it is printed here and judged nowhere. The overshoot, the
+highest VOUT above 1.2 V from the fall of CAL to the load step at 650 us, is read from each calibration run's log
+and has no row here. The run's verdict was SIGNOFF PARTIAL (``--only spec``), with every row met.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 12 60 8
+   :widths: 20 14 58 8
 
    * - Crossing
      - Bench
@@ -261,157 +264,163 @@ specification's limit at the typical corner only, so it is printed here and judg
      - Result
    * - ss_1v50_0C
      - loop
-     - phase margin 63.3 deg at 1 uA, 71.0 deg at 50 uA
+     - phase margin 83.8 deg at 1 uA, 101.4 deg at 50 uA
      - pass
    * - ss_1v50_0C
      - load_step
-     - excursion 101.2 mV, settling 33.7 us
+     - excursion 131.2 mV, settling 33.6 us
      - pass
    * - ss_1v50_0C
      - calibration
-     - output error 3.23 mV, residual offset 0.12 mV, start-up 468.9 us, quiescent 0.272 uA
+     - output error 2.06 mV, residual offset 0.64 mV, start-up 411.7 us, overshoot 15.0 mV, code 30, quiescent 0.271 uA
+     - pass
+   * - ss_1v50_0C
+     - calibration, 1 uA
+     - start-up 411.6 us, overshoot 26.0 mV, code 30
      - pass
    * - ff_1v50_70C
      - loop
-     - phase margin 55.3 deg at 1 uA, 66.8 deg at 50 uA
+     - phase margin 73.2 deg at 1 uA, 95.0 deg at 50 uA
      - pass
    * - ff_1v50_70C
      - load_step
-     - excursion 126.5 mV, settling 45.2 us
+     - excursion 158.1 mV, settling 21.7 us
      - pass
    * - ff_1v50_70C
      - calibration
-     - output error 1.80 mV, residual offset 0.36 mV, start-up 418.5 us, quiescent 0.432 uA
+     - output error 1.71 mV, residual offset 0.37 mV, start-up 378.9 us, overshoot 17.8 mV, code 31, quiescent 0.432 uA
+     - pass
+   * - ff_1v50_70C
+     - calibration, 1 uA
+     - start-up 385.4 us, overshoot 36.2 mV, code 31
      - pass
    * - ss_1v50_0C_rc_low
      - loop
-     - phase margin 57.4 deg at 1 uA, 66.8 deg at 50 uA
+     - phase margin 76.2 deg at 1 uA, 94.8 deg at 50 uA
      - pass
    * - ss_1v50_0C_rc_low
      - load_step
-     - excursion 101.4 mV, settling 39.5 us
+     - excursion 130.3 mV, settling 19.3 us
      - pass
    * - ss_1v50_0C_rc_low
      - calibration
-     - output error 1.89 mV, residual offset 0.17 mV, start-up 427.9 us, quiescent 0.362 uA
+     - output error 1.80 mV, residual offset 0.18 mV, start-up 388.6 us, overshoot 34.2 mV, code 31, quiescent 0.362 uA
+     - pass
+   * - ss_1v50_0C_rc_low
+     - calibration, 1 uA
+     - start-up 393.9 us, overshoot 49.0 mV, code 31
      - pass
    * - ff_1v95_70C_rc_high
      - loop
-     - phase margin 57.1 deg at 1 uA, 70.3 deg at 50 uA
+     - phase margin 60.0 deg at 1 uA, 83.8 deg at 50 uA
      - pass
    * - ff_1v95_70C_rc_high
      - load_step
-     - excursion 127.8 mV, settling 48.1 us
+     - excursion 159.3 mV, settling 28.7 us
      - pass
    * - ff_1v95_70C_rc_high
      - calibration
-     - output error 3.78 mV, residual offset 0.05 mV, start-up 418.2 us, quiescent 0.494 uA
+     - output error 3.43 mV, residual offset 0.07 mV, start-up 397.6 us, overshoot -0.4 mV, code 32, quiescent 0.494 uA
+     - pass
+   * - ff_1v95_70C_rc_high
+     - calibration, 1 uA
+     - start-up 395.3 us, overshoot -0.3 mV, code 32
      - pass
    * - ff_1v95_70C
      - loop
-     - phase margin 50.0 deg at 1 uA, 65.9 deg at 50 uA
+     - phase margin 57.7 deg at 1 uA, 83.2 deg at 50 uA
      - pass
    * - ff_1v95_70C
      - load_step
-     - excursion 128.0 mV, settling 35.6 us
+     - excursion 158.1 mV, settling 16.7 us
      - pass
    * - ff_1v95_70C
      - calibration
-     - output error 2.52 mV, residual offset 0.06 mV, start-up 394.9 us, quiescent 0.645 uA
+     - output error 2.37 mV, residual offset 0.06 mV, start-up 376.6 us, overshoot -0.2 mV, code 32, quiescent 0.645 uA
+     - pass
+   * - ff_1v95_70C
+     - calibration, 1 uA
+     - start-up 382.8 us, overshoot 15.0 mV, code 32
      - pass
    * - ss_1v50_0C_res_long
      - loop
-     - phase margin 64.0 deg at 1 uA, 71.1 deg at 50 uA
+     - phase margin 84.6 deg at 1 uA, 101.4 deg at 50 uA
      - pass
    * - ss_1v50_0C_res_long
      - load_step
-     - excursion 101.3 mV, settling 36.6 us
+     - excursion 132.5 mV, settling 36.7 us
      - pass
    * - ss_1v50_0C_res_long
      - calibration
-     - output error 3.58 mV, residual offset 0.13 mV, start-up 479.9 us, quiescent 0.249 uA
+     - output error 3.94 mV, residual offset 0.39 mV, start-up 421.8 us, overshoot 9.7 mV, code 32, quiescent 0.247 uA
+     - pass
+   * - ss_1v50_0C_res_long
+     - calibration, 1 uA
+     - start-up 417.4 us, overshoot 19.9 mV, code 32
      - pass
    * - ss_1v50_0C_res_short
      - loop
-     - phase margin 62.6 deg at 1 uA, 70.8 deg at 50 uA
+     - phase margin 82.8 deg at 1 uA, 101.3 deg at 50 uA
      - pass
    * - ss_1v50_0C_res_short
      - load_step
-     - excursion 101.2 mV, settling 30.8 us
+     - excursion 129.8 mV, settling 30.4 us
      - pass
    * - ss_1v50_0C_res_short
      - calibration
-     - output error 2.85 mV, residual offset 0.14 mV, start-up 457.9 us, quiescent 0.301 uA
+     - output error 1.75 mV, residual offset 0.63 mV, start-up 405.4 us, overshoot 15.6 mV, code 30, quiescent 0.300 uA
+     - pass
+   * - ss_1v50_0C_res_short
+     - calibration, 1 uA
+     - start-up 406.6 us, overshoot 27.4 mV, code 30
      - pass
    * - ff_1v95_70C_res_long
      - loop
-     - phase margin 51.3 deg at 1 uA, 66.0 deg at 50 uA
+     - phase margin 57.8 deg at 1 uA, 83.1 deg at 50 uA
      - pass
    * - ff_1v95_70C_res_long
      - load_step
-     - excursion 128.1 mV, settling 37.4 us
+     - excursion 159.8 mV, settling 18.3 us
      - pass
    * - ff_1v95_70C_res_long
      - calibration
-     - output error 2.95 mV, residual offset 0.06 mV, start-up 399.1 us, quiescent 0.591 uA
+     - output error 2.77 mV, residual offset 0.06 mV, start-up 379.6 us, overshoot -0.2 mV, code 32, quiescent 0.591 uA
+     - pass
+   * - ff_1v95_70C_res_long
+     - calibration, 1 uA
+     - start-up 385.3 us, overshoot 12.4 mV, code 32
      - pass
    * - ff_1v95_70C_res_short
      - loop
-     - phase margin 48.6 deg at 1 uA, 65.7 deg at 50 uA
+     - phase margin 57.6 deg at 1 uA, 83.3 deg at 50 uA
      - pass
    * - ff_1v95_70C_res_short
      - load_step
-     - excursion 127.9 mV, settling 33.7 us
+     - excursion 156.2 mV, settling 16.1 us
      - pass
    * - ff_1v95_70C_res_short
      - calibration
-     - output error 3.10 mV, residual offset 0.52 mV, start-up 391.0 us, quiescent 0.711 uA
+     - output error 2.97 mV, residual offset 0.52 mV, start-up 372.7 us, overshoot 0.8 mV, code 31, quiescent 0.708 uA
+     - pass
+   * - ff_1v95_70C_res_short
+     - calibration, 1 uA
+     - start-up 371.8 us, overshoot 27.3 mV, code 31
      - pass
 
 The limits are the specification's: phase margin at least 45 degrees, load-step excursion at most 250 mV and
 settling at most 50 us, output error at most 15 mV, residual offset at most 2 mV, and start-up at most 500 us.
+The plan's targets are start-up at most 450 us at both loads and settling at most 40 us, and the sign-off holds
+the overshoot to 60 mV at its three corners.
 
-Every row was met, and every calibration run ended at code 31 or 32. No block stops working at these crossings.
-The least margins are the start-up at ss_1v50_0C_res_long (479.9 us, 20.1 us from the limit, and 469.0 us at
-ss_1v50_0C), the load-step settling at ff_1v95_70C_rc_high (48.1 us, 1.9 us from the limit) and the phase margin
-at ff_1v95_70C_res_short, 1 uA (48.6 degrees, 3.6 degrees from the limit). The lost coefficient moves the
-resistor the way of ss_1v50_0C_res_long and ff_1v95_70C_res_short, and there the load-step settling is 36.6 us,
-the start-up 479.9 us and the phase margin at 1 uA 48.6 degrees.
+Every row and every target was met, and every calibration run ended at code 30, 31 or 32. No block stops working
+at these crossings. The least margins are the start-up at ss_1v50_0C_res_long (421.8 us at 50 uA, 28.2 us from
+the plan's 450 us), the load-step settling there (36.7 us, 3.3 us from the plan's 40 us) and the phase margin at
+ff_1v95_70C_res_short, 1 uA (57.6 degrees). The largest overshoot is 49.0 mV at ss_1v50_0C_rc_low with 1 uA from
+the start. The lost temperature coefficient moves the resistor the way of ss_1v50_0C_res_long and
+ff_1v95_70C_res_short, and both are met.
 
-An earlier run, on commit 6ed176a with one settle cycle before the search, missed the residual offset at
-ss_1v50_0C (7.24 mV, code 15) and at ss_1v50_0C_res_long (7.18 mV, code 15), while ss_1v50_0C_res_short and
-ss_1v50_0C_rc_low, with 11% and 34% more bias, ended at code 31. The three settle cycles of commit acd9cb7
-cleared both.
-
-Results on the changed amplifier and compensation
--------------------------------------------------
-
-The amplifier's boost, its mirror equaliser, the sense switch and the compensation changed after the run above
-(Design notes, Margin at the corners). The crossings were then rerun bench by bench with `signoff sim
-bench/crossings.toml`, not with ``make crossings``, on the circuits of the commit "Place the slow output drift
-in the feedback divider", extracted ldo_erramp and the other blocks as schematics. The phase margin is the worst
-of codes 0, 32 and 63. The calibration columns are at 50 uA, and the last column repeats the start-up and the
-overshoot with 1 uA from the start where it was run (for ss_1v50_0C and ff_1v95_70C, from
-``signoff/ldo.toml``, whose corners of those names are the same).
-
-======================== ============ ============== ============================ ================
-Crossing                 Phase margin Load step      Calibration at 50 uA         At 1 uA
-                         1 / 50 uA,   excursion mV,  error mV, residual mV,       start-up us,
-                         deg          settling us    start-up us, overshoot mV    overshoot mV
-======================== ============ ============== ============================ ================
-ss_1v50_0C               83.8 / 101.4 131.2, 33.6    2.06, 0.64, 411.7, 15.0      411.6, 26.0
-ff_1v50_70C              73.2 / 95.0  158.1, 21.7    1.71, 0.37, 378.9, 17.8      385.4, 36.2
-ss_1v50_0C_rc_low        76.2 / 94.8  130.3, 19.3    1.80, 0.18, 388.6, 34.2      393.9, 49.0
-ff_1v95_70C_rc_high      60.0 / 83.8  159.3, 28.7    3.43, 0.07, 397.6, -0.4      395.3, -0.3
-ff_1v95_70C              57.7 / 83.2  158.2, 16.7    2.37, 0.06, 376.6, -0.2      382.9, 15.0
-ss_1v50_0C_res_long      84.6 / 101.4 132.5, 36.7    3.94, 0.39, 421.8, 9.7       417.4, 19.9
-ss_1v50_0C_res_short     82.8 / 101.3 129.8, 30.4    1.75, 0.63, 405.4, 15.6      not run
-ff_1v95_70C_res_long     57.8 / 83.1  159.8, 18.3    2.77, 0.06, 379.6, -0.2      not run
-ff_1v95_70C_res_short    57.6 / 83.3  156.2, 16.1    2.97, 0.52, 372.7, 0.8       not run
-======================== ============ ============== ============================ ================
-
-Every row of the specification was met, and so were the plan's targets: settling within 40 us, start-up within
-450 us and an overshoot within 60 mV wherever they were run. The least margins are the load-step settling at
-ss_1v50_0C_res_long (36.7 us), the overshoot at ss_1v50_0C_rc_low with 1 uA (49.0 mV), where the capacitor is
-low and GATE slews fastest, and the phase margin at ff_1v95_70C_res_short, 1 uA (57.6 degrees). The bias bench
-gave 25.9 nA at ss_1v50_0C and 55.4 nA at ff_1v95_70C, as before.
+An earlier run of ``make crossings``, on commit acd9cb7, before the mirror equaliser, the smaller boost and the
+resistor in series with the compensation, met every row of the specification but left start-up at 479.9 us at
+ss_1v50_0C_res_long, load-step settling at 48.1 us at ff_1v95_70C_rc_high and a phase margin of 48.6 degrees at
+ff_1v95_70C_res_short and 1 uA. A run before that, on commit 6ed176a with one settle cycle before the search,
+missed the residual offset at ss_1v50_0C (7.24 mV, code 15) and at ss_1v50_0C_res_long (7.18 mV, code 15).

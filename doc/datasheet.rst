@@ -156,29 +156,29 @@ Reset and re-calibration
 You can pull RST_N low at any time after DONE, for example to trim again after a large change of temperature.
 While RST_N is low, the logic holds CAL high and TRIM at 32, as at the start of a search, so the pass gate is
 pulled to VSS and VOUT is no longer regulated. VOUT leaves the 15 mV band about 0.1 us after RST_N falls at 50 uA
-and within 1.4 us at 1 uA, and falls to the native follower's off level, which depends on the load and the corner
+and within 1.6 us at 1 uA, and falls to the native follower's off level, which depends on the load and the corner
 (table below). At 1 uA it takes about 100 us to get there, since only the load discharges the 100 pF.
 
 The release of RST_N starts a whole calibration again, exactly as at start-up, with VOUT at the off level. DONE
-rises 335.4 us after the release. VOUT then overshoots as it does at start-up and comes back within 15 mV of
-1.2 V. The retention domain is therefore without its supply from RST_N falling until 383 us to 481 us after the
+rises 335.4 us after the release. VOUT then rises to at most 32 mV above 1.2 V, as it does at start-up, and settles within 15 mV of
+1.2 V. The retention domain is therefore without its supply from RST_N falling until 365 us to 401 us after the
 release, and circuits in it cannot be relied on to keep their state across a re-calibration.
 
 ============== ======== ==================== ==================== ================= =========
 Corner         Load     VOUT with RST_N low  Back within 15 mV    Peak VOUT after   Trim code
                                              after the release    the release
 ============== ======== ==================== ==================== ================= =========
-tt 1.8 V 27 C  50 uA    0.179 V              405.5 us             1.394 V           31
-tt 1.8 V 27 C  1 uA     0.291 V              433.1 us             1.420 V           31
-ss 1.5 V 0 C   50 uA    0.111 V              457.6 us             1.350 V           31
-ss 1.5 V 0 C   1 uA     0.211 V              480.5 us             1.378 V           31
-ff 1.95 V 70 C 50 uA    0.267 V              383.5 us             1.431 V           32
-ff 1.95 V 70 C 1 uA     0.397 V              413.0 us             1.455 V           32
+tt 1.8 V 27 C  50 uA    0.179 V              378.7 us             1.201 V           31
+tt 1.8 V 27 C  1 uA     0.291 V              386.5 us             1.232 V           31
+ss 1.5 V 0 C   50 uA    0.111 V              400.3 us             1.215 V           30
+ss 1.5 V 0 C   1 uA     0.211 V              400.2 us             1.226 V           30
+ff 1.95 V 70 C 50 uA    0.267 V              365.2 us             1.200 V           32
+ff 1.95 V 70 C 1 uA     0.397 V              371.5 us             1.215 V           32
 ============== ======== ==================== ==================== ================= =========
 
 The figures come from one run of ``signoff sim bench/recalibration.toml recalibration -j 2``, the command that
-``make recalibration`` runs, on 2026-12-23, on the circuits of the commit "Copy the locked limits with the
-supply-rejection row's recorded attempts": extracted ldo_erramp, the other blocks as schematics, the logic
+``make recalibration`` runs, on 2026-12-23, on the circuits of the commit "Regenerate the model's record and the seed histogram from the merged
+netlists": extracted ldo_erramp, the other blocks as schematics, the logic
 co-simulated in Icarus, nominal sample. In that testbench the load is held constant, the first calibration ends as
 in the calibration testbench, and RST_N falls at 611 us, 214 us after DONE. VOUT with RST_N low is its average
 over the last 20 us of the 305 us that RST_N stays low. RST_N is then released 0.3 us after a rising edge of CLK,
@@ -203,14 +203,14 @@ Results
 -------
 
 The figures in the table come from one whole sign-off run (``signoff run`` on both configurations through
-``.ci/run`` on a fresh clone) on 2026-12-23, at the commit "Run the calibration with the logic as kit cells in
-transistors as its own bench at every corner, with the quiescent figure at tt, and record the transistor
-attempts". Each system testbench in that run simulates ldo_erramp as extracted from its layout (Magic,
-capacitance only) and the other blocks as schematics with estimated wire loads. The calibration testbench
+``.ci/run`` on a fresh clone) on 2026-12-23, at the commit "Regenerate the model's record and the seed histogram
+from the merged netlists". Each system testbench in that run simulates ldo_erramp as extracted from its layout
+(Magic, capacitance only) and the other blocks as schematics with estimated wire loads. The calibration testbench
 co-simulates the logic in Icarus, and the calibration_cells testbench simulates it as the kit's standard cells in
 transistors. Each cell is the worst of the runs at that corner, and the cells marked "samples" are the worst of
-the fixed-seed mismatch samples. Only the model's row compares with the model, and the model's own figures are
-in Model and yield below.
+the fixed-seed mismatch samples. The limits marked as project rows are the plan's own targets, stricter than the
+specification's. Only the model's row compares with the model, and the model's own figures are in Model and
+yield below.
 
 .. list-table::
    :header-rows: 1
@@ -224,121 +224,150 @@ in Model and yield below.
      - Testbench
    * - Output error after calibration, mV
      - 15 max
-     - 2.79
-     - 3.23
-     - 2.52
+     - 2.68
+     - 2.06
+     - 2.37
      - calibration
    * - Output error, 8 samples, mV
      - 15 max
-     - 4.36
-     - 4.08
-     - 5.35
+     - 3.25
+     - 4.25
+     - 3.91
      - calibration
    * - Residual input offset, 8 samples, mV
      - 2 max
-     - 0.41
-     - 0.70
-     - 0.53
+     - 0.49
+     - 0.74
+     - 0.45
      - calibration
    * - Residual offset after a 0 C to 70 C swing, 8 samples, mV (project row)
      - 2 max
+     - 0.54
+     - 0.33
      - 0.47
-     - 0.29
-     - 0.61
      - trim_drift
    * - Quiescent current, logic co-simulated, uA
      - 1 max at tt
      - 0.439
-     - 0.272
+     - 0.271
      - 0.645
      - calibration
    * - Quiescent current, logic as transistors, uA (project row)
      - 1 max at tt
      - 0.440
-     - 0.273
-     - no value
+     - 0.272
+     - 0.656
      - calibration_cells
    * - Output error, logic as transistors, mV (project row)
      - 15 max
-     - 2.79
-     - 6.79
-     - no value
+     - 2.68
+     - 2.06
+     - 2.37
      - calibration_cells
-   * - Start-up to within 15 mV, 50 uA, us
+   * - Residual input offset, logic as transistors, mV (project row)
+     - 2 max
+     - 0.38
+     - 0.64
+     - 0.06
+     - calibration_cells
+   * - Final trim code, logic co-simulated and as transistors
+     - none
+     - 31, 31
+     - 30, 30
+     - 32, 32
+     - calibration, calibration_cells
+   * - Search code error, logic as transistors, codes (project row)
+     - 0 max
+     - 0
+     - 0
+     - 0
+     - calibration_cells
+   * - Start-up to within 15 mV, 50 uA, us (project row 450 max)
      - 500 max
-     - 417
-     - 469
-     - 395
+     - 390
+     - 412
+     - 377
      - calibration
-   * - Start-up to within 15 mV, 1 uA from the start, us (project row)
+   * - Start-up to within 15 mV, 1 uA from the start, us (project rows 500 and 450 max)
      - 500 max
-     - 444
-     - 492
-     - 424
+     - 398
+     - 412
+     - 383
+     - calibration
+   * - Overshoot after the hand-over, 50 uA and 1 uA, mV (project rows)
+     - 60 max
+     - 0.8, 32.1
+     - 15.0, 26.0
+     - -0.2, 15.0
      - calibration
    * - Load-step excursion, 1 to 50 to 1 uA, mV
      - 250 max
-     - 112
-     - 101
-     - 128
+     - 142
+     - 131
+     - 158
      - load_step
-   * - Load-step settling to within 10 mV, us
+   * - Load-step settling to within 10 mV, us (project row 40 max)
      - 50 max
-     - 40.8
-     - 33.7
-     - 35.6
+     - 23.3
+     - 33.6
+     - 16.7
      - load_step
-   * - Phase margin, 1 uA and 50 uA, codes 0, 32 and 63, degrees
+   * - Phase margin, 1 uA and 50 uA, codes 0, 32 and 63, degrees (project row 55 min at ff, 1 uA)
      - 45 min
-     - 56.4
-     - 63.3
-     - 50.0
+     - 64.5
+     - 83.8
+     - 57.7
      - loop
+   * - Comparator, 0.1 step after a 16-step swing, CMP off its rail, V (project row)
+     - 0.15 max
+     - not run
+     - 0.0003
+     - not run
+     - comparator
    * - Model against transistors on the output error, 4 samples, mV
      - 3 max
+     - 0.85
+     - 2.21
      - 1.06
-     - 1.36
-     - 1.02
      - model
    * - Supply rejection at 10 kHz, 50 uA, dB (stretch)
      - 30 min
-     - 28.5, unmet
+     - 36.0
      - not run
      - not run
      - psrr
    * - Untrimmed input offset, 8 samples, mV
      - none
-     - -1.93 to 2.35
+     - -1.78 to 0.82
      - not run
      - not run
      - offset
    * - Trim step between adjacent codes, mV
      - 0 to 1
-     - 0.428 to 0.479
-     - 0.409 to 0.476
-     - 0.447 to 0.492
+     - 0.428 to 0.485
+     - 0.357 to 0.545
+     - 0.462 to 0.484
      - trim_sweep
 
 The output error is the largest deviation from 1.2 V at 50 uA, then at 1 uA, then at 1 uA after VIN moves to the
 far end of its range. The quiescent current is the supply current less the load, averaged over 100 us at 1 uA
 once DONE is high, with the register clock stopped by its clock gate. With the logic co-simulated, only its input
-buffers and output drivers draw current (5.33 nA at tt). With the logic as transistors, the flow's synthesised
-netlist is simulated as the kit's cells, and the logic draws 6.26 nA at tt, which is included. At
-ff_1v95_70C that testbench gives no value, because ngspice stops on the kit's cell models (see Known limits). For
-the residual offset after a temperature swing, the trim code found at 0 C is held at 70 C, and the reverse. The
-start-up at 1 uA has the light load from the start of the ramp. The trim step comes from the amplifier's
-configuration, one transient through all 64 codes with the loop closed at 50 uA, without mismatch.
+buffers and output drivers draw current. With the logic as transistors, the flow's synthesised netlist is
+simulated as the kit's cells, and the logic draws 6.25 nA at tt, which is included. That testbench steps finely
+in a window at every clock edge up to DONE, so that ngspice resolves each flop's edges, and reads CMP before each
+decision to check the code that the search keeps. For the residual offset after a temperature swing, the trim
+code found at 0 C is held at 70 C, and the reverse. The start-up at 1 uA has the light load from the start of the
+ramp. The overshoot is the highest VOUT above 1.2 V between the fall of CAL and the load step at 650 us. The trim
+step comes from the amplifier's configuration, one transient through all 64 codes with the loop closed at 50 uA,
+without mismatch.
 
 The calibration logic's Icarus testbench found 0 failures in its 897 cases and its reset test 0 unknown outputs,
 and the stock OpenROAD flow routed the logic with 0 violations and a worst slack of 0.184 ns (hold) over the slow
 and fast Liberty corners with a 5% derate.
 
-This run is not a sign-off. Its verdict on the regulator's configuration was SIGNOFF OPEN, because the stretch
-row, one comparator case and the logic as transistors at ff_1v95_70C are unmet (see Known limits) and the
-brown-out flag of a later revision is not built. The verdict on the amplifier's configuration was SIGNOFF PASS.
-The amplifier, its compensation and the sense switch changed after this run. The README's section "Since that
-run" and the Known limits below give the figures of single testbench runs on the present circuits, and the
-whole sign-off run has not been repeated.
+The verdict of that run was SIGNOFF PASS on both configurations: every row of the regulator's configuration,
+the stretch row included, and every row of the amplifier's configuration was met, and every planted fault was
+caught. The brown-out flag of a later revision is not built and stays listed in ``signoff/pending``.
 
 Model and yield
 ~~~~~~~~~~~~~~~
@@ -346,13 +375,15 @@ Model and yield
 The Python model (model/ldo_model.py) predicts the calibrated output error from the untrimmed offset, the six bit
 weights of the DAC, the divider ratio and the load and line terms, and runs the search as the logic does. Its
 row holds it against the transistors of the same mismatch sample within 3 mV, and the worst gap in the run above
-was 1.36 mV (ss_1v50_0C, sample 1).
+was 2.21 mV (ss_1v50_0C, sample 3).
 
-Drawn over 10,000 mismatch seeds (``make model-seeds``, model only, with the block figures of one model-bench run
-at tt_1v80_27C, the untrimmed-offset sigma of 30 offset-testbench samples (1.04 mV) and the kit's mismatch
-coefficients for the DAC units and the divider segments), the output error has a mean of 2.64 mV and a sigma of
-0.85 mV, 99.73% of the draws stay below 5.45 mV, and none exceeds 15 mV. The residual offset after a 0 C to 70 C
-swing is 1.17 mV at 3 sigma, against the specification's 2 mV.
+Drawn over 10,000 mismatch seeds (``make model-seeds``, model only, with the block figures of the record that
+``make model-record`` wrote on 2026-12-23 from one model-bench run at tt_1v80_27C, the untrimmed-offset sigma of
+30 offset-testbench samples (0.85 mV) and the kit's mismatch coefficients for the DAC units and the divider
+segments), the output error has a mean of 2.50 mV and a sigma of 0.88 mV, 99.73% of the draws stay below
+5.32 mV, and none exceeds 15 mV. The residual offset after a 0 C to 70 C swing is 1.00 mV at 3 sigma, against the
+specification's 2 mV. The record carries a digest of the netlists, decks and scripts it came from, and the seed
+draw refuses it once any of them changes.
 
 .. figure:: model_output_error.png
    :alt: Distribution of the output error over 10,000 model draws
@@ -364,12 +395,12 @@ Output noise
 ~~~~~~~~~~~~
 
 The output noise, integrated from ngspice's .noise spectrum at tt_1v80_27C, 1 uA and trim code 32, with the
-resistors' noise on, is 133 uV rms from 10 Hz to 100 kHz (the model bench's record, nominal sample). It is an
+resistors' noise on, is 220 uV rms from 10 Hz to 100 kHz (the model's record, nominal sample). It is an
 estimate: ngspice has no periodic noise analysis, its devices are silent in transient, and the calibration logic
 is idle in the closed loop that the spectrum describes.
 
-The plots below are from single ``signoff sim`` runs at tt_1v80_27C on the present circuits, after the table's
-run, each rerun with a copy of its deck that writes the waveforms.
+The plots below are from single ``signoff sim`` runs at tt_1v80_27C on the circuits of the table's run, each
+rerun with a copy of its deck that writes the waveforms.
 
 .. figure:: load_step.png
    :alt: VOUT during load steps from 1 uA to 50 uA and back
@@ -401,12 +432,12 @@ Layout
    :alt: Layout of ldo_erramp
 
    ldo_erramp as drawn by ``layout/ldo_erramp.py`` and rendered by ``layout/render.py`` (``make png``), 232 um by
-   155 um. Left: the lvt input pair as a cross-quad in its own n-well at TAIL. Centre: the met3 spines. Right,
+   156 um. Left: the lvt input pair as a cross-quad in its own n-well at TAIL. Centre: the met3 spines. Right,
    from the bottom: the trim DAC array in its ring of dummies, the steering switches, the NMOS mirrors and the
    PMOS mirrors.
 
 The amplifier is the only drawn block. It is DRC-clean in the kit's KLayout deck and in Magic's full rules and
-matches its schematic in LVS (188 devices, 13 ports), in the whole sign-off run above. The other blocks are
+matches its schematic in LVS (187 devices, 14 ports), in the whole sign-off run above. The other blocks are
 schematics.
 
 Known limits
@@ -422,43 +453,9 @@ nominal resistance at 0 C and 70 C. The divider's ratio does not depend on it, s
 the bias current and with it the loop's bandwidth do.
 
 In its place, each block's shortest testbench was run with every res_xhigh_po 10% long and 10% short at
-ss_1v50_0C and ff_1v95_70C (``make crossings``, on 2026-12-23, on the circuits of the commit "Wait three settle
-cycles before the search, so the amplifier has started at ss_1v50_0C", extracted ldo_erramp). Every row was met.
-The lost coefficient moves the resistor the way of the long case at 0 C and the short case at 70 C, and there the
-least margins were a start-up of 479.9 us at ss_1v50_0C, a load-step settling of 36.6 us at ss_1v50_0C and a
-phase margin of 48.6 degrees at ff_1v95_70C and 1 uA. The Crossings document gives every case.
-
-Those runs came before the amplifier's boost and the compensation changed. With the present circuits (single
-`signoff sim` runs, extracted ldo_erramp), the case with every res_xhigh_po 10% long at ss_1v50_0C starts up in
-421.8 us at 50 uA and 417.4 us with 1 uA from the start, and the load step there settles in 36.7 us, the slowest
-of the crossings. The other crossings were rerun for the load step only.
-
-Supply rejection
-~~~~~~~~~~~~~~~~
-
-The stretch row asks for 30 dB of supply rejection at 10 kHz and 50 uA at the typical corner. The whole sign-off
-run above gave 28.49 dB, since the drain conductance of the pass device sets it and the loop gain at 10 kHz was
-only about 1.5. With the resistor now in series with the compensation, the loop's crossover at 50 uA is about
-55 kHz, and a single run of the psrr testbench gives 35.99 dB (tt_1v80_27C, extracted ldo_erramp). The whole
-sign-off run has not been repeated with it.
-
-Comparator decision after a large swing
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-In the whole sign-off run above, the amplifier, used as the comparator at ss_1v50_0C, decided an input 0.1 trim
-step from balance wrongly right after a decision 16 steps the other way. The input-pair loads are now joined
-while PRESET and CAL are high and OUT follows SENSE through a wider switch, and the comparator testbench then puts CMP
-within 0.3 mV of the right rail in every decision (extracted ldo_erramp, Design notes, Comparator memory after
-a swing).
-
-The logic as transistors at ff_1v95_70C
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With the logic simulated as the kit's standard cells in transistors, the calibration at ff_1v95_70C gives no
-value, because ngspice stops on the kit's model (a square root of a negative number) and CAL is still high at
-the end. At ss_1v50_0C the output error stays within the limit (6.79 mV), but the search ends several codes off
-(residual offset 3.67 mV, against 0.12 mV with the logic co-simulated). At tt_1v80_27C it calibrates exactly as
-co-simulated. The cause was not traced. Four attempts, with the synthesised and the routed netlist and with two
-ways of making PRESET, are in the Design notes (section ldo_cal in the system benches). Every calibration figure
-with the logic co-simulated meets its limit at every corner.
-
+ss_1v50_0C and ff_1v95_70C (``make crossings``, on 2026-12-23, on the circuits of the commit "Regenerate the
+model's record and the seed histogram from the merged netlists", extracted ldo_erramp). Every row of the
+specification and every target of the plan was met. The lost coefficient moves the resistor the way of the long
+case at 0 C and the short case at 70 C, and there the least margins were a start-up of 421.8 us at ss_1v50_0C
+(417.4 us with 1 uA from the start), a load-step settling of 36.7 us at ss_1v50_0C and a phase margin of 57.6
+degrees at ff_1v95_70C and 1 uA. The Crossings document gives every case.

@@ -908,14 +908,33 @@ method from VIN = 0, which at ff_1v95_70C took the voltage-coefficient expressio
 res_xhigh_po segment to the square root of -4.5e7. Gmin stepping then converged, but the error line voided the
 run. With VIN at 0, 100 us of transient leaves VREF within 40 uV of its level after 1 ms, and it costs about
 2 s of analysis against 14 s for the 1 ms that the other benches use. signoff notes that the operating point
-came from a transient. The co-simulated bench keeps its operating point and its figures (table above).
+came from a transient. The co-simulated bench keeps Newton's method at t = 0 but with gmin stepping alone
+(``.option noopiter`` in the core, added with the changed compensation, whose first run at tt_1v80_27C met the
+same square root).
 
 Run time, from the runs' own ``rusage`` lines: at tt_1v80_27C, with the earlier deck run by hand beside the
 bench at the same time on the shared machine, the transient took 209.7 s and 10,884 time points before and
 305.6 s and 14,994 time points now (307.5 s of analysis with the operating point). The windows add 4,110 points
 and 96 s, or 46%. ngspice takes four to five steps between breakpoints 0.5 ns apart, and a step in the windows
 costs 23 ms against 19 ms for an average one. The three corners' bench runs above took 14,927 to 15,022 time
-points. A whole sign-off run was not made.
+points.
+
+The whole sign-off run of the merged circuits (``.ci/run`` on a fresh clone at the commit "Regenerate the model's
+record and the seed histogram from the merged netlists", with the mirror equaliser, the smaller boost and the
+resistor in series with the compensation) gave these figures, nominal sample, both views:
+
+==================== ========================= ========================= =========================
+Figure               tt_1v80_27C               ss_1v50_0C                ff_1v95_70C
+==================== ========================= ========================= =========================
+Final code           31 and 31                 30 and 30                 32 and 32
+vout_error_mv        2.678 and 2.680           2.062 and 2.063           2.367 and 2.368
+offset_residual_mv   0.378 (transistors)       0.644 (transistors)       0.061 (transistors)
+iq_ua                0.4390 and 0.4395         0.2713 and 0.2722         0.6445 and 0.6564
+search_code_error    0                         0                         0
+==================== ========================= ========================= =========================
+
+The first figure of each pair is the co-simulated view's and the second the transistor view's. The three
+transistor runs took 310 s to 321 s each in that run, with ten simulations sharing the 8 cores.
 
 Re-calibration
 ~~~~~~~~~~~~~~
@@ -934,25 +953,27 @@ its six runs would add about 16 core-minutes to CI for a figure that the specifi
 ``make recalibration`` runs it in about 6 minutes with two simulations at a time.
 
 One run of ``signoff sim bench/recalibration.toml recalibration -j 2`` on 2026-12-23, on the circuits of the
-commit "Copy the locked limits with the supply-rejection row's recorded attempts" (extracted ldo_erramp, other
-blocks as schematic, nominal sample), gave these figures, which the datasheet states:
+commit "Regenerate the model's record and the seed histogram from the merged netlists" (extracted ldo_erramp,
+other blocks as schematic, nominal sample), gave these figures, which the datasheet states:
 
 ============== ======== ============ ========== ============ ========= ============
 Corner         Load     RST_N low    Band lost  Back in band DONE      Peak VOUT
 ============== ======== ============ ========== ============ ========= ============
-tt_1v80_27C    50 uA    0.179 V      0.08 us    405.5 us     335.4 us  1.394 V
-tt_1v80_27C    1 uA     0.291 V      1.29 us    433.1 us     335.4 us  1.420 V
-ss_1v50_0C     50 uA    0.111 V      0.10 us    457.6 us     335.4 us  1.350 V
-ss_1v50_0C     1 uA     0.211 V      1.31 us    480.5 us     335.4 us  1.378 V
-ff_1v95_70C    50 uA    0.267 V      0.07 us    383.5 us     335.4 us  1.431 V
-ff_1v95_70C    1 uA     0.397 V      1.15 us    413.0 us     335.4 us  1.455 V
+tt_1v80_27C    50 uA    0.179 V      0.05 us    378.7 us     335.4 us  1.201 V
+tt_1v80_27C    1 uA     0.291 V      1.32 us    386.5 us     335.4 us  1.232 V
+ss_1v50_0C     50 uA    0.111 V      0.06 us    400.3 us     335.4 us  1.215 V
+ss_1v50_0C     1 uA     0.211 V      1.53 us    400.2 us     335.4 us  1.226 V
+ff_1v95_70C    50 uA    0.267 V      0.04 us    365.2 us     335.4 us  1.200 V
+ff_1v95_70C    1 uA     0.397 V      1.14 us    371.5 us     335.4 us  1.215 V
 ============== ======== ============ ========== ============ ========= ============
 
 "Band lost" runs from RST_N falling, and "Back in band" and "DONE" from its release. At each corner and load
 the time back in band is within 1 us of the start-up of the whole sign-off run less the 11.3 us between the
-end of the supply ramp and the release there (417 us at tt_1v80_27C and 50 uA, 492 us at ss_1v50_0C and 1 uA),
-since the search starts from the same state. Every re-calibration found the first calibration's code. The
+end of the supply ramp and the release there (390.1 us at tt_1v80_27C and 50 uA, 411.6 us at ss_1v50_0C and
+1 uA), since the search starts from the same state. Every re-calibration found the first calibration's code. The
 release in this bench comes at the latest clock phase, so these are the longest times for each load and corner.
+An earlier run of the same bench, on the amplifier and compensation before the mirror equaliser and the series
+resistor, gave 383.5 us to 480.5 us back in band and peaks of 1.350 V to 1.455 V.
 
 Failures met
 ~~~~~~~~~~~~

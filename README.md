@@ -27,36 +27,41 @@ a resistor-biased symmetrical OTA in "Microwatt power management: challenges of 
 
 ## Results
 
-All figures below come from one `.ci/run` on a fresh clone of main (2026-12-23, at the commit "Run the
-calibration with the logic as kit cells in transistors as its own bench at every corner, with the quiescent
-figure at tt, and record the transistor attempts"), which ran `signoff run` whole on both configurations. In
-`signoff/ldo.toml` every system bench simulates ldo_erramp as extracted from its layout (Magic, capacitance only)
-and the other blocks as schematics with estimated wire loads. The calibration bench co-simulates the logic in
-Icarus, and the calibration_cells bench simulates it as the kit's standard cells in transistors. The sign-off
-tool's own table labels these runs "on the schematic". Each cell is the worst of the runs at that corner, and
-"samples" cells are the worst of the fixed-seed mismatch samples. The verdict on `signoff/ldo.toml` was SIGNOFF
-OPEN, which is not a sign-off: the rows listed in `signoff/pending` are unmet (one comparator case, the logic as
-transistors at ff_1v95_70C, and the stretch row), and the brown-out flag is not built. The verdict on
-`signoff/ldo_erramp.toml` was SIGNOFF PASS.
+All figures below come from one `.ci/run` on a fresh clone of main (2026-12-23, at the commit "Regenerate the
+model's record and the seed histogram from the merged netlists"), which ran `signoff run` whole on both
+configurations. In `signoff/ldo.toml` every system bench simulates ldo_erramp as extracted from its layout
+(Magic, capacitance only) and the other blocks as schematics with estimated wire loads. The calibration bench
+co-simulates the logic in Icarus, and the calibration_cells bench simulates it as the kit's standard cells in
+transistors. The sign-off tool's own table labels these runs "on the schematic". Each cell is the worst of the
+runs at that corner, and "samples" cells are the worst of the fixed-seed mismatch samples. Rows marked as the
+plan's targets are project rows, stricter than the specification's limits, which stay as they are.
+
+The verdict was SIGNOFF PASS on both `signoff/ldo.toml` and `signoff/ldo_erramp.toml`, with every planted fault
+caught. `signoff/pending` lists only the brown-out flag, which a later revision adds and which is not built.
 
 | Figure | Limit | tt 1.8 V 27 C | ss 1.5 V 0 C | ff 1.95 V 70 C |
 |---|---|---|---|---|
-| Output error after calibration, mV | at most 15 | 2.79 | 3.23 | 2.52 |
-| Output error, 8 samples, mV | at most 15 | 4.36 | 4.08 | 5.35 |
-| Residual input offset, 8 samples, mV | at most 2 | 0.41 | 0.70 | 0.53 |
-| Residual offset after a 0 C to 70 C swing, 8 samples, mV (project row) | at most 2 | 0.47 | 0.29 | 0.61 |
-| Quiescent current, logic co-simulated, uA | at most 1 (tt) | 0.439 | 0.272 | 0.645 |
-| Quiescent current, logic as transistors, uA (project row) | at most 1 (tt) | 0.440 | 0.273 | no value |
-| Output error, logic as transistors, mV (project row) | at most 15 | 2.79 | 6.79 | no value |
-| Start-up to within 15 mV, 50 uA, us | at most 500 | 417 | 469 | 395 |
-| Start-up to within 15 mV, 1 uA from the start, us (project row) | at most 500 | 444 | 492 | 424 |
-| Load-step excursion, 1 to 50 to 1 uA, mV | at most 250 | 112 | 101 | 128 |
-| Load-step settling, us | at most 50 | 40.8 | 33.7 | 35.6 |
-| Phase margin, 1 uA and 50 uA, codes 0, 32, 63, degrees | at least 45 | 56.4 | 63.3 | 50.0 |
-| Model against transistors on the output error, 4 samples, mV | at most 3 | 1.06 | 1.36 | 1.02 |
-| PSRR at 10 kHz, 50 uA, dB (stretch) | at least 30 | 28.5, unmet | not run | not run |
-| Untrimmed offset, 8 samples, mV (no limit) | none | -1.93 to 2.35 | not run | not run |
-| Trim step between adjacent codes, ldo_erramp alone, mV | 0 to 1 | 0.428 to 0.479 | 0.409 to 0.476 | 0.447 to 0.492 |
+| Output error after calibration, mV | at most 15 | 2.68 | 2.06 | 2.37 |
+| Output error, 8 samples, mV | at most 15 | 3.25 | 4.25 | 3.91 |
+| Residual input offset, 8 samples, mV | at most 2 | 0.49 | 0.74 | 0.45 |
+| Residual offset after a 0 C to 70 C swing, 8 samples, mV (project row) | at most 2 | 0.54 | 0.33 | 0.47 |
+| Quiescent current, logic co-simulated, uA | at most 1 (tt) | 0.439 | 0.271 | 0.645 |
+| Quiescent current, logic as transistors, uA (project row) | at most 1 (tt) | 0.440 | 0.272 | 0.656 |
+| Output error, logic as transistors, mV (project row) | at most 15 | 2.68 | 2.06 | 2.37 |
+| Residual input offset, logic as transistors, mV (project row) | at most 2 | 0.38 | 0.64 | 0.06 |
+| Search code error, logic as transistors, codes (project row) | at most 0 | 0 | 0 | 0 |
+| Final trim code, logic co-simulated and as transistors | none | 31, 31 | 30, 30 | 32, 32 |
+| Start-up to within 15 mV, 50 uA, us | at most 500; plan's target 450 | 390 | 412 | 377 |
+| Start-up to within 15 mV, 1 uA from the start, us (project row) | at most 500; plan's target 450 | 398 | 412 | 383 |
+| Overshoot after the hand-over, 50 uA and 1 uA, mV (plan's target) | at most 60 | 0.8, 32.1 | 15.0, 26.0 | -0.2, 15.0 |
+| Load-step excursion, 1 to 50 to 1 uA, mV | at most 250 | 142 | 131 | 158 |
+| Load-step settling, us | at most 50; plan's target 40 | 23.3 | 33.6 | 16.7 |
+| Phase margin, 1 uA and 50 uA, codes 0, 32, 63, degrees | at least 45; plan's target 55 at ff, 1 uA | 64.5 | 83.8 | 57.7 |
+| Comparator, 0.1 step after a 16-step swing, CMP off its rail, V (project row) | at most 0.15 | not run | 0.0003 | not run |
+| Model against transistors on the output error, 4 samples, mV | at most 3 | 0.85 | 2.21 | 1.06 |
+| PSRR at 10 kHz, 50 uA, dB (stretch) | at least 30 | 36.0 | not run | not run |
+| Untrimmed offset, 8 samples, mV (no limit) | none | -1.78 to 0.82 | not run | not run |
+| Trim step between adjacent codes, ldo_erramp alone, mV | 0 to 1 | 0.428 to 0.485 | 0.357 to 0.545 | 0.462 to 0.484 |
 
 The logic's own rows ran once: its Icarus bench found 0 failures and its reset test 0 unknown outputs, and the
 stock OpenROAD flow routed it with 0 violations and a worst slack of 0.184 ns (hold, fast corner) over the slow
@@ -66,58 +71,34 @@ The output error is the largest deviation from 1.2 V at 50 uA, then at 1 uA, the
 the far end of its range. The quiescent current is the supply current less the load, averaged over 100 us at
 1 uA once DONE is high, with the register clock stopped by its kit clock gate. In the calibration bench the
 logic is co-simulated, so its own cells draw nothing, and the figure holds only its input buffers and output
-drivers, which are kit cells in transistors (5.33 nA at tt). In the calibration_cells bench the logic is the
-flow's synthesised netlist (69 cells) written as the kit's standard-cell subcircuits and simulated as
-transistors, powered from VIN through a meter, and the figure includes all of it (the logic draws 6.26 nA at
-tt). That bench runs the nominal sample at each corner, since it takes three times as long. At tt_1v80_27C it calibrates
-exactly as the co-simulated logic does. At ss_1v50_0C its search ends eight codes off (residual offset 3.67 mV,
-though the output error stays within its limit), and at ff_1v95_70C ngspice stops on the kit's model. The Design
-notes record these runs with the four attempts made (section ldo_cal in the system benches).
+drivers, which are kit cells in transistors. In the calibration_cells bench the logic is the flow's synthesised
+netlist (69 cells) written as the kit's standard-cell subcircuits and simulated as transistors, powered from VIN
+through a meter, and the figure includes all of it (the logic draws 6.25 nA at tt). That bench places a
+breakpoint every 0.5 ns in a window at the clock buffer's trip on every clock edge up to DONE, so that ngspice
+resolves each flop's edges, and voids a run when the logic draws more than 1 uA over a clock phase or a logic
+output sits between 20% and 80% of VIN at a sampling edge. It reads CMP before each of the six decisions and
+prints how far the final code lies from the code that those decisions keep. It runs the nominal sample at each
+corner. Both views of the logic end on the same code at every corner.
+
+The start-up is counted from the end of the 50 us supply ramp, and DONE rises 346.7 us after it, so the plan's
+450 us leaves 103 us for the hand-over. The overshoot is the highest VOUT above 1.2 V between the fall of CAL and
+the load step at 650 us. A 1.5 MOhm res_xhigh_po resistor in series with the compensation capacitor lets GATE
+step back as soon as the amplifier's output current reverses, and its zero near the output pole at 1 uA lifts
+the phase margin. While PRESET and CAL are high, a switch in ldo_erramp joins the input-pair loads DP and DN, so
+a search decision does not inherit the last one's mirror state (Design notes, Comparator memory after a swing).
 
 The drawn ldo_erramp is 232 um by 156 um (36,219 um2), DRC-clean in the kit's KLayout deck and in Magic's full
-rules, and matches its schematic in LVS. Its trim steps come from one transient through all 64
-codes on the extracted amplifier, with the other blocks as schematics.
+rules, and matches its schematic in LVS (187 devices, 14 ports). Its trim steps come from one transient through
+all 64 codes on the extracted amplifier, with the other blocks as schematics.
 
-The model predicts the same output error as the transistors within 1.36 mV on all twelve runs of its row. Drawn
-over 10,000 mismatch seeds (`make model-seeds`, model only, from the block figures of one model-bench run at
-tt_1v80_27C), the output error has a mean of 2.64 mV and stays below 5.45 mV in 99.73% of draws, every draw is
-within 15 mV, and the residual offset after a 0 C to 70 C swing is 1.17 mV at 3 sigma. The output noise from
-ngspice's .noise at tt_1v80_27C and 1 uA with the resistors' noise on, integrated from 10 Hz to 100 kHz, is
-133 uV rms (the model bench's record in `model/block_parameters.json`, nominal sample). It is an estimate, since
-ngspice has no periodic noise analysis and the search is not in it.
-
-The comparator bench holds the smallest decision of the search at ss_1v50_0C: an input 0.1 trim step from
-balance must put CMP on the right rail within the half clock period after PRESET falls, both when the amplifier is
-settled and right after a decision 16 steps the other way.
-
-### Since that run
-
-The amplifier, the compensation and the sense switch changed after the run above, and the figures in this
-section come from `signoff sim` runs of single benches on the extracted amplifier (other blocks schematic),
-nominal sample unless samples are named. The whole sign-off run was not repeated. While PRESET is high, a switch
-in ldo_erramp joins the input-pair loads DP and DN (only while CAL is high as well), so a decision no longer inherits the last one's mirror state,
-and OUT reaches SENSE through a wider switch. The class-AB boost has quarter-area units and a loop gain of 8/15,
-and a 1.5 MOhm res_xhigh_po resistor stands in series with two MIM units (7.1 pF) in ldo_pass.
-
-| Figure | Limit | tt 1.8 V 27 C | ss 1.5 V 0 C | ff 1.95 V 70 C |
-|---|---|---|---|---|
-| Comparator after a 16-step swing, CMP off its rail, V (project row) | at most 0.15 | not run | 0.0003 | not run |
-| Start-up, 50 uA and 1 uA from the start, us (project rows at most 450) | at most 500 | 390.1, 397.8 | 411.7, 411.6 | 376.6, 382.9 |
-| Overshoot after the hand-over, 50 uA and 1 uA, mV (project rows) | at most 60 | 0.8, 32.1 | 15.0, 26.0 | -0.2, 15.0 |
-| Load-step settling, us (project row at most 40) | at most 50 | 23.3 | 33.6 | 16.7 |
-| Phase margin, codes 0, 32, 63, 1 uA and 50 uA, degrees (project row 55 at ff, 1 uA) | at least 45 | 64.5 | 83.8 | 57.7 |
-| Output error, 8 samples, mV | at most 15 | 3.25 | 4.25 | 3.91 |
-| Residual input offset, 8 samples, mV | at most 2 | 0.49 | 0.74 | 0.45 |
-| Residual offset after a 0 C to 70 C swing, 8 samples, mV (project row) | at most 2 | 0.54 | 0.33 | 0.47 |
-| Quiescent current, logic co-simulated, uA | at most 1 (tt) | 0.439 | 0.271 | 0.645 |
-| PSRR at 10 kHz, 50 uA, dB (stretch) | at least 30 | 35.99 | not run | not run |
-| Untrimmed offset, 8 samples, mV (no limit) | none | -1.78 to 0.82 | not run | not run |
-| Trim step between adjacent codes, ldo_erramp alone, mV | 0 to 1 | 0.428 to 0.485 | 0.357 to 0.545 | 0.462 to 0.484 |
-
-With every res_xhigh_po 10% long at ss_1v50_0C, start-up takes 421.8 us at 50 uA and 417.4 us at 1 uA, and the
-load step settles in 36.7 us, the slowest of the crossings. `signoff run signoff/ldo_erramp.toml` gave SIGNOFF
-PASS on the new layout. The Design notes record the attempts behind each change (sections Comparator memory
-after a swing and Margin at the corners).
+The model predicts the same output error as the transistors within 2.21 mV on all twelve runs of its row. Drawn
+over 10,000 mismatch seeds (`make model-seeds`, model only, from the record that `make model-record` wrote from
+one model-bench run at tt_1v80_27C and 30 offset-bench samples on the same netlists), the output error has a mean
+of 2.50 mV and stays below 5.32 mV in 99.73% of draws, every draw is within 15 mV, and the residual offset after a
+0 C to 70 C swing is 1.00 mV at 3 sigma. The untrimmed offset over those 30 samples has a sigma of 0.85 mV. The
+output noise from ngspice's .noise at tt_1v80_27C and 1 uA with the resistors' noise on, integrated from 10 Hz to
+100 kHz, is 220 uV rms (the same record, nominal sample). It is an estimate, since ngspice has no periodic noise
+analysis and the search is not in it.
 
 ### Layout
 
@@ -134,7 +115,8 @@ VREF drives only gates: the INP side of the amplifier's input pair and, during c
 a 0.42 um by 1 um NMOS switch. It sinks under 2 pA and presents about 0.14 pF at 10 kHz in closed loop. When the
 calibration ends, INN moves from REF to FB, and the amplifier's tail couples a dip into VREF through the INP side's
 gate capacitance: with the bench's 100 kOhm and 1 pF source it is 143 mV deep, draws about 0.39 pC, and is back
-within 1 mV 2.4 us later (tt_1v80_27C, calibration bench, schematic amplifier). A reference that is shared with
+within 1 mV 2.4 us later (tt_1v80_27C, calibration bench, on the schematic amplifier before its mirror
+equaliser and boost changed, not rerun since). A reference that is shared with
 other blocks must absorb that charge. The INN switches themselves break before they make on both edges of CAL.
 
 ## Use
@@ -190,14 +172,13 @@ outside CI:
 
     make crossings
 
-It took about 14 minutes with two simulations at a time before the start-up at 1 uA and the plan's targets were
-added to it, and the nine runs at 1 uA are expected to add about 5 minutes. The last results are in the Crossings
-document.
+The last run took 22 minutes with two simulations at a time, while other simulations shared the machine. Its
+results are in the Crossings document.
 
 `.ci/run` installs the Python packages and the Debian packages of any tool that is missing (Icarus Verilog, make,
 KLayout, Magic, Netgen, patch), and stops with a message naming ngspice's Icarus library, `signoff`, Yosys, OpenROAD or the
 flow scripts when one is missing, since no package carries them. It then builds everything, runs `signoff run` on each configuration in
-`signoff/`, side by side, prints `signoff/pending` and runs `make test`. On 8 cores it took 1165 s, and the Run
+`signoff/`, side by side, prints `signoff/pending` and runs `make test`. On 8 cores it took 1222 s, and the Run
 times document gives every bench's share.
 
 ## Layout of the repository
