@@ -217,7 +217,7 @@ in the system benches), and XMEQ held DP and DN together in closed loop: VOUT st
 ldo_sense now forms EQ from PRESETB and CALB, so XMEQ is open whenever CAL is low, whatever PRESET does. The
 comparator, calibration and loop figures did not move with it (ss_1v50_0C, extracted amplifier, nominal sample).
 That transistor run came before the transistor view's fine-step windows. With them, and with EQ formed from
-PRESET and CAL, the view calibrates at every corner and PRESET is low after DONE (whole sign-off run of the
+PRESET and CAL, the view calibrates at every corner (whole sign-off run of the
 merged circuits).
 
 Margin at the corners
