@@ -12,7 +12,7 @@ ORFS = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=
 LOGIC_NETLIST := build/flow/results/sky130hd/ldo_cal/base/1_2_yosys.v
 LOGIC_CELLS := build/logic/ldo_cal_cells.sp
 
-.PHONY: all rtl synth layout png plots test clean crossings recalibration model-record model-seeds model-check
+.PHONY: all rtl synth layout png plots test clean crossings recalibration brownout-spread model-record model-seeds model-check
 
 all: rtl layout
 
@@ -97,6 +97,12 @@ crossings: all
 # Six runs, two at a time, in about 6 minutes.
 recalibration: all
 	signoff sim bench/recalibration.toml recalibration -j 2 --out build/recalibration
+
+# Measure the brown-out thresholds over 30 mismatch samples at the sign-off corners, outside CI
+# Two simulations at a time, in about 11 minutes. The table gives each threshold's sigma and 3-sigma range.
+brownout-spread:
+	@status=0; signoff run bench/brownout_spread.toml --only spec -j 2 || status=$$?; \
+	cat build/signoff/brownout_spread/spec/table.md; exit $$status
 
 # Regenerate the model's record from the netlists as they are, outside CI
 # The model bench at tt_1v80_27C with mismatch off, then 30 samples of the offset bench, two

@@ -27,16 +27,19 @@ rrst RST0 RST_N 1k
 iload 0 IREF pwl(0 {istartup} 650u {istartup} 650.1u 1u)
 xload VOUT 0 IREF ldo_load
 
-xdut VIN 0 VREF VOUT CAL PRESET CMP T0 T1 T2 T3 T4 T5 ldo_top
+xdut VIN 0 VREF VOUT CAL PRESET CMP T0 T1 T2 T3 T4 T5 BOD ldo_top
 
 xlogic VIN 0 CLK RST_N CMP T0 T1 T2 T3 T4 T5 CAL PRESET DONE ldo_logic
+
+* processor input on BOD
+xbodin BOD 0 0 VIN VIN BODIN sky130_fd_sc_hd__inv_1
 
 * Solve the t = 0 point by gmin stepping alone. With VIN at 0 V, the plain Newton solve from a zero guess
 * drove a divider segment out of the kit model's range ("out of range for sqrt") and voided the run.
 .option noopiter
 
 .control
-save v(VIN) v(VOUT) v(VREF) v(xdut.inn) i(vin) i(v.xload.vmeter) i(v.xlogic.vmeter) v(CAL) v(DONE) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(xlogic.unknown)
+save v(VIN) v(VOUT) v(VREF) v(xdut.inn) i(vin) i(v.xload.vmeter) i(v.xlogic.vmeter) v(CAL) v(DONE) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(xlogic.unknown) v(BOD)
 tran 100n 1000u
 
 * start-up: last entry into the 15 mV band before the load step
@@ -127,4 +130,10 @@ echo "largest TRIM or CAL level off its rail, fraction of VIN: $&off_rail"
 if off_rail gt 0.1
   echo "Error: a TRIM or CAL bit ends more than 10% of VIN from its rail"
 end
+
+* end of the supply ramp, for the flag's checks
+let supply_pwl = @vin[pwl]
+let ramp_end = supply_pwl[2]
 .endc
+
+.include brownout_startup.sp

@@ -13,7 +13,7 @@ iload 0 IREF 50u
 xload VOUT 0 IREF ldo_load
 
 * closed loop, calibration switches released
-xdut VIN 0 VREF VOUT 0 0 CMP T0 T1 T2 T3 T4 T5 ldo_top
+xdut VIN 0 VREF VOUT 0 0 CMP T0 T1 T2 T3 T4 T5 BOD ldo_top
 
 .control
 * Each operating point is found by a 1 ms transient from a zero state (optran). Newton from a zero

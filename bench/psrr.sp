@@ -14,7 +14,7 @@ cref VREF 0 1p
 iload 0 IREF {iload}
 xload VOUT 0 IREF ldo_load
 
-xdut VIN 0 VREF VOUT 0 0 CMP T0 T1 T2 T3 T4 T5 ldo_top
+xdut VIN 0 VREF VOUT 0 0 CMP T0 T1 T2 T3 T4 T5 BOD ldo_top
 
 .control
 * The operating point is found by a 1 ms transient from a zero state (optran): Newton from a zero

@@ -3,11 +3,13 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waveforms import MeasureError, read_columns  # noqa: E402
 
 TARGET_V = 1.2
 BAND_V = 0.015
@@ -16,45 +18,14 @@ SETTLED_WINDOW = 50e-6
 BEFORE_RESET = 1e-6
 RAIL_FRACTION = 0.1
 WAVEFORMS = "recalibration.txt"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 BITS = [f"t{bit}" for bit in range(6)]
 COLUMNS = ["time", "vin", "vout", "rst_n", "cal", "done", *BITS, "xlogic.unknown"]
 
 
-class MeasureError(Exception):
-    pass
-
-
-# Waveforms as ngspice's wrdata writes them, one time column and a header of names
-
-def column_name(header):
-    match = re.fullmatch(r"v\((.+)\)", header, re.I)
-    return (match.group(1) if match else header).lower()
-
-
 def read_waveforms(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no waveform file {path}")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path.name} holds fewer than two points")
-    names = [column_name(word) for word in lines[0].split()]
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise MeasureError(f"{path.name} has no column for {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(names) or not all(re.fullmatch(NUMBER, word) for word in words):
-            raise MeasureError(f"{path.name} line {number} is not a row of {len(names)} numbers: {line.strip()[:80]}")
-        rows.append([float(word) for word in words])
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path.name} holds a value that is not finite")
-    waves = {name: data[:, index] for index, name in enumerate(names)}
+    waves = read_columns(path, COLUMNS)
     if np.any(np.diff(waves["time"]) <= 0):
-        raise MeasureError(f"{path.name}: time does not rise from row to row")
+        raise MeasureError(f"{Path(path).name}: time does not rise from row to row")
     return waves
 
 

@@ -35,7 +35,7 @@ rrst RST0 RST_N 1k
 iload 0 IREF {istartup}
 xload VOUT 0 IREF ldo_load
 
-xdut VIN 0 VREF VOUT CAL PRESET CMP T0 T1 T2 T3 T4 T5 ldo_top
+xdut VIN 0 VREF VOUT CAL PRESET CMP T0 T1 T2 T3 T4 T5 BOD ldo_top
 
 xlogic VIN 0 CLK RST_N CMP T0 T1 T2 T3 T4 T5 CAL PRESET DONE ldo_logic
 

@@ -17,7 +17,7 @@ xload VOUT 0 IREF ldo_load
 
 * calibration state from the bench, preset released
 vcal CAL 0 {vdd}
-xdut VIN 0 VREF VOUT CAL 0 CMP T0 T1 T2 T3 T4 T5 ldo_top
+xdut VIN 0 VREF VOUT CAL 0 CMP T0 T1 T2 T3 T4 T5 BOD ldo_top
 
 .control
 * Find every operating point by a 1 ms transient from a zero state (optran) with Gear steps of at

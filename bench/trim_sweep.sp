@@ -29,7 +29,7 @@ rb4 B4 T4 1k
 rb5 B5 T5 1k
 
 * closed loop, calibration switches released
-xdut VIN 0 VREF VOUT 0 0 CMP T0 T1 T2 T3 T4 T5 ldo_top
+xdut VIN 0 VREF VOUT 0 0 CMP T0 T1 T2 T3 T4 T5 BOD ldo_top
 
 .control
 save v(VREF) v(xdut.inn)

@@ -23,6 +23,9 @@ The sections below follow the blocks. Each block's failures are under its own "F
      - Floorplan, matching, layout failures, the extracted amplifier in the system benches and its sign-off
    * - `ldo_pass`_, `ldo_divider`_, `ldo_calsw`_, `ldo_sense`_
      - Each block's sizes, figures and failures
+   * - `ldo_brownout`_
+     - The brown-out flag, its thresholds, spread, start-up and current, how its bench finds the thresholds,
+       and its failures
    * - `Testbenches`_
      - How the benches load and drive each block
    * - `ldo_cal in the system benches`_
@@ -429,6 +432,10 @@ With the resistor in series with the compensation (ldo_pass), the psrr bench rea
 50 uA (extracted amplifier, `signoff sim`), since the crossover at 50 uA rose from about 17 kHz to 55 kHz and
 the loop gain at 10 kHz with it. The pass device is unchanged.
 
+With the pass device at l = 0.5 um and the series resistor at 1.2 MOhm (ldo_pass), the psrr bench reads
+33.73 dB at tt_1v80_27C and 50 uA (extracted amplifier, `signoff sim`). The shorter channel costs about 2 dB
+of drain conductance, as expected, and the row keeps 3.7 dB above its 30 dB.
+
 ldo_erramp layout
 -----------------
 
@@ -555,29 +562,27 @@ with a wide margin either way and the longer sweep would double its time in CI.
 ldo_pass
 --------
 
-The pass device is nfet_03v3_nvt, w = 300 um in thirty fingers at l = 0.59 um. The compensation from GATE to
-VSS is a res_xhigh_po resistor of w = 0.35 um, l = 205 um (about 1.5 MOhm) in series with two MIM capacitors of
-42 um by 42 um (7.1 pF nominal). MIM was chosen over a MOS capacitor because it stays linear over the whole
-swing of GATE, leaks nothing, and follows the kit's cap corners. The resistor gives a zero near 15 kHz, which
-lifts the phase at the output pole, and it lets GATE step back by the amplifier current times R as soon as
-that current reverses, which is what keeps the overshoot after the hand-over small (Margin at the corners).
-With three capacitor units and no resistor the light-load margin at ff_1v95_70C was 50.0 degrees with the
-amplifier extracted, and the overshoot after the hand-over 175 mV at ss_1v50_0C.
+The pass device is nfet_03v3_nvt, w = 300 um in thirty fingers of 10 um by 0.5 um, the geometry to which the
+kit's model is fitted. The compensation from GATE to VSS is a res_xhigh_po resistor of w = 0.35 um,
+l = 164 um (about 1.2 MOhm) in series with two MIM capacitors of 42 um by 42 um (7.1 pF nominal). MIM was chosen
+over a MOS capacitor because it stays linear over the whole swing of GATE, leaks nothing, and follows the kit's
+cap corners. The resistor gives a zero near 19 kHz, which lifts the phase at the output pole.
 
-Figures of the device alone with VOUT at 1.2 V (scratch DC runs on the kit's tt, ss and ff sections):
+Figures of the device alone with VOUT held at 1.2 V, from a scratch DC deck of ldo_pass (GATE swept, the
+source current read) run with `signoff sim` at each corner, on the schematic:
 
 ============================= ======== ============ ==============
 Figure                        tt 1.8 V ss 1.5 V 0 C ff 1.95 V 70 C
 ============================= ======== ============ ==============
-GATE at 1 uA                  1.051 V  1.156 V      0.926 V
-GATE at 50 uA                 1.181 V  1.277 V      1.074 V
-gm/gds at 50 uA               16.7     10.4         18.0
-Output pole with 100 pF, 1 uA 50 kHz   55 kHz       44 kHz
+GATE at 1 uA                  0.886 V  1.016 V      0.726 V
+GATE at 50 uA                 1.027 V  1.145 V      0.889 V
+VIN less GATE at 50 uA        0.773 V  0.355 V      1.061 V
 ============================= ======== ============ ==============
 
-At ss_1v50_0C GATE leaves 0.22 V of headroom at 50 uA, which the amplifier's PMOS output needs about half of.
-The output pole at 1 uA is below the planned 62 kHz and 54 kHz, because the model's source conductance at 1 uA
-is only about 0.83 Id/Vt.
+At ss_1v50_0C and 50 uA GATE leaves 0.355 V of headroom, above the 0.2 V at which the drawn amplifier keeps
+60 dB of gain. The same deck at l = 0.59 um gave 1.181 V at tt and 1.277 V at ss_1v50_0C for 50 uA, and the kit's
+model changes bin at 0.6 um, where GATE rises by about another 0.1 V. GATE at 1 uA sits 0.47 V below VOUT at
+ff_1v95_70C, so VOUT rests near 0.55 V while the pull-down holds GATE during the search.
 
 Failures met
 ~~~~~~~~~~~~
@@ -592,6 +597,23 @@ Failures met
   60 mV, but the load step at ss_1v50_0C settled in 46.7 us and 49.5 us, because the resistor moves the
   closed-loop pole to C (1 + Gm R beta) / (Gm beta). Two units with 1.5 MOhm settle in 33.6 us and keep the
   overshoot at 26.0 mV (Margin at the corners).
+* At l = 0.59 um the device sat 0.01 um below the seam where the kit's model changes bin, so its headroom and
+  the brown-out flag's window rested on the model's least trustworthy point. It moved to 0.5 um. The
+  calibration, load-step, loop and supply-rejection benches were rerun at one corner each on the extracted
+  amplifier with `signoff sim`. Every row held except the overshoot after the hand-over at ff_1v95_70C with
+  1 uA from the start, 62.6 mV against the plan's 60 mV (it was 15.0 mV at 0.59 um).
+  The cause, read from the run's waveforms: after CAL falls the amplifier's output current comes in bursts,
+  and each burst steps GATE by the current times the series resistor, about 0.2 V at the fast corner's bias.
+  At 1 uA the follower lifts VOUT with GATE at once but lets it fall only at the load's 10 mV/us, so VOUT
+  keeps GATE's peak, which was 0.1 V above its final 0.73 V. At 0.5 um that final level is closer to where
+  the hand-over leaves GATE, so the amplifier is still in its high-current state when GATE arrives.
+  Attempts, each a single calibration run at ff_1v95_70C and 1 uA:
+
+  1. 1.8 MOhm (l = 246 um): 76.2 mV, worse, as the bursts step GATE further.
+  2. 1.2 MOhm (l = 164 um): 50.2 mV. The loop bench gives 62.6 degrees at ff_1v95_70C and 1 uA (56.5 degrees
+     with 1.5 MOhm), the load step at ss_1v50_0C settles in 32.8 us (35.8 us), and the calibration at
+     tt_1v80_27C and ss_1v50_0C with 1 uA from the start gives 33.0 mV and 33.7 mV of overshoot and starts
+     up in 384.7 us and 408.7 us. This value was taken.
 
 ldo_divider
 -----------
@@ -681,6 +703,29 @@ Testbenches
   high, since the divider's capacitance there is only a few times the amplifier input's.
 * An optran step of 1 us gives the same operating point as 100 ns (untrimmed offset within 3 uV on eight tt
   samples, phase margin within 0.004 degrees) in a quarter of the time, so every bench uses it.
+* The brown-out bench (``bench/brownout.py``, a command bench) runs two decks on the sample in hand. The first,
+  ``bench/brownout_flag.sp``, sweeps VIN statically through ldo_bias and ldo_brownout with BOD held by the
+  bench, low from the corner's supply down to 1.1 V and at VIN from 1.1 V up to 1.95 V, in 1 mV steps from 1.3 V
+  to 1.55 V and 10 mV steps outside. BOD also drives the hysteresis switch, so holding it gives every point one
+  solution, and each threshold is where FLAGB, the output inverter's input, crosses VIN/2, where the held state
+  stops being stable. The same deck with the flag's own feedback closed, run without signoff's HSPICE
+  compatibility, gave 1.39115 V and 1.42175 V at tt_1v80_27C, within 0.1 mV. The second deck,
+  ``bench/brownout.sp``, is the whole regulator at code 32 with VIN falling at 2 mV/us from the corner's
+  supply to 1.1 V, one transient a load from its own operating point, and gives VOUT against VIN. VOUT has no
+  hysteresis and follows VIN at that rate. A .dc sweep of the whole regulator was tried first and does not
+  serve: each point falls back to a whole operating-point search (about 2.5 s a point with gmin stepping), and
+  the search prints the res_xhigh_po "out of range for sqrt" error that voids a run. In calibration mode, with
+  the loop open, 33 of 100 points still fell back. A first bench with VIN returning to the supply between the
+  two loads read the 50 uA sweep while VOUT still relaxed from a 1.44 V overshoot, so each load now has its own
+  transient.
+* The flag's thresholds in the brown-out bench are drawn with the flag's own mismatch in its own deck, and
+  VOUT with the whole regulator's in the other, at the same corner and seed. The kit draws mismatch per
+  instance in netlist order, so the flag in the regulator's deck is a different draw of the same statistics.
+  The drop at the flag pairs the two, which holds because VOUT does not depend on the flag.
+* The slow transient of the flag alone at tt_1v80_27C, with VIN at 0.1 mV/us through both thresholds,
+  read 1.3776 V falling and 1.4330 V rising (`signoff sim` of a scratch deck), 13.9 mV and 11.5 mV outside the
+  static 1.3915 V and 1.4215 V. At 1 mV/us the gaps were 65 mV and 53 mV, so they shrink with the rate, by about
+  its square root, as the first stage's slewing predicts, and the static sweep is their limit at zero rate.
 
 ldo_sense
 ---------
@@ -709,6 +754,77 @@ Supply current at the trip point, CAL high 1.93 uA  0.68 uA      5.72 uA
 
 The tt trip point lies between the closed-loop GATE levels at 1 uA and 50 uA (0.92 V and 1.07 V) and the
 amplifier output in calibration, so the amplifier is trimmed near the output level at which it works.
+
+ldo_brownout
+------------
+
+The flag is a res_xhigh_po divider from VIN, compared with VREF by a PMOS lvt comparator whose output drives two
+kit inverters, and BOD is high while VIN is low. The divider has 45 units of 2.05 MOhm and 97 um2 (4,380 um2 of
+res_xhigh_po in all), joined into ten segments: the hysteresis unit XRH, 25 units above TAP and 19 below. With
+XRH shorted the string is 90 MOhm and draws 20 nA at 1.8 V, and the flag rises as TAP falls through VREF at
+44/19 x 0.6 V = 1.389 V. While BOD is high a PMOS switch leaves XRH in series, and the flag falls again at
+45/19 x 0.6 V = 1.421 V. Every current in the comparator is a copy of PBIAS in series stacks of narrow pfet_01v8
+(4.9 nA in the tail, 2.5 nA in the second stage), and NBIAS is not used. TAP drives the diode side of the input
+pair, so a low TAP, or a tail whose current is not up yet, leaves the first stage low and BOD high. A MIM unit of
+about 35 fF on the first stage's output and a 34 fF PMOS capacitor from the second stage's output to VIN keep
+that default while the bias comes up in the supply ramp.
+
+The thresholds come from static sweeps of the flag with ldo_bias (``bench/brownout_flag.sp``, `Testbenches`_),
+1 mV steps, on the schematic:
+
+=============== ========== ========== ==========
+Corner          Falling    Rising     Hysteresis
+=============== ========== ========== ==========
+tt_1v80_27C     1.3915 V   1.4215 V   30 mV
+ss_1v50_0C      1.3915 V   1.4215 V   30 mV
+ff_1v95_70C     1.3915 V   1.4215 V   30 mV
+=============== ========== ========== ==========
+
+The ratio sets them, since both legs share their temperature coefficient and VREF is exact, so they do not move
+with the corner at this resolution. The whole flag draws 27.4 nA at tt_1v80_27C with BOD low, 20.9 nA at
+ss_1v50_0C and 34.5 nA at ff_1v95_70C (a scratch transient of the flag and ldo_bias, averaged from 200 us to
+300 us after the ramp). In the calibration bench the quiescent current at tt_1v80_27C rose from 0.440 uA to
+0.466 uA with the flag added.
+
+In the calibration bench BOD stays at VIN from VIN = 1.0 V through the ramp, and falls 51.6 us after the ramp's
+end at tt_1v80_27C and 96.1 us after it at ss_1v50_0C (single runs, extracted amplifier, `signoff sim`), against
+100 us. At ss_1v50_0C PBIAS stays near VIN until about 100 us, because the amplifier's gates load it, and the
+flag decides about 45 us after the bias is up. The flag alone with ldo_bias releases 35 us after the ramp at
+ss_1v50_0C. The margin at ss_1v50_0C is therefore set by the shared bias, not by the flag.
+
+The comparator is slow against a moving supply. With VIN at 1 mV/us, a transient of the flag alone at tt_1v80_27C
+(45-unit divider drawn as 45 segments) read 1.3256 V falling and 1.4750 V rising, 65 mV and 53 mV outside the
+static thresholds, because the first stage slews a few hundred millivolts on a differential current of about 1 nA.
+In the brown-out bench, where VIN falls at 2 mV/us, BOD rises at 1.29 V. A brown-out that falls faster than about
+0.5 mV/us is flagged correspondingly lower. The static thresholds are what the rows hold.
+
+Failures met
+~~~~~~~~~~~~
+
+* A single narrow pfet copy (w = 0.5 um, l = 16 um) of the PBIAS diode carried 14.5 nA instead of 2.5 nA,
+  because its threshold is about 0.12 V lower than the w = 4 um diode's, and the first cut drew 64 nA. The copies
+  became series stacks of the same narrow device.
+* pfet_01v8 at w = 1 um falls in a bin whose ss model has a negative Pclm, so that width is not used.
+* Wide stacks (w = 2 um, l = 20 um) put 360 um2 of gate on PBIAS and delayed its settling by about 25 us. The
+  narrow stacks put 72 um2 there.
+* With the first output polarity the second stage was pulled high only by a PBIAS copy, so BOD was low from
+  VIN = 0.58 V to 1.05 V in the ramp. The polarity was reversed, so that a dead tail gives BOD high, and the
+  34 fF capacitor to VIN was added.
+* A sink from NBIAS on the second stage let the PBIAS copy raise it before the tail was up, and at ss_1v50_0C
+  the flag released early and glitched high again. It was not used. A 130 fF MIM on the second stage slowed the
+  release to 190 us after the ramp at ss_1v50_0C, and was removed.
+* A supply ramp that stopped at 1.41 V, inside the hysteresis, released the flag at every corner, because the
+  input device on VREF charged the first stage's output before the mirror was on, and the tail coupled into
+  the 22 MOhm TAP node. A matched RC on VREF and a smaller capacitor on the first stage did not cure it. A weaker
+  second-stage device (a quarter of the mirror's W/L), a smaller mirror and the 35 fF MIM did, at the cost of
+  spread: the sigma at VIN rose from about 7.5 mV to 11 mV (3 sigma about 34 mV, against 50 mV).
+* The divider was first 45 segments of one unit each. Every res_xhigh_po is a voltage-dependent source in
+  ngspice, and a calibration run at tt_1v80_27C took 243 s against 118 s without the flag, run side by side.
+  With the units joined into ten segments it took 114 s, and the static thresholds at tt_1v80_27C and
+  ff_1v95_70C did not move at 0.1 mV. Matching follows the total area, which is unchanged.
+* Closed-loop .dc sweeps of the flag gave the same threshold both ways under signoff's HSPICE compatibility,
+  which solves every point afresh, and printed res_xhigh_po "out of range for sqrt" errors, which void a run.
+  Nodesets and a transient operating point at every point did not help. The bench now holds BOD (`Testbenches`_).
 
 ldo_cal in the system benches
 -----------------------------

@@ -1,11 +1,10 @@
 """Search checks of the calibration with the logic as transistors"""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from spice_case import run_deck
 
 CHECKS = Path(__file__).parent.parent / "bench" / "calibration_cells_checks.sp"
 TCLK = 30.517578e-6
@@ -123,13 +122,7 @@ def deck(decisions, *, final=None, currents=(), mid=(), omit=(), stop=1000e-6, s
 
 
 def run_checks(folder, text):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    (folder / "case.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
-    result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    return log
+    return run_deck(folder, text)
 
 
 def code_error(log):
