@@ -131,14 +131,15 @@ def measure(flag_falling, flag_rising, supplies):
         falling_through(sweep["vin"], f"supply sweep at {load[:-1]} uA")
         own = output_at_flag(sweep, falling_v)
 
-        # The same deck's BOD as VIN falls at 2 mV/us, beside the static threshold
+        # The same deck's BOD as VIN falls at 2 mV/us, against the band's end
         level = flag_level(sweep)
         rises = crossings(level, rising=True)
         own["swept_falling_v"] = at(sweep["vin"], rises[0]) if rises and level[0] < 0 else float(sweep["vin"][-1])
+        own["swept_margin_mv"] = (own["swept_falling_v"] - own["band_exit_v"]) * 1e3
         for name, value in own.items():
             stem, unit = name.rsplit("_", 1)
             own_figures[f"{stem}_{load}_{unit}"] = value
-        for name, pick in (("drop_at_flag_mv", max), ("margin_mv", min)):
+        for name, pick in (("drop_at_flag_mv", max), ("margin_mv", min), ("swept_margin_mv", min)):
             worst[name] = pick(worst[name], own[name]) if name in worst else own[name]
     return worst | figures | own_figures
 

@@ -78,6 +78,7 @@ def test_known_answer(tmp_path):
     assert figures["band_exit_1u_v"] == pytest.approx(1.235, abs=1e-4)
     assert figures["margin_mv"] == pytest.approx(155, abs=0.2)
     assert figures["swept_falling_1u_v"] == pytest.approx(1.29, abs=0.003)
+    assert figures["swept_margin_mv"] == pytest.approx(55, abs=3)
 
 
 @pytest.mark.parametrize("worse", ["1u", "50u"])
@@ -93,6 +94,8 @@ def test_worse_load_in_either_order(tmp_path, worse):
     assert figures[f"drop_at_flag_{better}_mv"] == pytest.approx(2 * (1.95 - 1.37), abs=0.02)
     assert figures["margin_mv"] == pytest.approx((1.37 - 1.305) * 1e3, abs=0.2)
     assert figures[f"margin_{better}_mv"] == pytest.approx((1.37 - 1.235) * 1e3, abs=0.2)
+    # BOD rises at 1.29 V in both supply sweeps, and the worse load leaves its band at 1.305 V
+    assert figures["swept_margin_mv"] == pytest.approx((1.29 - 1.305) * 1e3, abs=3)
 
 
 def test_flag_that_never_rises_fails(tmp_path):
