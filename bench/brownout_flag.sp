@@ -28,9 +28,10 @@ vflag FLAG BOD 0
 
 .control
 * Sweep VIN down from the corner's supply to 1.1 V with the flag held low, and up to the top of the
-* supply range with it held high, in 1 mV steps from 1.3 V to 1.55 V and 10 mV steps outside.
+* supply range with it held high, in 1 mV steps from 1.33 V to 1.5 V, where the 3-sigma spread lies, and
+* 10 mV steps outside.
 let top = @vin[dc]
-let window_top = 1.55
+let window_top = 1.5
 if top lt window_top + 0.01
   let window_top = top - 0.01
 end
@@ -41,16 +42,16 @@ set wr_vecnames
 save v(VIN) v(xbod.flagb)
 dc vin $top $window_top -10m
 wrdata flag_falling1.txt v(VIN) v(xbod.flagb)
-dc vin $window_top 1.3 -1m
+dc vin $window_top 1.33 -1m
 wrdata flag_falling2.txt v(VIN) v(xbod.flagb)
-dc vin 1.3 1.1 -10m
+dc vin 1.33 1.1 -10m
 wrdata flag_falling3.txt v(VIN) v(xbod.flagb)
 alterparam flag_high=1
 reset
-dc vin 1.1 1.3 10m
+dc vin 1.1 1.33 10m
 wrdata flag_rising1.txt v(VIN) v(xbod.flagb)
-dc vin 1.3 1.55 1m
+dc vin 1.33 1.5 1m
 wrdata flag_rising2.txt v(VIN) v(xbod.flagb)
-dc vin 1.55 1.95 10m
+dc vin 1.5 1.95 10m
 wrdata flag_rising3.txt v(VIN) v(xbod.flagb)
 .endc

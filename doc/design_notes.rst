@@ -705,13 +705,14 @@ Testbenches
   samples, phase margin within 0.004 degrees) in a quarter of the time, so every bench uses it.
 * The brown-out bench (``bench/brownout.py``, a command bench) runs two decks on the sample in hand. The first,
   ``bench/brownout_flag.sp``, sweeps VIN statically through ldo_bias and ldo_brownout with BOD held by the
-  bench, low from the corner's supply down to 1.1 V and at VIN from 1.1 V up to 1.95 V, in 1 mV steps from 1.3 V
-  to 1.55 V and 10 mV steps outside. BOD also drives the hysteresis switch, so holding it gives every point one
+  bench, low from the corner's supply down to 1.1 V and at VIN from 1.1 V up to 1.95 V, in 1 mV steps from
+  1.33 V to 1.5 V and 10 mV steps outside. BOD also drives the hysteresis switch, so holding it gives every point one
   solution, and each threshold is where FLAGB, the output inverter's input, crosses VIN/2, where the held state
   stops being stable. The same deck with the flag's own feedback closed, run without signoff's HSPICE
   compatibility, gave 1.39115 V and 1.42175 V at tt_1v80_27C, within 0.1 mV. The second deck,
   ``bench/brownout.sp``, is the whole regulator at code 32 with VIN falling at 2 mV/us from the corner's
-  supply to 1.1 V, one transient a load from its own operating point, and gives VOUT against VIN. VOUT has no
+  supply to 1.1 V, one transient a load from its own operating point (optran in 10 us steps, which gave the
+  same figures as 1 us steps within 2 uV at tt_1v80_27C and ss_1v50_0C), and gives VOUT against VIN. VOUT has no
   hysteresis and follows VIN at that rate. A .dc sweep of the whole regulator was tried first and does not
   serve: each point falls back to a whole operating-point search (about 2.5 s a point with gmin stepping), and
   the search prints the res_xhigh_po "out of range for sqrt" error that voids a run. In calibration mode, with

@@ -24,9 +24,10 @@ def held(vin, threshold, width=0.004):
 
 
 def write_flag(folder, falling_at=1.39, release_at=1.42, top=1.8, falling=None, rising=None):
-    """The flag deck's six pieces: 10 mV steps outside 1.3 V to 1.55 V and 1 mV steps inside."""
-    pieces = {"flag_falling": [(top, min(top, 1.55), -0.01), (min(top, 1.55), 1.3, -0.001), (1.3, 1.1, -0.01)],
-              "flag_rising": [(1.1, 1.3, 0.01), (1.3, 1.55, 0.001), (1.55, 1.95, 0.01)]}
+    """The flag deck's six pieces: 10 mV steps outside 1.33 V to 1.5 V and 1 mV steps inside."""
+    pieces = {"flag_falling": [(top, min(top - 0.01, 1.5), -0.01), (min(top - 0.01, 1.5), 1.33, -0.001),
+                               (1.33, 1.1, -0.01)],
+              "flag_rising": [(1.1, 1.33, 0.01), (1.33, 1.5, 0.001), (1.5, 1.95, 0.01)]}
     for stem, ranges in pieces.items():
         for number, (start, stop, step) in enumerate(ranges, 1):
             vin = np.round(np.arange(start, stop + step / 2, step), 6) if start != stop else np.array([start])
@@ -142,7 +143,7 @@ def test_supply_sweep_short_of_the_band_fails(tmp_path):
 
 def test_rising_sweep_short_of_the_range_fails(tmp_path):
     write_case(tmp_path)
-    (tmp_path / "flag_rising3.txt").write_text(" v-sweep v(vin) v(xbod.flagb)\n 1.55 1.55 1.55\n 1.6 1.6 1.6\n")
+    (tmp_path / "flag_rising3.txt").write_text(" v-sweep v(vin) v(xbod.flagb)\n 1.5 1.5 1.5\n 1.6 1.6 1.6\n")
     code, _, error = run(tmp_path)
     assert code != 0
     assert "short of 1.95 V" in error
