@@ -14,6 +14,9 @@ its output drives a sense inverter instead of the pass gate, and a pull-down hol
 is the SystemVerilog block ldo_cal, clocked at 32.768 kHz. When it ends, the loop closes and the logic stops its
 clock.
 
+A brown-out flag, BOD, is high while VIN is below the range in which the regulator is specified, and warns the
+processor while the retention rail is still held.
+
 ::
 
      VIN ──┬──────────────┬─────────────────────────────┐
@@ -33,7 +36,7 @@ clock.
 Ports
 -----
 
-The IP is delivered as two parts: the analog top ldo_top (a SPICE subcircuit of six blocks) and the calibration
+The IP is delivered as two parts: the analog top ldo_top (a SPICE subcircuit of seven blocks) and the calibration
 logic ldo_cal (synthesisable SystemVerilog). You connect the logic's TRIM, CAL and PRESET outputs to the analog
 top and its CMP output back to the logic. Both parts run from VIN.
 
@@ -54,6 +57,8 @@ PRESET  input     While high, holds the sense stage's input at its trip point be
 CMP     output    Decision of the sense stage, at VIN logic levels. High when the amplifier's output is below the
                   trip point, and low while PRESET is high. Driven by a kit buf_2.
 T0..T5  input     Trim code, offset binary, T5 the most significant bit. Code 32 means no trim. VIN logic levels.
+BOD     output    Brown-out flag, high while VIN is low (see Brown-out flag). VIN logic levels, driven by a kit
+                  inv_1. The logic does not read it.
 ======= ========= ===============================================================================================
 
 ldo_cal
@@ -128,17 +133,18 @@ and DONE rises at 396.8 us. Both ends of the sequence are close to this timing:
 * At ss_1v50_0C the amplifier needs about 160 us after the ramp to start. With one settle cycle fewer, which
   moves the first decision 30.5 us earlier, one mismatch sample at ss_1v50_0C ended 2.6 mV off (Design notes,
   section ldo_cal in the system benches).
-* At ss_1v50_0C with 1 uA of load from the start, VOUT is within 15 mV of 1.2 V 411.6 us after the end of the
-  ramp, and 417.4 us with every res_xhigh_po 10% long, against the specification's 500 us, so a first edge up to
-  about 80 us later would still meet the limit. That was not simulated.
+* At ss_1v50_0C with 1 uA of load from the start, VOUT is within 15 mV of 1.2 V 408.7 us after the end of the
+  ramp, against the specification's 500 us, so a first edge up to about 80 us later would still meet the limit.
+  That was not simulated. CROSSING_STARTUP
 
 You should therefore release RST_N so that the first rising edge of CLK after the release comes 41 us to 49 us
 after the end of the supply ramp. Other release times were not simulated.
 
-VOUT rises by at most 32.1 mV above 1.2 V when the loop closes (tt_1v80_27C with 1 uA of load from the start),
-and by at most 26.0 mV at ss_1v50_0C and 15.0 mV at ff_1v95_70C. With 50 uA of load the overshoot is at most
-15.0 mV (ss_1v50_0C), and over eight mismatch samples at each corner at most 24.1 mV (Design notes, section
-Start-up and the hand-over). Circuits in the retention domain must tolerate this level.
+VOUT rises by at most 50.2 mV above 1.2 V when the loop closes (ff_1v95_70C with 1 uA of load from the start),
+and by at most 33.1 mV at tt_1v80_27C and 33.8 mV at ss_1v50_0C. With 50 uA of load the overshoot is at most
+21.1 mV (ss_1v50_0C), and over eight mismatch samples at each corner at most 27.2 mV (the run of the table in
+Results, and Design notes, sections ldo_pass and Start-up and the hand-over). Circuits in the retention domain
+must tolerate this level.
 
 .. figure:: calibration.png
    :alt: VIN, VOUT, CAL, DONE and the trim code during start-up
@@ -187,24 +193,68 @@ a rising edge, every time measured from the release is up to 30.5 us shorter. Ea
 code as the first calibration at its corner. Rerun ``make recalibration`` (about 6 minutes) after any change to
 the circuits.
 
+Brown-out flag
+--------------
+
+BOD rises when VIN falls below about 1.39 V and falls again when VIN rises above about 1.42 V, so that it warns
+the processor while VOUT is still within 15 mV of 1.2 V and clears inside the specified supply range. The flag
+compares a tap of a res_xhigh_po divider on VIN with VREF, so its thresholds follow VREF, and a switched segment
+of the divider gives it about 30 mV of hysteresis. It draws 27.4 nA at tt_1v80_27C, which the quiescent current
+includes. The flag is not part of the calibration, and the logic does not read it.
+
+========================================= ============ ============ ============
+Figure                                    tt 1.8 V     ss 1.5 V     ff 1.95 V
+                                          27 C         0 C          70 C
+========================================= ============ ============ ============
+Falling threshold, nominal                1.3915 V     1.3915 V     1.3915 V
+Rising threshold (release), nominal       1.4215 V     1.4215 V     1.4215 V
+Hysteresis, nominal                       30 mV        30 mV        30 mV
+Falling threshold, 30 samples, mean        1.3910 V     1.3910 V     1.3912 V
+Falling threshold, 30 samples, sigma       8.8 mV       9.1 mV       8.7 mV
+Rising threshold, 30 samples, mean         1.4216 V     1.4215 V     1.4218 V
+Rising threshold, 30 samples, sigma        9.1 mV       9.3 mV       9.0 mV
+Hysteresis, 30 samples                    30 to 32 mV  30 to 32 mV  30 to 32 mV
+Current of the flag, BOD low              27.4 nA      20.9 nA      34.5 nA
+========================================= ============ ============ ============
+
+The thresholds are static: they come from sweeps of VIN through the flag and its bias with BOD held in each
+state, read where the held state stops being stable (Design notes, Testbenches). The spread comes from
+``make brownout-spread``, 30 fixed-seed mismatch samples at each corner, run on 2026-12-24 on the circuits of this
+release. At 3 sigma the falling threshold stays within 1.364 V to 1.418 V and the release within 1.394 V to
+1.449 V, a spread of at most 28 mV at VIN against the 50 mV allowed. The flag's current
+comes from a transient of the flag and its bias alone. All figures are from the schematic.
+
+The flag is slow against a moving supply. With VIN falling at 0.1 mV/us it rises 14 mV below its static
+threshold, at 1 mV/us 65 mV below, and at 2 mV/us in the brown-out testbench at about 1.29 V, still about 90 mV
+above the level at which VOUT leaves its band (tt_1v80_27C). If your supply can fall faster, allow for that
+delay. During the start-up ramp BOD follows VIN from VIN = 1.0 V, because a comparator whose bias is not up yet
+holds the flag high, and it falls once the bias is up and VIN is above the release threshold. In the
+calibration testbench BOD is low for good 51.6 us after the end of the 50 us ramp at tt_1v80_27C, 96.1 us at
+ss_1v50_0C and 23.6 us at ff_1v95_70C, and stays low through the move of VIN to the far end of its range. At
+ss_1v50_0C the shared bias comes up about 100 us after the ramp, so that corner has only a few microseconds to
+spare against 100 us.
+
 The reference input
 -------------------
 
-VREF drives only gates: the INP side of the amplifier's input pair and, during calibration, the INN side through
-a 0.42 um by 1 um NMOS switch. It sinks under 2 pA and presents about 0.14 pF at 10 kHz in closed loop.
+VREF drives only gates: the INP side of the amplifier's input pair, during calibration the INN side through a
+0.42 um by 1 um NMOS switch, and one 32 um2 input device of the brown-out flag. Before the flag was added it sank
+under 2 pA and presented about 0.14 pF at 10 kHz in closed loop. Those two figures were not rerun with the flag.
 
 When the calibration ends, INN moves from VREF to FB, and the amplifier's tail couples a dip into VREF through the
-INP side's gate capacitance. With the testbench's 100 kOhm and 1 pF source the dip is 143 mV deep, draws about
-0.39 pC, and is back within 1 mV 2.4 us later (calibration testbench at tt_1v80_27C, schematic amplifier). If you
-share the reference with other blocks, it must absorb that charge. The INN switches break before they make on
+INP side's gate capacitance. With the testbench's 100 kOhm and 1 pF source the dip is 62 mV deep 24 ns after CAL
+falls and draws 0.34 pC, which VREF gives back over the next 15 us while it sits up to 2.5 mV high. It is within
+1 mV of 0.6 V for good 18.7 us after CAL falls (calibration testbench at tt_1v80_27C with 50 uA, extracted
+amplifier, the flag's input on VREF, one run of ``signoff sim``). If you share the reference with other blocks,
+it must absorb that charge. The brown-out flag's input is a gate too. The INN switches break before they make on
 both edges of CAL, so VREF and FB are not joined.
 
 Results
 -------
 
 The figures in the table come from one whole sign-off run (``signoff run`` on both configurations through
-``.ci/run`` on a fresh clone) on 2026-12-23, at the commit "Regenerate the model's record and the seed histogram
-from the merged netlists". Each system testbench in that run simulates ldo_erramp as extracted from its layout
+``.ci/run`` on a fresh clone) on 2026-12-24, at the commit "Shorten the brown-out bench: a 10 us optran step and a
+narrower 1 mV window". Each system testbench in that run simulates ldo_erramp as extracted from its layout
 (Magic, capacitance only) and the other blocks as schematics with estimated wire loads. The calibration testbench
 co-simulates the logic in Icarus, and the calibration_cells testbench simulates it as the kit's standard cells in
 transistors. Each cell is the worst of the runs at that corner, and the cells marked "samples" are the worst of
@@ -224,51 +274,51 @@ yield below.
      - Testbench
    * - Output error after calibration, mV
      - 15 max
-     - 2.68
-     - 2.06
-     - 2.37
+     - 2.86
+     - 2.03
+     - 2.54
      - calibration
    * - Output error, 8 samples, mV
      - 15 max
-     - 3.25
-     - 4.25
-     - 3.91
+     - 3.61
+     - 3.96
+     - 4.36
      - calibration
    * - Residual input offset, 8 samples, mV
      - 2 max
-     - 0.49
-     - 0.74
-     - 0.45
+     - 0.54
+     - 0.79
+     - 0.51
      - calibration
    * - Residual offset after a 0 C to 70 C swing, 8 samples, mV (project row)
      - 2 max
-     - 0.54
-     - 0.33
-     - 0.47
+     - 0.59
+     - 0.43
+     - 0.53
      - trim_drift
    * - Quiescent current, logic co-simulated, uA
      - 1 max at tt
-     - 0.439
-     - 0.271
-     - 0.645
+     - 0.466
+     - 0.293
+     - 0.680
      - calibration
    * - Quiescent current, logic as transistors, uA (project row)
      - 1 max at tt
-     - 0.440
-     - 0.272
-     - 0.656
+     - 0.467
+     - 0.293
+     - 0.691
      - calibration_cells
    * - Output error, logic as transistors, mV (project row)
      - 15 max
-     - 2.68
-     - 2.06
-     - 2.37
+     - 2.86
+     - 2.03
+     - 2.55
      - calibration_cells
    * - Residual input offset, logic as transistors, mV (project row)
      - 2 max
-     - 0.38
-     - 0.64
-     - 0.06
+     - 0.43
+     - 0.69
+     - 0.13
      - calibration_cells
    * - Final trim code, logic co-simulated and as transistors
      - none
@@ -284,39 +334,39 @@ yield below.
      - calibration_cells
    * - Start-up to within 15 mV, 50 uA, us (project row 450 max)
      - 500 max
-     - 390
-     - 412
-     - 377
+     - 381
+     - 394
+     - 369
      - calibration
    * - Start-up to within 15 mV, 1 uA from the start, us (project rows 500 and 450 max)
      - 500 max
-     - 398
-     - 412
-     - 383
+     - 385
+     - 409
+     - 376
      - calibration
    * - Overshoot after the hand-over, 50 uA and 1 uA, mV (project rows)
      - 60 max
-     - 0.8, 32.1
-     - 15.0, 26.0
-     - -0.2, 15.0
+     - 15.2, 33.1
+     - 21.1, 33.8
+     - 4.2, 50.2
      - calibration
    * - Load-step excursion, 1 to 50 to 1 uA, mV
      - 250 max
-     - 142
-     - 131
-     - 158
+     - 151
+     - 141
+     - 170
      - load_step
    * - Load-step settling to within 10 mV, us (project row 40 max)
      - 50 max
-     - 23.3
-     - 33.6
-     - 16.7
+     - 21.6
+     - 32.8
+     - 19.1
      - load_step
    * - Phase margin, 1 uA and 50 uA, codes 0, 32 and 63, degrees (project row 55 min at ff, 1 uA)
      - 45 min
-     - 64.5
-     - 83.8
-     - 57.7
+     - 71.2
+     - 83.0
+     - 62.6
      - loop
    * - Comparator, 0.1 step after a 16-step swing, CMP off its rail, V (project row)
      - 0.15 max
@@ -326,27 +376,69 @@ yield below.
      - comparator
    * - Model against transistors on the output error, 4 samples, mV
      - 3 max
-     - 0.85
-     - 2.21
-     - 1.06
+     - 1.37
+     - 1.00
+     - 1.00
      - model
    * - Supply rejection at 10 kHz, 50 uA, dB (stretch)
      - 30 min
-     - 36.0
+     - 33.7
      - not run
      - not run
      - psrr
    * - Untrimmed input offset, 8 samples, mV
      - none
-     - -1.78 to 0.82
+     - -1.72 to 0.88
      - not run
      - not run
      - offset
+   * - Brown-out: VOUT's drop when BOD rises, 8 samples, mV
+     - 15 max
+     - 0.15
+     - 2.04
+     - -0.03
+     - brownout
+   * - Brown-out: VIN at which BOD falls, 8 samples, V
+     - 1.5 max
+     - 1.442
+     - 1.442
+     - 1.442
+     - brownout
+   * - Brown-out: falling threshold above VOUT's band exit, 8 samples, mV (project row)
+     - 50 min
+     - 171
+     - 151
+     - 175
+     - brownout
+   * - Brown-out: hysteresis, 8 samples, mV (project row)
+     - 10 min
+     - 30
+     - 30
+     - 30
+     - brownout
+   * - Brown-out: BOD's rise above VOUT's band exit, VIN falling at 2 mV/us, mV (project row)
+     - 0 min
+     - 84.8
+     - 54.7
+     - 107.1
+     - brownout
+   * - Brown-out: BOD low for good after the ramp's end, us (project row)
+     - 100 max
+     - 51.6
+     - 96.1
+     - 23.6
+     - calibration
+   * - Brown-out: BOD high from VIN = 1.0 V up to, V (project row)
+     - 1.3 min
+     - 1.80
+     - 1.50
+     - 1.95
+     - calibration
    * - Trim step between adjacent codes, mV
      - 0 to 1
-     - 0.428 to 0.485
-     - 0.357 to 0.545
-     - 0.462 to 0.484
+     - 0.441 to 0.474
+     - 0.376 to 0.531
+     - 0.457 to 0.486
      - trim_sweep
 
 The output error is the largest deviation from 1.2 V at 50 uA, then at 1 uA, then at 1 uA after VIN moves to the
@@ -367,7 +459,8 @@ and fast Liberty corners with a 5% derate.
 
 The verdict of that run was SIGNOFF PASS on both configurations: every row of the regulator's configuration,
 the stretch row included, and every row of the amplifier's configuration was met, and every planted fault was
-caught. The brown-out flag of a later revision is not built and stays listed in ``signoff/pending``.
+caught. ``signoff/pending`` lists the feedback divider's and the pass device's own rows, since those blocks are not
+drawn yet, and a question about the amplifier's cascode bias that has not been checked.
 
 Model and yield
 ~~~~~~~~~~~~~~~
@@ -375,13 +468,13 @@ Model and yield
 The Python model (model/ldo_model.py) predicts the calibrated output error from the untrimmed offset, the six bit
 weights of the DAC, the divider ratio and the load and line terms, and runs the search as the logic does. Its
 row holds it against the transistors of the same mismatch sample within 3 mV, and the worst gap in the run above
-was 2.21 mV (ss_1v50_0C, sample 3).
+was 1.37 mV (tt_1v80_27C, sample 3).
 
 Drawn over 10,000 mismatch seeds (``make model-seeds``, model only, with the block figures of the record that
-``make model-record`` wrote on 2026-12-23 from one model-bench run at tt_1v80_27C, the untrimmed-offset sigma of
+``make model-record`` wrote on 2026-12-24 from one model-bench run at tt_1v80_27C, the untrimmed-offset sigma of
 30 offset-testbench samples (0.85 mV) and the kit's mismatch coefficients for the DAC units and the divider
-segments), the output error has a mean of 2.50 mV and a sigma of 0.88 mV, 99.73% of the draws stay below
-5.32 mV, and none exceeds 15 mV. The residual offset after a 0 C to 70 C swing is 1.00 mV at 3 sigma, against the
+segments), the output error has a mean of 2.56 mV and a sigma of 0.88 mV, 99.73% of the draws stay below
+5.47 mV, and none exceeds 15 mV. The residual offset after a 0 C to 70 C swing is 1.00 mV at 3 sigma, against the
 specification's 2 mV. The record carries a digest of the netlists, decks and scripts it came from, and the seed
 draw refuses it once any of them changes.
 
@@ -395,7 +488,7 @@ Output noise
 ~~~~~~~~~~~~
 
 The output noise, integrated from ngspice's .noise spectrum at tt_1v80_27C, 1 uA and trim code 32, with the
-resistors' noise on, is 220 uV rms from 10 Hz to 100 kHz (the model's record, nominal sample). It is an
+resistors' noise on, is 190 uV rms from 10 Hz to 100 kHz (the model's record, nominal sample). It is an
 estimate: ngspice has no periodic noise analysis, its devices are silent in transient, and the calibration logic
 is idle in the closed loop that the spectrum describes.
 

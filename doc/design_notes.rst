@@ -262,8 +262,8 @@ units (ldo_pass). Its zero lifts the phase near the output pole, and the loop ga
 Gm R times the feedback, so the crossover moves up. The resistor also slows the small-signal recovery, since
 the closed-loop pole moves to C (1 + Gm R beta) / (Gm beta), so fewer capacitor units are used with it. The
 choice of R and C was set together with the start-up overshoot below. The runs are `signoff sim` on the
-extracted amplifier, except the first row, which comes from the whole sign-off run behind the README and a
-written waveform of its calibration run. The boost column gives its copies: the first boost had ten 2 um by
+extracted amplifier, except the first row, which comes from an earlier whole sign-off run and a written
+waveform of its calibration run. The boost column gives its copies: the first boost had ten 2 um by
 8 um units, and the quarter-area units are described under Start-up and the hand-over.
 
 ========================= =============== ========= ============= =========== ===========
@@ -284,12 +284,17 @@ Compensation              Boost           settle_us pm_deg, ff,   startup_us  ov
 7.1 pF, 1.2 MOhm          quarter, ten    31.9      not run       410.0       63.1
 7.1 pF, 1.5 MOhm          quarter, ten    not run   not run       407.1       49.9
 7.1 pF, 1.2 MOhm          quarter, eight  not run   not run       413.3       39.0
-7.1 pF, 1.5 MOhm (built)  quarter, eight  33.6      57.7          411.6       26.0
+7.1 pF, 1.5 MOhm          quarter, eight  33.6      57.7          411.6       26.0
+7.1 pF, 1.2 MOhm (built)  quarter, eight  32.8      62.6          408.7       33.8
 ========================= =============== ========= ============= =========== ===========
 
+Every row but the last has the pass device at l = 0.59 um. The last row is the design as built, with the pass
+device at l = 0.5 um, from the whole sign-off run behind the README. The move to 0.5 um and the resistor's
+change from 1.5 MOhm to 1.2 MOhm are described under ldo_pass.
+
 The last two columns come from the calibration bench at ss_1v50_0C with 1 uA from the start.
-In the crossings of `bench/crossings.toml` the design as built settles within 36.7 us (ss_1v50_0C_res_long), and
-the worst excursion is 159.8 mV:
+In the crossings of `bench/crossings.toml`, run with the pass device at l = 0.59 um and 1.5 MOhm, the design
+settled within 36.7 us (ss_1v50_0C_res_long), and the worst excursion was 159.8 mV:
 
 ======================== ========= ============
 Crossing                 settle_us excursion_mv
@@ -1419,6 +1424,13 @@ record that ``make model-record`` wrote on 2026-12-23 equals the record before i
 30 offset samples and their sigma (1.0449 mV), and in the noise (133.14 uV rms). The model bench's nominal sample
 again found code 31 on the transistors and predicted 31, with a gap of 0.03 mV. Only the digest and the records
 of the runs are new.
+
+With the pass device at l = 0.5 um, the 1.2 MOhm compensation resistor and the brown-out flag in ldo_top, the
+record that ``make model-record`` wrote on 2026-12-24 gives an untrimmed offset of -0.046 mV on the nominal
+sample, a sigma of 0.849 mV over the 30 offset samples, and 190.3 uV rms of output noise. The model bench's
+nominal sample found code 31 on the transistors and predicted 31, with a gap of 0.05 mV. The flag comes last in
+ldo_top, so the other blocks keep their mismatch draws, and the sigma matches the record before to two digits
+(0.85 mV).
 
 Seeds for the datasheet
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -5,7 +5,8 @@ A nanowatt low-dropout regulator for the always-on retention domain of a low-pow
 decoupling and 1 uA to 50 uA of load, from 0 C to 70 C. A native NMOS source follower (nfet_03v3_nvt) passes the
 load current, and a class-AB symmetrical OTA, biased from a res_xhigh_po resistor, drives its gate. At start-up a
 successive-approximation search in synthesisable SystemVerilog trims the OTA offset through a 6-bit binary current
-DAC inside the OTA, with the OTA itself used as the comparator. The design starts from the native-follower LDO with
+DAC inside the OTA, with the OTA itself used as the comparator. A brown-out flag, BOD, rises while VIN is below the
+specified range and VOUT is still held. The design starts from the native-follower LDO with
 a resistor-biased symmetrical OTA in "Microwatt power management: challenges of on-chip energy harvesting"
 (Schmickl, Faseth and Pretl), section 3.2.
 
@@ -27,8 +28,8 @@ a resistor-biased symmetrical OTA in "Microwatt power management: challenges of 
 
 ## Results
 
-All figures below come from one `.ci/run` on a fresh clone of main (2026-12-23, at the commit "Regenerate the
-model's record and the seed histogram from the merged netlists"), which ran `signoff run` whole on both
+All figures below come from one `.ci/run` on a fresh clone of main (2026-12-24, at the commit "Shorten the
+brown-out bench: a 10 us optran step and a narrower 1 mV window"), which ran `signoff run` whole on both
 configurations. In `signoff/ldo.toml` every system bench simulates ldo_erramp as extracted from its layout
 (Magic, capacitance only) and the other blocks as schematics with estimated wire loads. The calibration bench
 co-simulates the logic in Icarus, and the calibration_cells bench simulates it as the kit's standard cells in
@@ -37,31 +38,52 @@ runs at that corner, and "samples" cells are the worst of the fixed-seed mismatc
 plan's targets are project rows, stricter than the specification's limits, which stay as they are.
 
 The verdict was SIGNOFF PASS on both `signoff/ldo.toml` and `signoff/ldo_erramp.toml`, with every planted fault
-caught. `signoff/pending` lists only the brown-out flag, which a later revision adds and which is not built.
+caught. `signoff/pending` lists the feedback divider's and the pass device's own rows, whose blocks are not drawn
+yet, and a question about the amplifier's cascode bias that was found while the flag was designed and has not
+been checked.
 
 | Figure | Limit | tt 1.8 V 27 C | ss 1.5 V 0 C | ff 1.95 V 70 C |
 |---|---|---|---|---|
-| Output error after calibration, mV | at most 15 | 2.68 | 2.06 | 2.37 |
-| Output error, 8 samples, mV | at most 15 | 3.25 | 4.25 | 3.91 |
-| Residual input offset, 8 samples, mV | at most 2 | 0.49 | 0.74 | 0.45 |
-| Residual offset after a 0 C to 70 C swing, 8 samples, mV (project row) | at most 2 | 0.54 | 0.33 | 0.47 |
-| Quiescent current, logic co-simulated, uA | at most 1 (tt) | 0.439 | 0.271 | 0.645 |
-| Quiescent current, logic as transistors, uA (project row) | at most 1 (tt) | 0.440 | 0.272 | 0.656 |
-| Output error, logic as transistors, mV (project row) | at most 15 | 2.68 | 2.06 | 2.37 |
-| Residual input offset, logic as transistors, mV (project row) | at most 2 | 0.38 | 0.64 | 0.06 |
+| Output error after calibration, mV | at most 15 | 2.86 | 2.03 | 2.54 |
+| Output error, 8 samples, mV | at most 15 | 3.61 | 3.96 | 4.36 |
+| Residual input offset, 8 samples, mV | at most 2 | 0.54 | 0.79 | 0.51 |
+| Residual offset after a 0 C to 70 C swing, 8 samples, mV (project row) | at most 2 | 0.59 | 0.43 | 0.53 |
+| Quiescent current, logic co-simulated, uA | at most 1 (tt) | 0.466 | 0.293 | 0.680 |
+| Quiescent current, logic as transistors, uA (project row) | at most 1 (tt) | 0.467 | 0.293 | 0.691 |
+| Output error, logic as transistors, mV (project row) | at most 15 | 2.86 | 2.03 | 2.55 |
+| Residual input offset, logic as transistors, mV (project row) | at most 2 | 0.43 | 0.69 | 0.13 |
 | Search code error, logic as transistors, codes (project row) | at most 0 | 0 | 0 | 0 |
 | Final trim code, logic co-simulated and as transistors | none | 31, 31 | 30, 30 | 32, 32 |
-| Start-up to within 15 mV, 50 uA, us | at most 500; plan's target 450 | 390 | 412 | 377 |
-| Start-up to within 15 mV, 1 uA from the start, us (project row) | at most 500; plan's target 450 | 398 | 412 | 383 |
-| Overshoot after the hand-over, 50 uA and 1 uA, mV (plan's target) | at most 60 | 0.8, 32.1 | 15.0, 26.0 | -0.2, 15.0 |
-| Load-step excursion, 1 to 50 to 1 uA, mV | at most 250 | 142 | 131 | 158 |
-| Load-step settling, us | at most 50; plan's target 40 | 23.3 | 33.6 | 16.7 |
-| Phase margin, 1 uA and 50 uA, codes 0, 32, 63, degrees | at least 45; plan's target 55 at ff, 1 uA | 64.5 | 83.8 | 57.7 |
+| Start-up to within 15 mV, 50 uA, us | at most 500; plan's target 450 | 381 | 394 | 369 |
+| Start-up to within 15 mV, 1 uA from the start, us (project row) | at most 500; plan's target 450 | 385 | 409 | 376 |
+| Overshoot after the hand-over, 50 uA and 1 uA, mV (plan's target) | at most 60 | 15.2, 33.1 | 21.1, 33.8 | 4.2, 50.2 |
+| Load-step excursion, 1 to 50 to 1 uA, mV | at most 250 | 151 | 141 | 170 |
+| Load-step settling, us | at most 50; plan's target 40 | 21.6 | 32.8 | 19.1 |
+| Phase margin, 1 uA and 50 uA, codes 0, 32, 63, degrees | at least 45; plan's target 55 at ff, 1 uA | 71.2 | 83.0 | 62.6 |
 | Comparator, 0.1 step after a 16-step swing, CMP off its rail, V (project row) | at most 0.15 | not run | 0.0003 | not run |
-| Model against transistors on the output error, 4 samples, mV | at most 3 | 0.85 | 2.21 | 1.06 |
-| PSRR at 10 kHz, 50 uA, dB (stretch) | at least 30 | 36.0 | not run | not run |
-| Untrimmed offset, 8 samples, mV (no limit) | none | -1.78 to 0.82 | not run | not run |
-| Trim step between adjacent codes, ldo_erramp alone, mV | 0 to 1 | 0.428 to 0.485 | 0.357 to 0.545 | 0.462 to 0.484 |
+| Model against transistors on the output error, 4 samples, mV | at most 3 | 1.37 | 1.00 | 1.00 |
+| PSRR at 10 kHz, 50 uA, dB (stretch) | at least 30 | 33.7 | not run | not run |
+| Untrimmed offset, 8 samples, mV (no limit) | none | -1.72 to 0.88 | not run | not run |
+| Brown-out: VOUT's drop when BOD rises, 8 samples, mV | at most 15 | 0.15 | 2.04 | -0.03 |
+| Brown-out: VIN at which BOD falls, 8 samples, V | at most 1.5 | 1.442 | 1.442 | 1.442 |
+| Brown-out: falling threshold above VOUT's band exit, 8 samples, mV (project row) | at least 50 | 171 | 151 | 175 |
+| Brown-out: hysteresis, 8 samples, mV (project row) | at least 10 | 30 | 30 | 30 |
+| Brown-out: BOD's rise above VOUT's band exit, VIN falling at 2 mV/us, mV (project row) | at least 0 | 84.8 | 54.7 | 107.1 |
+| Brown-out: BOD low for good after the ramp's end, us (project row) | at most 100 | 51.6 | 96.1 | 23.6 |
+| Brown-out: BOD high from VIN = 1.0 V up to, V (project row) | at least 1.3 | 1.80 | 1.50 | 1.95 |
+| Trim step between adjacent codes, ldo_erramp alone, mV | 0 to 1 | 0.441 to 0.474 | 0.376 to 0.531 | 0.457 to 0.486 |
+
+The pass device is nfet_03v3_nvt in thirty fingers of 10 um by 0.5 um, a geometry to which the kit's model is
+fitted. With VOUT at 1.2 V and 50 uA it leaves 0.355 V between GATE and VIN at ss_1v50_0C (1.145 V on GATE; a DC
+run of ldo_pass alone, schematic, `signoff sim`), and 0.773 V at tt_1v80_27C.
+
+The brown-out flag's thresholds come from static sweeps of the flag with its bias, with BOD held in each state,
+and VOUT from a transient of the whole regulator with VIN falling at 2 mV/us, on the same corner and seed
+(Design notes, Testbenches). Its nominal thresholds are 1.3915 V falling and 1.4215 V rising at every corner.
+Over 30 samples at each corner (`make brownout-spread`, outside CI, 2026-12-24, schematic) the falling threshold
+has a sigma of 8.7 mV to 9.1 mV and the rising one 9.0 mV to 9.3 mV, so the 3-sigma spread at VIN is at most
+28 mV, and the hysteresis is 30 mV to 32 mV on every sample. The flag draws 27.4 nA at tt_1v80_27C (a transient
+of the flag and its bias, schematic), and the quiescent rows include it.
 
 The logic's own rows ran once: its Icarus bench found 0 failures and its reset test 0 unknown outputs, and the
 stock OpenROAD flow routed it with 0 violations and a worst slack of 0.184 ns (hold, fast corner) over the slow
@@ -82,22 +104,23 @@ corner. Both views of the logic end on the same code at every corner.
 
 The start-up is counted from the end of the 50 us supply ramp, and DONE rises 346.7 us after it, so the plan's
 450 us leaves 103 us for the hand-over. The overshoot is the highest VOUT above 1.2 V between the fall of CAL and
-the load step at 650 us. A 1.5 MOhm res_xhigh_po resistor in series with the compensation capacitor lets GATE
-step back as soon as the amplifier's output current reverses, and its zero near the output pole at 1 uA lifts
-the phase margin. While PRESET and CAL are high, a switch in ldo_erramp joins the input-pair loads DP and DN, so
+the load step at 650 us. A 1.2 MOhm res_xhigh_po resistor in series with the compensation capacitor puts a zero
+near the output pole at 1 uA, which lifts the phase margin. At 1.5 MOhm the amplifier's current times the
+resistor stepped GATE past its level after the hand-over at ff_1v95_70C (Design notes, ldo_pass). While PRESET and CAL are high, a switch in ldo_erramp joins the input-pair loads DP and DN, so
 a search decision does not inherit the last one's mirror state (Design notes, Comparator memory after a swing).
 
 The drawn ldo_erramp is 232 um by 156 um (36,219 um2), DRC-clean in the kit's KLayout deck and in Magic's full
 rules, and matches its schematic in LVS (187 devices, 14 ports). Its trim steps come from one transient through
 all 64 codes on the extracted amplifier, with the other blocks as schematics.
 
-The model predicts the same output error as the transistors within 2.21 mV on all twelve runs of its row. Drawn
+The model predicts the same output error as the transistors within 1.37 mV on all twelve runs of its row. Drawn
 over 10,000 mismatch seeds (`make model-seeds`, model only, from the record that `make model-record` wrote from
-one model-bench run at tt_1v80_27C and 30 offset-bench samples on the same netlists), the output error has a mean
-of 2.50 mV and stays below 5.32 mV in 99.73% of draws, every draw is within 15 mV, and the residual offset after a
-0 C to 70 C swing is 1.00 mV at 3 sigma. The untrimmed offset over those 30 samples has a sigma of 0.85 mV. The
+one model-bench run at tt_1v80_27C and 30 offset-bench samples on the same netlists, 2026-12-24), the output error
+has a mean of 2.56 mV and stays below 5.47 mV in 99.73% of draws, every draw is within 15 mV, and the residual
+offset after a 0 C to 70 C swing is 1.00 mV at 3 sigma. The untrimmed offset over those 30 samples has a sigma
+of 0.85 mV. The
 output noise from ngspice's .noise at tt_1v80_27C and 1 uA with the resistors' noise on, integrated from 10 Hz to
-100 kHz, is 220 uV rms (the same record, nominal sample). It is an estimate, since ngspice has no periodic noise
+100 kHz, is 190 uV rms (the same record, nominal sample). It is an estimate, since ngspice has no periodic noise
 analysis and the search is not in it.
 
 ### Layout
@@ -111,13 +134,13 @@ mirrors.
 
 ### The reference input
 
-VREF drives only gates: the INP side of the amplifier's input pair and, during calibration, the INN side through
-a 0.42 um by 1 um NMOS switch. It sinks under 2 pA and presents about 0.14 pF at 10 kHz in closed loop. When the
-calibration ends, INN moves from REF to FB, and the amplifier's tail couples a dip into VREF through the INP side's
-gate capacitance: with the bench's 100 kOhm and 1 pF source it is 143 mV deep, draws about 0.39 pC, and is back
-within 1 mV 2.4 us later (tt_1v80_27C, calibration bench, on the schematic amplifier before its mirror
-equaliser and boost changed, not rerun since). A reference that is shared with
-other blocks must absorb that charge. The INN switches themselves break before they make on both edges of CAL.
+VREF drives only gates: the INP side of the amplifier's input pair, during calibration the INN side through a
+0.42 um by 1 um NMOS switch, and one input device of the brown-out flag. When the calibration ends, INN moves
+from REF to FB, and the amplifier's tail couples a dip into VREF through the INP side's gate capacitance. With the
+bench's 100 kOhm and 1 pF source it is 62 mV deep, draws 0.34 pC and gives it back over the next 15 us, and VREF
+is within 1 mV of 0.6 V for good 18.7 us after CAL falls (calibration bench at tt_1v80_27C, 50 uA, extracted
+amplifier, one run of `signoff sim` on the circuits as they are). A reference that is shared with other blocks
+must absorb that charge. The INN switches break before they make on both edges of CAL.
 
 ## Use
 
@@ -154,6 +177,11 @@ from the netlists as they are, with the model bench at tt_1v80_27C and 30 sample
 
     make model-record
 
+Draw the brown-out flag's static thresholds over 30 mismatch samples at the three corners (about 11 minutes, two
+simulations at a time, outside CI):
+
+    make brownout-spread
+
 Run a calibration, hold RST_N low after DONE, release it and measure the re-calibration at the three corners,
 50 uA and 1 uA (about 6 minutes, two simulations at a time, outside CI):
 
@@ -178,7 +206,7 @@ results are in the Crossings document.
 `.ci/run` installs the Python packages and the Debian packages of any tool that is missing (Icarus Verilog, make,
 KLayout, Magic, Netgen, patch), and stops with a message naming ngspice's Icarus library, `signoff`, Yosys, OpenROAD or the
 flow scripts when one is missing, since no package carries them. It then builds everything, runs `signoff run` on each configuration in
-`signoff/`, side by side, prints `signoff/pending` and runs `make test`. On 8 cores it took 1222 s, and the Run
+`signoff/`, side by side, prints `signoff/pending` and runs `make test`. On 8 cores it took 1201 s, and the Run
 times document gives every bench's share.
 
 ## Layout of the repository
