@@ -46,7 +46,7 @@ tran 100n 1450u
 * write the waveforms for the measuring script
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=12
 wrdata recalibration.txt v(VIN) v(VOUT) v(RST_N) v(CAL) v(DONE) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(xlogic.unknown)
 echo "waveforms written: recalibration.txt"
 .endc
