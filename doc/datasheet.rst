@@ -102,7 +102,7 @@ Calibration
 
 CAL is high from reset until the search ends. While CAL is high, INN is tied to VREF, the amplifier output
 drives only the sense stage, and the pass gate is held at VSS. The native follower's threshold is below zero,
-so VOUT does not fall to 0 V during the search but rests above it (0.179 V on average from 200 us to 300 us in
+so VOUT does not fall to 0 V during the search but rests above it (0.287 V on average from 200 us to 300 us in
 the run of the figure below). The retention domain is not powered until the loop closes.
 
 The sequence counts rising edges of CLK after RST_N is released:
@@ -161,37 +161,39 @@ Reset and re-calibration
 
 You can pull RST_N low at any time after DONE, for example to trim again after a large change of temperature.
 While RST_N is low, the logic holds CAL high and TRIM at 32, as at the start of a search, so the pass gate is
-pulled to VSS and VOUT is no longer regulated. VOUT leaves the 15 mV band about 0.1 us after RST_N falls at 50 uA
+pulled to VSS and VOUT is no longer regulated. VOUT leaves the 15 mV band about 0.06 us after RST_N falls at 50 uA
 and within 1.6 us at 1 uA, and falls to the native follower's off level, which depends on the load and the corner
 (table below). At 1 uA it takes about 100 us to get there, since only the load discharges the 100 pF.
 
 The release of RST_N starts a whole calibration again, exactly as at start-up, with VOUT at the off level. DONE
-rises 335.4 us after the release. VOUT then rises to at most 32 mV above 1.2 V, as it does at start-up, and settles within 15 mV of
-1.2 V. The retention domain is therefore without its supply from RST_N falling until 365 us to 401 us after the
-release, and circuits in it cannot be relied on to keep their state across a re-calibration.
+rises 335.4 us after the release. VOUT then rises to at most 50 mV above 1.2 V, as it does at start-up, and settles
+within 15 mV of 1.2 V. The retention domain is therefore without its supply from RST_N falling until 357 us to
+398 us after the release, and circuits in it cannot be relied on to keep their state across a re-calibration.
 
 ============== ======== ==================== ==================== ================= =========
 Corner         Load     VOUT with RST_N low  Back within 15 mV    Peak VOUT after   Trim code
                                              after the release    the release
 ============== ======== ==================== ==================== ================= =========
-tt 1.8 V 27 C  50 uA    0.179 V              378.7 us             1.201 V           31
-tt 1.8 V 27 C  1 uA     0.291 V              386.5 us             1.232 V           31
-ss 1.5 V 0 C   50 uA    0.111 V              400.3 us             1.215 V           30
-ss 1.5 V 0 C   1 uA     0.211 V              400.2 us             1.226 V           30
-ff 1.95 V 70 C 50 uA    0.267 V              365.2 us             1.200 V           32
-ff 1.95 V 70 C 1 uA     0.397 V              371.5 us             1.215 V           32
+tt 1.8 V 27 C  50 uA    0.287 V              369.2 us             1.215 V           31
+tt 1.8 V 27 C  1 uA     0.417 V              373.3 us             1.233 V           31
+ss 1.5 V 0 C   50 uA    0.200 V              382.6 us             1.221 V           30
+ss 1.5 V 0 C   1 uA     0.316 V              397.3 us             1.234 V           30
+ff 1.95 V 70 C 50 uA    0.404 V              357.5 us             1.204 V           32
+ff 1.95 V 70 C 1 uA     0.553 V              364.1 us             1.250 V           32
 ============== ======== ==================== ==================== ================= =========
 
 The figures come from one run of ``signoff sim bench/recalibration.toml recalibration -j 2``, the command that
-``make recalibration`` runs, on 2026-12-23, on the circuits of the commit "Regenerate the model's record and the seed histogram from the merged
-netlists": extracted ldo_erramp, the other blocks as schematics, the logic
+``make recalibration`` runs, on 2026-12-24, on the circuits of the commit "Shorten the brown-out bench: a 10 us
+optran step and a narrower 1 mV window": extracted ldo_erramp, the other blocks as schematics, the logic
 co-simulated in Icarus, nominal sample. In that testbench the load is held constant, the first calibration ends as
 in the calibration testbench, and RST_N falls at 611 us, 214 us after DONE. VOUT with RST_N low is its average
 over the last 20 us of the 305 us that RST_N stays low. RST_N is then released 0.3 us after a rising edge of CLK,
 so the logic first samples it 30.2 us later, the longest wait that a release can meet. With a release just before
 a rising edge, every time measured from the release is up to 30.5 us shorter. Each re-calibration found the same
-code as the first calibration at its corner. Rerun ``make recalibration`` (about 6 minutes) after any change to
-the circuits.
+code as the first calibration at its corner. The case at tt_1v80_27C and 50 uA comes from a second run of that
+case alone, after the testbench's output precision was raised, because the first run wrote two time points that
+printed as equal and its measure refused the file. Rerun ``make recalibration`` (about 6 minutes) after any change
+to the circuits.
 
 Brown-out flag
 --------------

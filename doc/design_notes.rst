@@ -1077,24 +1077,25 @@ with the three sign-off corners and two printed rows at 50 uA and 1 uA. It lies 
 its six runs would add about 16 core-minutes to CI for a figure that the specification does not bound, and
 ``make recalibration`` runs it in about 6 minutes with two simulations at a time.
 
-One run of ``signoff sim bench/recalibration.toml recalibration -j 2`` on 2026-12-23, on the circuits of the
-commit "Regenerate the model's record and the seed histogram from the merged netlists" (extracted ldo_erramp,
-other blocks as schematic, nominal sample), gave these figures, which the datasheet states:
+One run of ``signoff sim bench/recalibration.toml recalibration -j 2`` on 2026-12-24, on the circuits of the
+commit "Shorten the brown-out bench: a 10 us optran step and a narrower 1 mV window" (extracted ldo_erramp, other
+blocks as schematic, nominal sample), gave these figures, which the datasheet states. The case at tt_1v80_27C
+and 50 uA comes from a second run of that case alone (Failures met below):
 
 ============== ======== ============ ========== ============ ========= ============
 Corner         Load     RST_N low    Band lost  Back in band DONE      Peak VOUT
 ============== ======== ============ ========== ============ ========= ============
-tt_1v80_27C    50 uA    0.179 V      0.05 us    378.7 us     335.4 us  1.201 V
-tt_1v80_27C    1 uA     0.291 V      1.32 us    386.5 us     335.4 us  1.232 V
-ss_1v50_0C     50 uA    0.111 V      0.06 us    400.3 us     335.4 us  1.215 V
-ss_1v50_0C     1 uA     0.211 V      1.53 us    400.2 us     335.4 us  1.226 V
-ff_1v95_70C    50 uA    0.267 V      0.04 us    365.2 us     335.4 us  1.200 V
-ff_1v95_70C    1 uA     0.397 V      1.14 us    371.5 us     335.4 us  1.215 V
+tt_1v80_27C    50 uA    0.287 V      0.05 us    369.2 us     335.4 us  1.215 V
+tt_1v80_27C    1 uA     0.417 V      1.35 us    373.3 us     335.4 us  1.233 V
+ss_1v50_0C     50 uA    0.200 V      0.06 us    382.6 us     335.4 us  1.221 V
+ss_1v50_0C     1 uA     0.316 V      1.56 us    397.3 us     335.4 us  1.234 V
+ff_1v95_70C    50 uA    0.404 V      0.04 us    357.5 us     335.4 us  1.204 V
+ff_1v95_70C    1 uA     0.553 V      1.17 us    364.1 us     335.4 us  1.250 V
 ============== ======== ============ ========== ============ ========= ============
 
 "Band lost" runs from RST_N falling, and "Back in band" and "DONE" from its release. At each corner and load
-the time back in band is within 1 us of the start-up of the whole sign-off run less the 11.3 us between the
-end of the supply ramp and the release there (390.1 us at tt_1v80_27C and 50 uA, 411.6 us at ss_1v50_0C and
+the time back in band is within 0.2 us of the start-up of the whole sign-off run less the 11.3 us between the
+end of the supply ramp and the release there (380.6 us at tt_1v80_27C and 50 uA, 408.7 us at ss_1v50_0C and
 1 uA), since the search starts from the same state. Every re-calibration found the first calibration's code. The
 release in this bench comes at the latest clock phase, so these are the longest times for each load and corner.
 An earlier run of the same bench, on the amplifier and compensation before the mirror equaliser and the series
@@ -1103,6 +1104,9 @@ resistor, gave 383.5 us to 480.5 us back in band and peaks of 1.350 V to 1.455 V
 Failures met
 ~~~~~~~~~~~~
 
+* On 2026-12-24 the re-calibration run at tt_1v80_27C and 50 uA failed in its measure: two of its 17,830 time
+  points, 1.2513 ms into the run, printed as equal with the deck's ``numdgt=9``, and the script refuses a time
+  column that does not rise. The deck now writes 12 digits, and the case gave 369.2 us back in band.
 * With the drawn amplifier in the calibration bench, the search at ss_1v50_0C ended at code 15 with 7.2 mV of
   residual offset, on the nominal sample and all eight mismatch samples. The amplifier was still starting when
   bit 5 was tried: the 1,120 um2 input pair loads TAIL with several picofarads while the tail rises past the
