@@ -13,7 +13,7 @@ Run the crossings with::
 
 The target runs ``signoff run bench/crossings.toml --only spec -j 2``, two simulations at a time, and prints the
 table that signoff leaves in ``build/signoff/crossings/spec/table.md``. The last whole run, with the 1 uA start-up
-runs, took 22 minutes (42.8 core-minutes of simulation) while other simulations shared the machine.
+runs, took 27 minutes while other simulations shared the machine.
 
 Crossings
 ---------
@@ -245,14 +245,15 @@ The bias bench shows that the resistance and the bias current move as they shoul
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` on 2026-12-23, 17:04 to 17:26 UTC, on the netlists,
-layout script and logic of the commit "Regenerate the model's record and the seed histogram from the merged
-netlists", while other simulations shared the machine. ldo_erramp is simulated as its extracted layout, as in the
+Every figure below comes from one run of ``make crossings`` on 2026-12-24, 02:18 to 02:48 UTC, on the netlists,
+layout script and logic of the commit "Shorten the brown-out bench: a 10 us optran step and a narrower 1 mV
+window", while other simulations shared the machine. ldo_erramp is simulated as its extracted layout, as in the
 sign-off, and the other blocks as schematic netlists with estimated wire loads. The calibration logic is
 co-simulated in Icarus. The phase margin is the worst of codes 0, 32 and 63. The quiescent current has the
 specification's limit at the typical corner only, so it is printed here and judged nowhere. The overshoot, the
-highest VOUT above 1.2 V from the fall of CAL to the load step at 650 us, is read from each calibration run's log
-and has no row here. The run's verdict was SIGNOFF PARTIAL (``--only spec``), with every row met.
+highest VOUT above 1.2 V from the fall of CAL to the load step at 650 us, and the time after the ramp from which
+BOD stays low, are read from each calibration run's log and have no row here. The run's verdict was SIGNOFF
+PARTIAL (``--only spec``), with every row met, in 1580 s of its spec check.
 
 .. list-table::
    :header-rows: 1
@@ -264,160 +265,170 @@ and has no row here. The run's verdict was SIGNOFF PARTIAL (``--only spec``), wi
      - Result
    * - ss_1v50_0C
      - loop
-     - phase margin 83.8 deg at 1 uA, 101.4 deg at 50 uA
+     - phase margin 83.0 deg at 1 uA, 100.7 deg at 50 uA
      - pass
    * - ss_1v50_0C
      - load_step
-     - excursion 131.2 mV, settling 33.6 us
+     - excursion 141.2 mV, settling 32.8 us
      - pass
    * - ss_1v50_0C
      - calibration
-     - output error 2.06 mV, residual offset 0.64 mV, start-up 411.7 us, overshoot 15.0 mV, code 30, quiescent 0.271 uA
+     - output error 2.03 mV, residual offset 0.69 mV, start-up 393.9 us, overshoot 21.1 mV, code 30, quiescent 0.293 uA, BOD low 96.1 us after the ramp
      - pass
    * - ss_1v50_0C
      - calibration, 1 uA
-     - start-up 411.6 us, overshoot 26.0 mV, code 30
+     - start-up 408.7 us, overshoot 33.77 mV, code 30
      - pass
    * - ff_1v50_70C
      - loop
-     - phase margin 73.2 deg at 1 uA, 95.0 deg at 50 uA
+     - phase margin 71.4 deg at 1 uA, 91.6 deg at 50 uA
      - pass
    * - ff_1v50_70C
      - load_step
-     - excursion 158.1 mV, settling 21.7 us
+     - excursion 166.5 mV, settling 20.5 us
      - pass
    * - ff_1v50_70C
      - calibration
-     - output error 1.71 mV, residual offset 0.37 mV, start-up 378.9 us, overshoot 17.8 mV, code 31, quiescent 0.432 uA
+     - output error 1.60 mV, residual offset 0.45 mV, start-up 371.0 us, overshoot 25.9 mV, code 31, quiescent 0.458 uA, BOD low 42.4 us after the ramp
      - pass
    * - ff_1v50_70C
      - calibration, 1 uA
-     - start-up 385.4 us, overshoot 36.2 mV, code 31
+     - start-up 384.6 us, overshoot 50.54 mV, code 31
      - pass
    * - ss_1v50_0C_rc_low
      - loop
-     - phase margin 76.2 deg at 1 uA, 94.8 deg at 50 uA
+     - phase margin 72.0 deg at 1 uA, 91.9 deg at 50 uA
      - pass
    * - ss_1v50_0C_rc_low
      - load_step
-     - excursion 130.3 mV, settling 19.3 us
+     - excursion 140.5 mV, settling 18.7 us
      - pass
    * - ss_1v50_0C_rc_low
      - calibration
-     - output error 1.80 mV, residual offset 0.18 mV, start-up 388.6 us, overshoot 34.2 mV, code 31, quiescent 0.362 uA
+     - output error 1.72 mV, residual offset 0.25 mV, start-up 380.9 us, overshoot 40.1 mV, code 31, quiescent 0.389 uA, BOD low 68.7 us after the ramp
      - pass
    * - ss_1v50_0C_rc_low
      - calibration, 1 uA
-     - start-up 393.9 us, overshoot 49.0 mV, code 31
+     - start-up 393.1 us, overshoot 55.94 mV, code 31
      - pass
    * - ff_1v95_70C_rc_high
      - loop
-     - phase margin 60.0 deg at 1 uA, 83.8 deg at 50 uA
+     - phase margin 69.1 deg at 1 uA, 93.9 deg at 50 uA
      - pass
    * - ff_1v95_70C_rc_high
      - load_step
-     - excursion 159.3 mV, settling 28.7 us
+     - excursion 171.2 mV, settling 27.9 us
      - pass
    * - ff_1v95_70C_rc_high
      - calibration
-     - output error 3.43 mV, residual offset 0.07 mV, start-up 397.6 us, overshoot -0.4 mV, code 32, quiescent 0.494 uA
+     - output error 3.70 mV, residual offset 0.13 mV, start-up 386.3 us, overshoot -0.3 mV, code 32, quiescent 0.519 uA, BOD low 37.3 us after the ramp
      - pass
    * - ff_1v95_70C_rc_high
      - calibration, 1 uA
-     - start-up 395.3 us, overshoot -0.3 mV, code 32
-     - pass
-   * - ff_1v95_70C
-     - loop
-     - phase margin 57.7 deg at 1 uA, 83.2 deg at 50 uA
-     - pass
-   * - ff_1v95_70C
-     - load_step
-     - excursion 158.1 mV, settling 16.7 us
-     - pass
-   * - ff_1v95_70C
-     - calibration
-     - output error 2.37 mV, residual offset 0.06 mV, start-up 376.6 us, overshoot -0.2 mV, code 32, quiescent 0.645 uA
-     - pass
-   * - ff_1v95_70C
-     - calibration, 1 uA
-     - start-up 382.8 us, overshoot 15.0 mV, code 32
+     - start-up 380.8 us, overshoot 11.81 mV, code 32
      - pass
    * - ss_1v50_0C_res_long
      - loop
-     - phase margin 84.6 deg at 1 uA, 101.4 deg at 50 uA
+     - phase margin 84.3 deg at 1 uA, 101.1 deg at 50 uA
      - pass
    * - ss_1v50_0C_res_long
      - load_step
-     - excursion 132.5 mV, settling 36.7 us
+     - excursion 143.2 mV, settling 35.9 us
      - pass
    * - ss_1v50_0C_res_long
      - calibration
-     - output error 3.94 mV, residual offset 0.39 mV, start-up 421.8 us, overshoot 9.7 mV, code 32, quiescent 0.247 uA
-     - pass
+     - output error 2.32 mV, residual offset 0.69 mV, start-up 398.1 us, overshoot 20.5 mV, code 30, quiescent 0.267 uA, BOD low 105.1 us after the ramp
+     - listed
    * - ss_1v50_0C_res_long
      - calibration, 1 uA
-     - start-up 417.4 us, overshoot 19.9 mV, code 32
+     - start-up 413.2 us, overshoot 32.29 mV, code 30
      - pass
    * - ss_1v50_0C_res_short
      - loop
-     - phase margin 82.8 deg at 1 uA, 101.3 deg at 50 uA
+     - phase margin 81.3 deg at 1 uA, 100.3 deg at 50 uA
      - pass
    * - ss_1v50_0C_res_short
      - load_step
-     - excursion 129.8 mV, settling 30.4 us
+     - excursion 139.0 mV, settling 29.7 us
      - pass
    * - ss_1v50_0C_res_short
      - calibration
-     - output error 1.75 mV, residual offset 0.63 mV, start-up 405.4 us, overshoot 15.6 mV, code 30, quiescent 0.300 uA
+     - output error 1.70 mV, residual offset 0.69 mV, start-up 389.8 us, overshoot 21.7 mV, code 30, quiescent 0.323 uA, BOD low 86.9 us after the ramp
      - pass
    * - ss_1v50_0C_res_short
      - calibration, 1 uA
-     - start-up 406.6 us, overshoot 27.4 mV, code 30
+     - start-up 404.1 us, overshoot 35.44 mV, code 30
+     - pass
+   * - ff_1v95_70C
+     - loop
+     - phase margin 62.6 deg at 1 uA, 90.3 deg at 50 uA
+     - pass
+   * - ff_1v95_70C
+     - load_step
+     - excursion 169.8 mV, settling 19.1 us
+     - pass
+   * - ff_1v95_70C
+     - calibration
+     - output error 2.54 mV, residual offset 0.13 mV, start-up 368.9 us, overshoot 4.2 mV, code 32, quiescent 0.680 uA, BOD low 23.6 us after the ramp
+     - pass
+   * - ff_1v95_70C
+     - calibration, 1 uA
+     - start-up 375.5 us, overshoot 50.15 mV, code 32
      - pass
    * - ff_1v95_70C_res_long
      - loop
-     - phase margin 57.8 deg at 1 uA, 83.1 deg at 50 uA
+     - phase margin 63.6 deg at 1 uA, 90.4 deg at 50 uA
      - pass
    * - ff_1v95_70C_res_long
      - load_step
-     - excursion 159.8 mV, settling 18.3 us
+     - excursion 171.7 mV, settling 19.1 us
      - pass
    * - ff_1v95_70C_res_long
      - calibration
-     - output error 2.77 mV, residual offset 0.06 mV, start-up 379.6 us, overshoot -0.2 mV, code 32, quiescent 0.591 uA
+     - output error 2.95 mV, residual offset 0.13 mV, start-up 371.2 us, overshoot 2.8 mV, code 32, quiescent 0.625 uA, BOD low 27.0 us after the ramp
      - pass
    * - ff_1v95_70C_res_long
      - calibration, 1 uA
-     - start-up 385.3 us, overshoot 12.4 mV, code 32
+     - start-up 376.7 us, overshoot 47.96 mV, code 32
      - pass
    * - ff_1v95_70C_res_short
      - loop
-     - phase margin 57.6 deg at 1 uA, 83.3 deg at 50 uA
+     - phase margin 61.6 deg at 1 uA, 90.2 deg at 50 uA
      - pass
    * - ff_1v95_70C_res_short
      - load_step
-     - excursion 156.2 mV, settling 16.1 us
+     - excursion 167.6 mV, settling 19.2 us
      - pass
    * - ff_1v95_70C_res_short
      - calibration
-     - output error 2.97 mV, residual offset 0.52 mV, start-up 372.7 us, overshoot 0.8 mV, code 31, quiescent 0.708 uA
+     - output error 3.14 mV, residual offset 0.59 mV, start-up 366.1 us, overshoot 11.6 mV, code 31, quiescent 0.748 uA, BOD low 20.1 us after the ramp
      - pass
    * - ff_1v95_70C_res_short
      - calibration, 1 uA
-     - start-up 371.8 us, overshoot 27.3 mV, code 31
-     - pass
+     - start-up 375.0 us, overshoot 60.03 mV, code 31
+     - listed
+
 
 The limits are the specification's: phase margin at least 45 degrees, load-step excursion at most 250 mV and
 settling at most 50 us, output error at most 15 mV, residual offset at most 2 mV, and start-up at most 500 us.
 The plan's targets are start-up at most 450 us at both loads and settling at most 40 us, and the sign-off holds
-the overshoot to 60 mV at its three corners.
+the overshoot to 60 mV and the brown-out flag's release to 100 us after the ramp at its three corners.
 
-Every row and every target was met, and every calibration run ended at code 30, 31 or 32. No block stops working
-at these crossings. The least margins are the start-up at ss_1v50_0C_res_long (421.8 us at 50 uA, 28.2 us from
-the plan's 450 us), the load-step settling there (36.7 us, 3.3 us from the plan's 40 us) and the phase margin at
-ff_1v95_70C_res_short, 1 uA (57.6 degrees). The largest overshoot is 49.0 mV at ss_1v50_0C_rc_low with 1 uA from
-the start. The lost temperature coefficient moves the resistor the way of ss_1v50_0C_res_long and
-ff_1v95_70C_res_short, and both are met.
+Every row of the specification and every start-up and settling target was met, and every calibration run ended
+at code 30, 31 or 32. The least margins are the start-up at ss_1v50_0C_res_long (413.3 us with 1 uA from the
+start, 36.7 us from the plan's 450 us), the load-step settling there (35.9 us) and the phase margin at
+ff_1v95_70C_res_short, 1 uA (61.6 degrees). Two of the project's own targets are missed at a crossing, and both
+stand in ``signoff/pending``:
+
+* The overshoot after the hand-over at ff_1v95_70C_res_short with 1 uA from the start is 60.03 mV, against the
+  plan's 60 mV. With the compensation resistor 10% short and the fast corner's bias, the amplifier's current
+  bursts after the hand-over step GATE further than at the sign-off corner (50.1 mV there). It was 27.3 mV on the
+  circuits before the pass device moved to 0.5 um and the resistor to 1.2 MOhm (Design notes, ldo_pass).
+* At ss_1v50_0C_res_long BOD stays low only from 105.1 us after the ramp, against the project's 100 us. The
+  longer bias resistor slows PBIAS, which the flag waits for (96.1 us at ss_1v50_0C).
+
+The lost temperature coefficient moves the resistors the way of ss_1v50_0C_res_long and ff_1v95_70C_res_short,
+so both misses lie where the real resistor is expected at the ends of the temperature range.
 
 An earlier run of ``make crossings``, on commit acd9cb7, before the mirror equaliser, the smaller boost and the
 resistor in series with the compensation, met every row of the specification but left start-up at 479.9 us at

@@ -135,7 +135,7 @@ and DONE rises at 396.8 us. Both ends of the sequence are close to this timing:
   section ldo_cal in the system benches).
 * At ss_1v50_0C with 1 uA of load from the start, VOUT is within 15 mV of 1.2 V 408.7 us after the end of the
   ramp, against the specification's 500 us, so a first edge up to about 80 us later would still meet the limit.
-  That was not simulated. CROSSING_STARTUP
+  That was not simulated. With every res_xhigh_po 10% long it takes 413.3 us (``make crossings``).
 
 You should therefore release RST_N so that the first rising edge of CLK after the release comes 41 us to 49 us
 after the end of the supply ramp. Other release times were not simulated.
@@ -151,7 +151,7 @@ must tolerate this level.
 
    Start-up and calibration at tt_1v80_27C with 50 uA of load, then 1 uA from 650 us and VIN moved to 1.5 V at
    850 us. The dotted line marks DONE, at 396.8 us, and the search ends at code 31. VOUT is within 15 mV of
-   1.2 V 390.1 us after the end of the ramp. The spike of the trim code at the first decision lasts under 1 ns,
+   1.2 V 380.6 us after the end of the ramp. The spike of the trim code at the first decision lasts under 1 ns,
    while T4 rises and T5 falls. Drawn by ``doc/plots/calibration.py``
    (``make plots``) from a rerun of the calibration testbench through ``signoff sim``, nominal sample, extracted
    ldo_erramp with the other blocks as schematics.
@@ -462,7 +462,7 @@ and fast Liberty corners with a 5% derate.
 The verdict of that run was SIGNOFF PASS on both configurations: every row of the regulator's configuration,
 the stretch row included, and every row of the amplifier's configuration was met, and every planted fault was
 caught. ``signoff/pending`` lists the feedback divider's and the pass device's own rows, since those blocks are not
-drawn yet, and a question about the amplifier's cascode bias that has not been checked.
+drawn yet, a question about the amplifier's cascode bias that has not been checked, and two of the project's targets missed at a crossing outside CI (Crossings document).
 
 Model and yield
 ~~~~~~~~~~~~~~~
@@ -501,22 +501,22 @@ rerun with a copy of its deck that writes the waveforms.
    :alt: VOUT during load steps from 1 uA to 50 uA and back
 
    VOUT during the load steps, 1 uA to 50 uA at 200 us and back at 400 us, each in 100 ns. From 1 uA to 50 uA
-   the excursion is 141.5 mV and VOUT is back within 10 mV in 21.9 us. From 50 uA to 1 uA the excursion is
-   98.0 mV and the settling 23.3 us. Drawn by ``doc/plots/load_step.py`` (``make plots``) from a rerun of the load_step testbench at tt_1v80_27C, trim code
+   the excursion is 150.9 mV and VOUT is back within 10 mV in 21.6 us. From 50 uA to 1 uA the excursion is
+   103.1 mV and the settling 13.4 us. Drawn by ``doc/plots/load_step.py`` (``make plots``) from a rerun of the load_step testbench at tt_1v80_27C, trim code
    32, extracted ldo_erramp with the other blocks as schematics.
 
 .. figure:: loop_gain.png
    :alt: Loop gain and phase at 1 uA and 50 uA
 
    Loop gain and phase at trim code 32, 1 uA and 50 uA of load. The dotted lines mark the unity-gain
-   frequencies. At 1 uA the phase margin is 64.5 degrees at 42.1 kHz, and at 50 uA 88.8 degrees at 54.2 kHz.
+   frequencies. At 1 uA the phase margin is 71.2 degrees at 33.5 kHz, and at 50 uA 95.2 degrees at 42.3 kHz.
    Drawn by ``doc/plots/loop_gain.py`` (``make plots``) from a rerun of the loop testbench at tt_1v80_27C,
    extracted ldo_erramp with the other blocks as schematics.
 
 .. figure:: psrr.png
    :alt: Supply rejection from VIN to VOUT at 50 uA
 
-   Supply rejection from VIN to VOUT at 50 uA: 35.99 dB at 10 kHz, against the stretch row's 30 dB. Drawn by
+   Supply rejection from VIN to VOUT at 50 uA: 33.74 dB at 10 kHz, against the stretch row's 30 dB. Drawn by
    ``doc/plots/psrr.py`` (``make plots``) from a rerun of the psrr testbench at tt_1v80_27C, trim code 32,
    extracted ldo_erramp with the other blocks as schematics.
 
@@ -548,9 +548,10 @@ nominal resistance at 0 C and 70 C. The divider's ratio does not depend on it, s
 the bias current and with it the loop's bandwidth do.
 
 In its place, each block's shortest testbench was run with every res_xhigh_po 10% long and 10% short at
-ss_1v50_0C and ff_1v95_70C (``make crossings``, on 2026-12-23, on the circuits of the commit "Regenerate the
-model's record and the seed histogram from the merged netlists", extracted ldo_erramp). Every row of the
-specification and every target of the plan was met. The lost coefficient moves the resistor the way of the long
-case at 0 C and the short case at 70 C, and there the least margins were a start-up of 421.8 us at ss_1v50_0C
-(417.4 us with 1 uA from the start), a load-step settling of 36.7 us at ss_1v50_0C and a phase margin of 57.6
-degrees at ff_1v95_70C and 1 uA. The Crossings document gives every case.
+ss_1v50_0C and ff_1v95_70C (``make crossings``, on 2026-12-24, on the circuits of the table's run, extracted
+ldo_erramp). Every row of the specification was met. The lost coefficient moves the resistor the way of the long
+case at 0 C and the short case at 70 C, and there the least margins were a start-up of 413.3 us at ss_1v50_0C
+with 1 uA from the start, a load-step settling of 35.9 us at ss_1v50_0C and a phase margin of 61.6 degrees at
+ff_1v95_70C and 1 uA. Two of the project's own targets were missed there: VOUT rose 60.03 mV above 1.2 V after the
+hand-over at ff_1v95_70C with 1 uA and the resistors short, against 60 mV, and BOD stayed high until 105.1 us
+after the ramp at ss_1v50_0C with the resistors long, against 100 us. The Crossings document gives every case.

@@ -619,6 +619,11 @@ Failures met
      with 1.5 MOhm), the load step at ss_1v50_0C settles in 32.8 us (35.8 us), and the calibration at
      tt_1v80_27C and ss_1v50_0C with 1 uA from the start gives 33.0 mV and 33.7 mV of overshoot and starts
      up in 384.7 us and 408.7 us. This value was taken.
+* At the crossing ff_1v95_70C with every res_xhigh_po 10% short and 1 uA from the start, the overshoot after
+  the hand-over is 60.03 mV with 1.2 MOhm (``make crossings``, 2026-12-24), against the plan's 60 mV, because the
+  short resistors raise the bias and with it the amplifier's current bursts. It is not mended yet and stands in
+  ``signoff/pending``. The attempts above show that a shorter resistor lowers the bursts' step on GATE, and
+  its cost in phase margin at ff_1v95_70C and 1 uA (62.6 degrees now) would have to be measured.
 
 ldo_divider
 -----------
@@ -831,6 +836,9 @@ Failures met
 * Closed-loop .dc sweeps of the flag gave the same threshold both ways under signoff's HSPICE compatibility,
   which solves every point afresh, and printed res_xhigh_po "out of range for sqrt" errors, which void a run.
   Nodesets and a transient operating point at every point did not help. The bench now holds BOD (`Testbenches`_).
+* At the crossing ss_1v50_0C with every res_xhigh_po 10% long, BOD stays low only from 105.1 us after the ramp
+  (``make crossings``, 2026-12-24), against the project's 100 us, since the longer bias resistor slows PBIAS,
+  which the flag waits for. It is not mended yet and stands in ``signoff/pending``.
 
 ldo_cal in the system benches
 -----------------------------

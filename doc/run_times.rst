@@ -69,8 +69,8 @@ fault dac_wrong_half      1    198 s          the layout patched and redrawn, tr
 Outside CI
 ----------
 
-`make crossings` runs nine crossings with two simulations at a time. Its last run took 22 minutes, 42.8
-core-minutes of simulation, while other simulations shared the machine (its own record is in Crossings). `make plots` reruns four benches one at a time in about 10 minutes. `make model-record` took 6
+`make crossings` runs nine crossings with two simulations at a time. Its last run took 27 minutes while other
+simulations shared the machine (its own record is in Crossings). `make plots` reruns four benches one at a time in about 10 minutes. `make model-record` took 6
 minutes on 2026-12-24 while other simulations shared the machine. `make brownout-spread` took 4 minutes for its
 90 runs of the flag's static deck, two at a time. `make recalibration` took 5.5 minutes for its six 1.45 ms runs, two at a time, while other
 simulations shared the machine. `make model-seeds` takes a few seconds. The operating-point transient (optran)

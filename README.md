@@ -39,8 +39,8 @@ plan's targets are project rows, stricter than the specification's limits, which
 
 The verdict was SIGNOFF PASS on both `signoff/ldo.toml` and `signoff/ldo_erramp.toml`, with every planted fault
 caught. `signoff/pending` lists the feedback divider's and the pass device's own rows, whose blocks are not drawn
-yet, and a question about the amplifier's cascode bias that was found while the flag was designed and has not
-been checked.
+yet, a question about the amplifier's cascode bias that was found while the flag was designed and has not
+been checked, and two of the project's targets missed at a crossing outside CI (Crossings document).
 
 | Figure | Limit | tt 1.8 V 27 C | ss 1.5 V 0 C | ff 1.95 V 70 C |
 |---|---|---|---|---|
@@ -200,8 +200,10 @@ outside CI:
 
     make crossings
 
-The last run took 22 minutes with two simulations at a time, while other simulations shared the machine. Its
-results are in the Crossings document.
+The last run took 27 minutes with two simulations at a time, while other simulations shared the machine. It met
+every row of the specification, but missed two of the project's targets at a crossing, the overshoot at
+ff_1v95_70C with every res_xhigh_po 10% short (60.03 mV against 60 mV) and the flag's release at ss_1v50_0C with
+them 10% long (105.1 us against 100 us). Both stand in `signoff/pending`, and the Crossings document gives every case.
 
 `.ci/run` installs the Python packages and the Debian packages of any tool that is missing (Icarus Verilog, make,
 KLayout, Magic, Netgen, patch), and stops with a message naming ngspice's Icarus library, `signoff`, Yosys, OpenROAD or the
