@@ -224,7 +224,8 @@ state, read where the held state stops being stable (Design notes, Testbenches).
 ``make brownout-spread``, 30 fixed-seed mismatch samples at each corner, run on 2026-12-24 on the circuits of this
 release. At 3 sigma the falling threshold stays within 1.364 V to 1.418 V and the release within 1.394 V to
 1.449 V, a spread of at most 28 mV at VIN against the 50 mV allowed. The flag's current
-comes from a transient of the flag and its bias alone. All figures are from the schematic.
+comes from a transient of the flag and its bias alone, run before the divider's 45 units were joined into ten
+segments of the same total resistance. All figures are from the schematic.
 
 The flag is slow against a moving supply. With VIN falling at 0.1 mV/us it rises 14 mV below its static
 threshold, at 1 mV/us 65 mV below, and at 2 mV/us in the brown-out testbench at about 1.29 V, still about 90 mV

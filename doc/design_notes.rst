@@ -794,7 +794,7 @@ ff_1v95_70C     1.3915 V   1.4215 V   30 mV
 The ratio sets them, since both legs share their temperature coefficient and VREF is exact, so they do not move
 with the corner at this resolution. The whole flag draws 27.4 nA at tt_1v80_27C with BOD low, 20.9 nA at
 ss_1v50_0C and 34.5 nA at ff_1v95_70C (a scratch transient of the flag and ldo_bias, averaged from 200 us to
-300 us after the ramp). In the calibration bench the quiescent current at tt_1v80_27C rose from 0.440 uA to
+300 us after the ramp, with the divider still drawn as 45 segments of the same total resistance). In the calibration bench the quiescent current at tt_1v80_27C rose from 0.440 uA to
 0.466 uA with the flag added.
 
 In the calibration bench BOD stays at VIN from VIN = 1.0 V through the ramp, and falls 51.6 us after the ramp's

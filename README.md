@@ -83,7 +83,7 @@ and VOUT from a transient of the whole regulator with VIN falling at 2 mV/us, on
 Over 30 samples at each corner (`make brownout-spread`, outside CI, 2026-12-24, schematic) the falling threshold
 has a sigma of 8.7 mV to 9.1 mV and the rising one 9.0 mV to 9.3 mV, so the 3-sigma spread at VIN is at most
 28 mV, and the hysteresis is 30 mV to 32 mV on every sample. The flag draws 27.4 nA at tt_1v80_27C (a transient
-of the flag and its bias, schematic), and the quiescent rows include it.
+of the flag and its bias, schematic, run before the divider's 45 units were joined into ten segments of the same total resistance), and the quiescent rows include it.
 
 The logic's own rows ran once: its Icarus bench found 0 failures and its reset test 0 unknown outputs, and the
 stock OpenROAD flow routed it with 0 violations and a worst slack of 0.184 ns (hold, fast corner) over the slow
