@@ -5,7 +5,8 @@ CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 COSIM_RTL := rtl/ldo_cal_cosim.sv rtl/ldo_cal.sv
 IVERILOG_FLAGS := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
-GDS := build/gds/ldo_erramp.gds
+BLOCKS := ldo_erramp ldo_divider ldo_pass
+GDS := $(BLOCKS:%=build/gds/%.gds)
 
 # Stock ORFS flow of the calibration logic
 ORFS = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow
@@ -48,16 +49,16 @@ $(LOGIC_CELLS): $(LOGIC_NETLIST) flow/gate_spice.py
 
 layout: $(GDS)
 
-# Draw the error amplifier
-$(GDS): layout/ldo_erramp.py
+# Draw each block from its script and the shared layer table
+build/gds/%.gds: layout/%.py layout/layers.py
 	@echo "drawing $@"
-	python3 layout/ldo_erramp.py $@
+	python3 layout/$*.py $@
 
-# Render the datasheet picture of the layout
-png: doc/ldo_erramp_layout.png
+# Render the datasheet pictures of the layouts
+png: $(BLOCKS:%=doc/%_layout.png)
 
-doc/ldo_erramp_layout.png: $(GDS) layout/render.py
-	python3 layout/render.py $(GDS) $@
+doc/%_layout.png: build/gds/%.gds layout/render.py
+	python3 layout/render.py $< $@
 
 # Draw the datasheet plots at tt_1v80_27C
 # Each script reruns its bench through signoff sim with one ngspice at a time, then a copy of the

@@ -1,22 +1,11 @@
 # Error amplifier layout
 
 import argparse
-import os
 
-import klayout.db as db
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "boundary": (235, 4),
-}
+from layers import CONTACT, Canvas, contact_column, snap
 
 # Device rules in um
 SOURCE_DRAIN = 0.29
-CONTACT = 0.17
-LICON_PITCH = 0.34
-MCON_PITCH = 0.36
 ENDCAP = 0.13
 IMPLANT = 0.125
 WELL = 0.18
@@ -32,25 +21,6 @@ SPINE_PITCH = 0.80
 CHANNEL_BELOW = 0.63
 CHANNEL_ABOVE = 1.0
 WELL_GAP = 2.2
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-class Canvas:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
-        self.index = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
-
-    def rect(self, layer, x0, y0, x1, y1):
-        box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-        self.top.shapes(self.index[layer]).insert(box)
-
-    def label(self, text, x, y):
-        self.top.shapes(self.index["met3_label"]).insert(db.DText(text, snap(x), snap(y)))
 
 
 class Device:
@@ -92,26 +62,6 @@ class Row:
             if isinstance(e, Device) and e.gate not in nets:
                 nets.append(e.gate)
         return nets
-
-
-def column(span_start, span_end, size, pitch):
-    count = int((span_end - span_start - size) / pitch + 1e-9) + 1
-    used = (count - 1) * pitch + size
-    start = snap(span_start + (span_end - span_start - used) / 2)
-    return [start + i * pitch for i in range(count)]
-
-
-def contact_column(canvas, x0, y0, y1, enclosure):
-    """Licon, li and mcon along a vertical strip from y0 to y1 whose left edge is x0."""
-    licons = column(y0 + enclosure, y1 - enclosure, CONTACT, LICON_PITCH)
-    for y in licons:
-        canvas.rect("licon", x0, y, x0 + CONTACT, y + CONTACT)
-    low, high = licons[0], licons[-1] + CONTACT
-    canvas.rect("li", x0, low - 0.08, x0 + CONTACT, high + 0.08)
-    mcons = column(low, high, CONTACT, MCON_PITCH)
-    for y in mcons:
-        canvas.rect("mcon", x0, y, x0 + CONTACT, y + CONTACT)
-    return mcons[0] - 0.06, mcons[-1] + CONTACT + 0.06
 
 
 def draw_device(canvas, device, x, y):
@@ -358,8 +308,7 @@ class Floorplan:
             self.canvas.rect("nwell", x0, low, x1, high)
 
     def save(self, path):
-        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-        self.canvas.layout.write(path)
+        self.canvas.save(path)
 
 
 def chunks(count, most):
