@@ -12,6 +12,7 @@ LAYERS = {
     "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5), "met4_label": (71, 5),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "hvi": (75, 20),
     "rpm": (86, 20), "poly_resistor": (66, 13), "capm": (89, 44), "boundary": (235, 4),
+    "hvntm": (125, 20), "urpm": (79, 20), "lvid": (81, 60),
 }
 
 # Contact stack rules in um

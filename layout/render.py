@@ -11,7 +11,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--size", type=int, default=900, help="pixels along the cell's longer side")
     args = parser.parse_args()
 
     # Load the GDS with the kit's layer colours
@@ -27,9 +27,10 @@ def main():
 
     # Render at the cell's aspect ratio
     box = view.active_cellview().cell.dbbox()
-    height = int(args.width * box.height() / box.width())
-    view.save_image_with_options(args.png, args.width, height, 0, 0, 0, db.DBox(), False)
-    print(f"wrote {args.png}: {args.width} x {height} px")
+    scale = args.size / max(box.width(), box.height())
+    width, height = round(box.width() * scale), round(box.height() * scale)
+    view.save_image_with_options(args.png, width, height, 0, 0, 0, db.DBox(), False)
+    print(f"wrote {args.png}: {width} x {height} px")
 
 
 if __name__ == "__main__":

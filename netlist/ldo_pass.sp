@@ -12,9 +12,4 @@ xrz GATE CZ VSS sky130_fd_pr__res_xhigh_po w=0.35 l=164 $ 1.2 MOhm: the zero lif
 xcc1 CZ VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 2 x 3.55 pF: a third unit slows the load-step recovery past 40 us at ss_1v50_0C
 xcc2 CZ VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
-* wire estimates
-Cw1 GATE VSS 20f $ gate strap along the thirty fingers
-Cw2 VOUT VSS 40f $ source strap of the 300 um device to the output pin
-Cw3 CZ VSS 10f $ resistor to the capacitor plates
-
 .ends ldo_pass
