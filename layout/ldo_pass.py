@@ -58,9 +58,6 @@ PLATE_BOTTOM = 13.6
 VIA3 = 0.2
 VIA3_PITCH = 4.0
 
-# Net of the capacitors' met3 plates
-BOTTOM_PLATE = "VSS"
-
 
 def cut_grid(canvas, layer, box, size, pitch):
     x0, y0, x1, y1 = box
@@ -197,16 +194,11 @@ def main():
     canvas.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     canvas.rect("met4", x - 0.5, y - 0.3, x + 0.5, CAP_Y + 1.0)
 
-    # Bring VSS and VOUT up under the plate, and tie the plate to one of them
-    # Both pads are drawn whichever net is chosen, so only the via2 cuts move.
-    pads = {"VSS": (9.0, 12.0), "VOUT": (3.0, 6.0)}
-    x0, x1 = pads["VSS"]
+    # Bring VSS up under the plate and tie the plate to it
+    x0, x1 = 9.0, 12.0
     canvas.rect("met2", x0, TAP_ABOVE - 0.1, x1, CAP_Y - 0.4)
     for cut in column(x0 + 0.1, x1 - 0.1, VIA, VIA_PITCH):
         canvas.rect("via", cut, TAP_ABOVE + TAP / 2 - VIA / 2, cut + VIA, TAP_ABOVE + TAP / 2 + VIA / 2)
-    x0, x1 = pads["VOUT"]
-    canvas.rect("met2", x0, SOURCE_BAR[1] - 0.5, x1, CAP_Y - 0.4)
-    x0, x1 = pads[BOTTOM_PLATE]
     cut_grid(canvas, "via2", (x0 + 0.2, PLATE_BOTTOM + 0.2, x1 - 0.2, CAP_Y - 0.6), 0.2, 0.5)
 
     # Label the ports
