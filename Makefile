@@ -13,7 +13,7 @@ ORFS = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=
 LOGIC_NETLIST := build/flow/results/sky130hd/ldo_cal/base/1_2_yosys.v
 LOGIC_CELLS := build/logic/ldo_cal_cells.sp
 
-.PHONY: all rtl synth layout png plots test clean crossings recalibration brownout-spread model-record model-seeds model-check
+.PHONY: all rtl synth layout png plots test clean crossings recalibration brownout-spread divider-spread model-record model-seeds model-check
 
 all: rtl layout
 
@@ -105,10 +105,22 @@ brownout-spread:
 	@status=0; signoff run bench/brownout_spread.toml --only spec -j 2 || status=$$?; \
 	cat build/signoff/brownout_spread/spec/table.md; exit $$status
 
+# Measure the divider's output error over 30 mismatch samples at the sign-off corners, outside CI
+# Two simulations at a time, on the extracted layout, in about a minute.
+divider-spread: build/gds/ldo_divider.gds
+	@status=0; signoff run bench/divider_spread.toml --only spec -j 2 || status=$$?; \
+	cat build/signoff/divider_spread/spec/table.md; exit $$status
+
+# Extract the drawn divider, whose ratio the model reads
+DIVIDER_EXTRACTED := build/extracted/ldo_divider.spice
+
+$(DIVIDER_EXTRACTED): build/gds/ldo_divider.gds netlist/ldo_divider.sp
+	signoff extract signoff/ldo_divider.toml ldo_divider
+
 # Regenerate the model's record from the netlists as they are, outside CI
 # The model bench at tt_1v80_27C with mismatch off, then 30 samples of the offset bench, two
 # simulations at a time: about 4 minutes. Commit the record it writes.
-model-record: all
+model-record: all $(DIVIDER_EXTRACTED)
 	python3 -m model.record --jobs 2
 
 # Draw 10,000 mismatch seeds through the model for the datasheet
@@ -116,9 +128,9 @@ model-record: all
 model-seeds:
 	python3 -m model.seeds
 
-# Predict the output error of the recorded sample with the divider as drawn, without simulation
-# The record is refused when any file but the divider differs from its digest.
-model-check:
+# Predict the output error of the recorded sample with the divider as extracted, without simulation
+# The record is refused when any file but the divider's netlist and layout differs from its digest.
+model-check: $(DIVIDER_EXTRACTED)
 	python3 -m model.ldo_model check
 
 clean:
