@@ -10,8 +10,9 @@ TARGET = "make model-record"
 
 # Files whose change makes the record stale
 NETLISTS = "netlist/*.sp"
+LAYOUTS = ("layout/ldo_*.py", "layout/layers.py")
 DECKS = ("bench/calibration.sp", "bench/offset.sp")
-SCRIPTS = ("layout/ldo_erramp.py", "model/bench.py")
+SCRIPTS = ("model/bench.py",)
 
 INCLUDE = re.compile(r"""^\s*\.(?:include|inc)\s+['"]?([^'"\s]+)""", re.I | re.M)
 HEX = re.compile(r"[0-9a-f]{64}")
@@ -51,6 +52,11 @@ def tracked_files(root=ROOT):
     paths = set(root.glob(NETLISTS))
     if not paths:
         raise StaleRecord(f"no netlist matches {NETLISTS} under {root}")
+    for pattern in LAYOUTS:
+        drawn = set(root.glob(pattern))
+        if not drawn:
+            raise StaleRecord(f"no layout script matches {pattern} under {root}")
+        paths |= drawn
     for name in SCRIPTS:
         if not (root / name).is_file():
             raise StaleRecord(f"{name} is missing, so the record cannot be checked")

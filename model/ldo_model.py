@@ -14,10 +14,14 @@ from model import digest
 
 ROOT = Path(__file__).resolve().parent.parent
 DIVIDER_NETLIST = ROOT / "netlist" / "ldo_divider.sp"
+DIVIDER_LAYOUT = ROOT / "layout" / "ldo_divider.py"
+DIVIDER_EXTRACTED = ROOT / "build" / "extracted" / "ldo_divider.spice"
 RECORD = ROOT / "model" / "block_parameters.json"
 
 TARGET_V = 1.2
+REFERENCE_V = 0.6
 LIMIT_MV = 15.0
+DIVIDER_BUDGET_MV = 3.0
 CELSIUS_ZERO = 273.15
 BITS = 6
 NO_TRIM = 32
@@ -90,11 +94,17 @@ def read_divider(text, subckt="ldo_divider"):
         if not line or line.startswith("*") or "sky130_fd_pr__res_xhigh_po" not in line:
             continue
         words = line.split()
-        width = re.search(rf"\bw\s*=\s*({NUMBER})", line)
+
+        # Take the width from w, or from the model's name as extraction writes it (res_xhigh_po_0p35)
+        width = re.search(rf"\bw\s*=\s*({NUMBER})", line) or re.search(r"res_xhigh_po_(\d+p\d+)\b", line)
         length = re.search(rf"\bl\s*=\s*({NUMBER})", line)
         if width is None or length is None or len(words) < 4:
             raise ValueError(f"cannot read a segment from: {line}")
-        segments.append(Segment(words[0], words[1].upper(), words[2].upper(), float(width.group(1)), float(length.group(1))))
+        # Skip dummies, whose ends are tied together
+        if words[1].upper() == words[2].upper():
+            continue
+        segments.append(Segment(words[0], words[1].upper(), words[2].upper(), float(width.group(1).replace("p", ".")),
+                                float(length.group(1))))
     if not segments:
         raise ValueError(f"no res_xhigh_po segment in {subckt}")
     return ports, segments
@@ -308,13 +318,16 @@ def read_final_code(text, source="calibration log"):
 
 # Short check on the drawn divider
 
-def check(record_path=RECORD, netlist_path=DIVIDER_NETLIST):
-    """Predicted output error of the recorded sample with the divider as drawn now."""
+def check(record_path=RECORD, netlist_path=DIVIDER_EXTRACTED):
+    """Predicted output error of the recorded sample with the divider as extracted from its layout now."""
     record = json.loads(Path(record_path).read_text())
 
     # Refuse a stale record, except for the divider, which the check reads as drawn
-    digest.require_fresh(record, ignore=(DIVIDER_NETLIST.relative_to(ROOT).as_posix(),), source=digest.shown(record_path))
+    divider = tuple(path.relative_to(ROOT).as_posix() for path in (DIVIDER_NETLIST, DIVIDER_LAYOUT))
+    digest.require_fresh(record, ignore=divider, source=digest.shown(record_path))
     parameters = BlockParameters.from_dict(record["parameters"])
+    if not Path(netlist_path).is_file():
+        raise FileNotFoundError(f"{digest.shown(netlist_path)} is missing; extract the drawn divider first")
     ports, segments = read_divider(Path(netlist_path).read_text())
     upper, lower = divider_legs(ports, segments)
     drawn = divider_ratio(upper, lower)
@@ -325,26 +338,35 @@ def check(record_path=RECORD, netlist_path=DIVIDER_NETLIST):
     parameters.vout_heavy_v *= recorded / drawn
     parameters.ratio *= drawn / recorded
     result = predict(parameters)
+    result["divider_mv"] = 1000 * (REFERENCE_V / drawn - TARGET_V)
+    print(f"divider_error_mv = {result['divider_mv']:.3f}")
     print(f"predicted trim code = {result['code']}")
     print(f"predicted_error_mv = {result['error_mv']:.3f}")
-    return result["error_mv"]
+    return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Retention LDO model")
     parser.add_argument("command", choices=["check"])
     parser.add_argument("--record", default=str(RECORD))
-    parser.add_argument("--netlist", default=str(DIVIDER_NETLIST))
+    parser.add_argument("--netlist", default=str(DIVIDER_EXTRACTED))
     arguments = parser.parse_args(argv)
     try:
-        error = check(arguments.record, arguments.netlist)
-    except digest.StaleRecord as refusal:
+        result = check(arguments.record, arguments.netlist)
+    except (digest.StaleRecord, FileNotFoundError, ValueError) as refusal:
         print(f"model check refused: {refusal}", file=sys.stderr)
         return 1
+
+    # Hold the prediction to the specification's limit and the divider to its line of the error budget
+    error, divider = result["error_mv"], result["divider_mv"]
     if error > LIMIT_MV:
         print(f"model check failed: predicted output error {error:.2f} mV is over {LIMIT_MV:g} mV")
         return 1
-    print(f"model check passed: predicted output error {error:.2f} mV")
+    if abs(divider) > DIVIDER_BUDGET_MV:
+        print(f"model check failed: the drawn divider's ratio moves VOUT by {divider:.2f} mV, "
+              f"more than its {DIVIDER_BUDGET_MV:g} mV line of the output-error budget")
+        return 1
+    print(f"model check passed: predicted output error {error:.2f} mV, divider {divider:.2f} mV")
     return 0
 
 

@@ -126,7 +126,7 @@ def untrimmed_offset(mean_mv, samples_mv):
 def build_record(parameters, noise, band, check, samples, runs, files):
     values = {name: (np.round(value, 6).tolist() if isinstance(value, (list, tuple)) else round(value, 6))
               for name, value in vars(parameters).items()}
-    ports, segments = ldo_model.read_divider(ldo_model.DIVIDER_NETLIST.read_text())
+    ports, segments = ldo_model.read_divider(ldo_model.DIVIDER_EXTRACTED.read_text())
     upper, lower = ldo_model.divider_legs(ports, segments)
     day = runs["model"]["started"].split()[0]
     return {

@@ -102,7 +102,7 @@ def test_divider_as_drawn():
     print("checking the drawn divider")
     ports, segments = ldo_model.read_divider((ROOT / "netlist" / "ldo_divider.sp").read_text())
     upper, lower = ldo_model.divider_legs(ports, segments)
-    assert (len(upper), len(lower)) == (12, 12)
+    assert (len(upper), len(lower)) == (36, 36)
     assert ldo_model.divider_ratio(upper, lower) == pytest.approx(0.5, abs=1e-12)
     assert ldo_model.divider_ratio(lower, upper) == pytest.approx(0.5, abs=1e-12)
 
@@ -120,8 +120,8 @@ def test_divider_mismatch_sigma():
     print("checking the divider ratio sigma")
     ports, segments = ldo_model.read_divider((ROOT / "netlist" / "ldo_divider.sp").read_text())
     upper, lower = ldo_model.divider_legs(ports, segments)
-    # 0.0464 / sqrt(0.35 um x 357 um) a segment, over sqrt(12) a leg, times sqrt(2) / 4 for the ratio
-    expected = 0.0464 / math.sqrt(0.35 * 357) / math.sqrt(12) * math.sqrt(2) / 4
+    # 0.0464 / sqrt(0.35 um x 155 um) a segment, over sqrt(36) a leg, times sqrt(2) / 4 for the ratio
+    expected = 0.0464 / math.sqrt(0.35 * 155) / math.sqrt(36) * math.sqrt(2) / 4
     assert ldo_model.divider_ratio_sigma(upper, lower, 0.0464) == pytest.approx(expected, rel=1e-3)
     drawn = ldo_model.draw_divider_ratios(upper, lower, 0.0464, np.random.default_rng(1), 20000)
     assert drawn.mean() == pytest.approx(0.5, abs=2e-5)
@@ -248,14 +248,36 @@ def test_check_passes_clean_and_fails_short(tmp_path):
     print("checking the model check on the drawn and the short divider")
     clean = ldo_model.check(netlist_path=ROOT / "netlist" / "ldo_divider.sp")
     short = ldo_model.check(netlist_path=CASES / "model_divider_short.sp")
-    assert clean < ldo_model.LIMIT_MV
-    # 0.6 V over a ratio of 11/23 is 54.5 mV above 1.2 V, before the trim and the line term
-    assert short == pytest.approx(1000 * (0.6 * 23 / 11 - 1.2), abs=3.0)
+    assert clean["error_mv"] < ldo_model.LIMIT_MV
+    assert clean["divider_mv"] == pytest.approx(0.0, abs=1e-9)
+    # 0.6 V over a ratio of 11/23 is 54.5 mV above 1.2 V
+    assert short["divider_mv"] == pytest.approx(1000 * (0.6 * 23 / 11 - 1.2), rel=1e-6)
+    # The model adds the shift to the same trim residual and load and line terms as the drawn divider's
+    assert short["error_mv"] == pytest.approx(short["divider_mv"] + clean["error_mv"], abs=0.5)
     assert ldo_model.main(["check", "--netlist", str(CASES / "model_divider_short.sp")]) == 1
     empty = tmp_path / "record.json"
     empty.write_text(json.dumps({"parameters": {}, "digest": committed_record()["digest"]}))
     with pytest.raises(KeyError):
         ldo_model.check(record_path=empty)
+
+
+def test_check_holds_the_divider_to_its_budget_line(tmp_path, capsys):
+    print("checking that a segment 45 um short fails the divider's budget line, in either leg")
+    drawn = (ROOT / "netlist" / "ldo_divider.sp").read_text()
+    for name, sign in (("xtop18", -1), ("xbottom18", 1)):
+        line = next(line for line in drawn.split("\n") if line.startswith(name + " "))
+        netlist = tmp_path / f"{name}.sp"
+        netlist.write_text(drawn.replace(line, line.replace("l=155", "l=110")))
+        result = ldo_model.check(netlist_path=netlist)
+        full = ldo_model.segment_resistance(ldo_model.Segment("a", "A", "B", 0.35, 155))
+        cut = ldo_model.segment_resistance(ldo_model.Segment("b", "A", "B", 0.35, 110))
+        shortened, whole = 35 * full + cut, 36 * full
+        ratio = whole / (shortened + whole) if sign < 0 else shortened / (shortened + whole)
+        assert result["divider_mv"] == pytest.approx(1000 * (0.6 / ratio - 1.2), rel=1e-6)
+        assert 3.0 < sign * result["divider_mv"] < 6.0
+        assert result["error_mv"] < ldo_model.LIMIT_MV
+        assert ldo_model.main(["check", "--netlist", str(netlist)]) == 1
+        assert "line of the output-error budget" in capsys.readouterr().out
 
 
 # Record digest
@@ -276,6 +298,9 @@ def small_project(root):
         "bench/offset.sp": "* offset\n.inc 'load.sp'\n.include /opt/pdk/outside.spice\n",
         "bench/other.sp": "* not read by the record's benches\n",
         "layout/ldo_erramp.py": "# layout\n",
+        "layout/ldo_divider.py": "# layout\n",
+        "layout/layers.py": "# layers\n",
+        "layout/render.py": "# picture, not read by the record\n",
         "model/bench.py": "# bench\n",
     }
     for name, text in files.items():
@@ -290,8 +315,8 @@ def test_digest_known_answer(tmp_path):
     assert digest.file_digest(tmp_path / "abc") == "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad"
     root = small_project(tmp_path / "project")
     assert digest.tracked_files(root) == [
-        "bench/calibration.sp", "bench/core.sp", "bench/load.sp", "bench/offset.sp", "layout/ldo_erramp.py",
-        "model/bench.py", "netlist/ldo_amp.sp", "netlist/ldo_divider.sp", "netlist/ldo_top.sp"]
+        "bench/calibration.sp", "bench/core.sp", "bench/load.sp", "bench/offset.sp", "layout/layers.py",
+        "layout/ldo_divider.py", "layout/ldo_erramp.py", "model/bench.py", "netlist/ldo_amp.sp", "netlist/ldo_divider.sp", "netlist/ldo_top.sp"]
 
 
 def test_matching_digest_is_accepted(tmp_path):
@@ -300,6 +325,7 @@ def test_matching_digest_is_accepted(tmp_path):
     fresh = {"digest": digest.digest_files(root)}
     digest.require_fresh(fresh, root)
     (root / "bench" / "other.sp").write_text("* changed, but no bench of the record reads it\n")
+    (root / "layout" / "render.py").write_text("# changed, but it draws no block\n")
     digest.require_fresh(fresh, root)
 
 
@@ -307,7 +333,8 @@ def test_changed_files_are_refused(tmp_path):
     print("checking that a changed, added or removed file is refused by name")
     root = small_project(tmp_path)
     fresh = {"digest": digest.digest_files(root)}
-    cases = [("netlist/ldo_amp.sp", "changed"), ("bench/load.sp", "changed"), ("layout/ldo_erramp.py", "changed")]
+    cases = [("netlist/ldo_amp.sp", "changed"), ("bench/load.sp", "changed"), ("layout/ldo_erramp.py", "changed"),
+             ("layout/layers.py", "changed")]
     for name, how in cases:
         original = (root / name).read_text()
         (root / name).write_text(original + "* one more line\n")
@@ -320,6 +347,9 @@ def test_changed_files_are_refused(tmp_path):
     (root / "netlist" / "ldo_new.sp").unlink()
     (root / "netlist" / "ldo_divider.sp").unlink()
     with pytest.raises(digest.StaleRecord, match=r"netlist/ldo_divider.sp \(gone\)"):
+        digest.require_fresh(fresh, root)
+    (root / "layout" / "layers.py").unlink()
+    with pytest.raises(digest.StaleRecord, match=r"no layout script matches layout/layers.py"):
         digest.require_fresh(fresh, root)
 
 
@@ -490,3 +520,20 @@ def test_model_run_must_be_nominal_and_whole(tmp_path):
             record.read_model_run(tmp_path / name)
     with pytest.raises(record.RecordError):
         record.read_model_run(tmp_path / "none")
+
+
+def test_divider_read_from_extraction():
+    print("checking the divider read in extraction's form, dummies left out")
+    ports, segments = ldo_model.read_divider((CASES / "model_divider_extracted.sp").read_text())
+    upper, lower = ldo_model.divider_legs(ports, segments)
+    assert (len(upper), len(lower)) == (2, 2)
+    top = ldo_model.segment_resistance(ldo_model.Segment("a", "A", "B", 0.35, 100))
+    half = ldo_model.segment_resistance(ldo_model.Segment("b", "A", "B", 0.35, 50))
+    assert ldo_model.divider_ratio(upper, lower) == pytest.approx(2 * top / (3 * top + half), rel=1e-9)
+    assert ldo_model.divider_ratio(lower, upper) == pytest.approx((top + half) / (3 * top + half), rel=1e-9)
+
+
+def test_check_fails_without_the_extracted_divider(tmp_path, capsys):
+    print("checking that the model check fails when the extracted divider is missing")
+    assert ldo_model.main(["check", "--netlist", str(tmp_path / "ldo_divider.spice")]) == 1
+    assert "extract the drawn divider first" in capsys.readouterr().err
