@@ -5,9 +5,11 @@ import argparse
 from layers import CONTACT, MCON_PITCH, Canvas, column, snap
 
 # Segment sizes in um, as in netlist/ldo_divider.sp
+# Each segment is folded once, two columns joined by a bend at the bottom, so that a leg is twelve devices
+# for the simulator and its heads all face the tracks at the top.
 WIDTH = 0.35
-LENGTH = 155
-SEGMENTS = 36
+COLUMN = 232.0
+SEGMENTS = 12
 
 # Row rules in um
 PITCH = 1.0
@@ -32,24 +34,18 @@ VIA3_PITCH = 1.0
 
 
 class Segment:
-    def __init__(self, name, position, ends, length=LENGTH):
+    def __init__(self, name, slot, ends, column=COLUMN):
         self.name = name
-        self.position = position
+        self.slot = slot
         self.ends = ends
-        self.length = length
+        self.column = column
 
 
-def leg(prefix, positions, first, last):
-    """A series chain over the positions in order: its first head and its joins alternate ends."""
-    nets = [first] + [f"{prefix}{index}" for index in range(1, len(positions))] + [last]
-
-    # Start at the top, so that an even count also ends there and both ports face the capacitors
-    segments = []
-    for index, position in enumerate(positions):
-        entry, exit = ("top", "bottom") if index % 2 == 0 else ("bottom", "top")
-        ends = {entry: nets[index], exit: nets[index + 1]}
-        segments.append(Segment(f"x{prefix}{index + 1}", position, ends))
-    return segments
+def leg(prefix, slots, first, last):
+    """A series chain over the slots in order, entering each fold at its left head."""
+    nets = [first] + [f"{prefix}{index}" for index in range(1, len(slots))] + [last]
+    return [Segment(f"x{prefix}{index + 1}", slot, {"left": nets[index], "right": nets[index + 1]})
+            for index, slot in enumerate(slots)]
 
 
 def row():
@@ -59,9 +55,9 @@ def row():
     lower = [index + 1 for index, leg_name in enumerate(order) if leg_name == "B"]
     segments = leg("top", upper, "VOUT", "FB")
     segments += leg("bottom", lower[::-1], "FB", "VSS")
-    for position in (0, len(order) + 1):
-        segments.append(Segment(f"dummy{position}", position, {"top": "VSS", "bottom": None}))
-    return sorted(segments, key=lambda segment: segment.position)
+    for slot in (0, len(order) + 1):
+        segments.append(Segment(f"dummy{slot}", slot, {"left": "VSS", "right": "VSS"}))
+    return sorted(segments, key=lambda segment: segment.slot)
 
 
 def pack(spans):
@@ -84,75 +80,71 @@ class Divider:
     def __init__(self, segments):
         self.canvas = Canvas("ldo_divider")
         self.segments = segments
-        self.x = {segment.name: 3.0 + segment.position * PITCH for segment in segments}
-        self.row_left = min(self.x.values()) - WIDTH / 2
-        self.row_right = max(self.x.values()) + WIDTH / 2
+        self.x = {}
+        for segment in segments:
+            left = 3.0 + 2 * segment.slot * PITCH
+            self.x[segment.name] = {"left": left, "right": left + PITCH}
+        self.row_left = min(x["left"] for x in self.x.values()) - WIDTH / 2
+        self.row_right = max(x["right"] for x in self.x.values()) + WIDTH / 2
 
-    def heads(self, end):
-        """Net of every head at one end: {net: [x, ...]}."""
+    def heads(self):
+        """Net of every head: {net: [x, ...]}."""
         nets = {}
         for segment in self.segments:
-            if segment.ends[end]:
-                nets.setdefault(segment.ends[end], []).append(self.x[segment.name])
+            for side in ("left", "right"):
+                nets.setdefault(segment.ends[side], []).append(self.x[segment.name][side])
         return nets
 
     def build(self):
         canvas = self.canvas
-        risers = {"VOUT": 1.0, "FB": 3.0 + TOP_CAP + 2.3, "VSS": self.row_right + 2.0}
+        fb_riser = 3.0 + TOP_CAP + 2.3
+        risers = {"VOUT": 1.0, "FB": fb_riser, "VSS": max(self.row_right + 2.0, fb_riser + 2.7 + BOTTOM_CAP + 1.0)}
         tap_x = risers["VSS"] + 1.5
 
-        # Pack the joins of each end, and the ports at the top
-        spans = {}
-        for end in ("bottom", "top"):
-            spans[end] = []
-            for net, xs in self.heads(end).items():
-                if net in risers:
-                    xs = xs + [risers[net]] + ([tap_x] if net == "VSS" else [])
-                spans[end].append((net, min(xs), max(xs)))
-        bottom_tracks, bottom_count = pack(spans["bottom"])
-        top_tracks, top_count = pack(spans["top"])
+        # Pack the joins and the ports above the heads
+        spans = []
+        for net, xs in self.heads().items():
+            if net in risers:
+                xs = xs + [risers[net]] + ([tap_x] if net == "VSS" else [])
+            spans.append((net, min(xs), max(xs)))
+        tracks, count = pack(spans)
 
-        # Stack bottom tracks, row and top tracks from y = 1
-        body_low = 1.0 + (bottom_count - 1) * TRACK_PITCH + 1.0 + HEAD
-        body_high = body_low + max(segment.length for segment in self.segments)
+        # Stack the fold, the columns and the tracks from y = 1
+        bend_low = 1.5
+        body_low = bend_low + WIDTH
+        body_high = body_low + max(segment.column for segment in self.segments)
         track_y = {}
-        for net, low, high in spans["bottom"]:
-            track_y[("bottom", net)] = body_low - HEAD - 1.0 - bottom_tracks[(net, low)] * TRACK_PITCH
-        for net, low, high in spans["top"]:
-            track_y[("top", net)] = body_high + HEAD + 1.0 + top_tracks[(net, low)] * TRACK_PITCH
-        tracks_top = body_high + HEAD + 1.0 + (top_count - 1) * TRACK_PITCH
+        for net, low, high in spans:
+            track_y[("top", net)] = body_high + HEAD + 1.0 + tracks[(net, low)] * TRACK_PITCH
+        tracks_top = body_high + HEAD + 1.0 + (count - 1) * TRACK_PITCH
 
-        # Draw the segments and their heads
+        # Draw each fold: two columns, the bend below them, and a head on each
         for segment in self.segments:
-            x = self.x[segment.name]
-            low, high = body_low, body_low + segment.length
-            canvas.rect("poly", x - WIDTH / 2, low - HEAD, x + WIDTH / 2, high + HEAD)
-            canvas.rect("poly_resistor", x - WIDTH / 2, low, x + WIDTH / 2, high)
-            for end, edge, direction in (("bottom", low, -1), ("top", high, 1)):
-                reach = self.head(x, edge, direction)
-                if segment.ends[end]:
-                    self.stub(x, reach, track_y[(end, segment.ends[end])])
-
-            # Short each dummy along its length, so that LVS drops it
-            if segment.name.startswith("dummy"):
-                canvas.rect("met1", x - 0.145, low - 1.0, x + 0.145, high + 1.0)
+            left, right = self.x[segment.name]["left"], self.x[segment.name]["right"]
+            high = body_low + segment.column
+            for x in (left, right):
+                canvas.rect("poly", x - WIDTH / 2, bend_low, x + WIDTH / 2, high + HEAD)
+                canvas.rect("poly_resistor", x - WIDTH / 2, bend_low, x + WIDTH / 2, high)
+            canvas.rect("poly", left - WIDTH / 2, bend_low, right + WIDTH / 2, body_low)
+            canvas.rect("poly_resistor", left - WIDTH / 2, bend_low, right + WIDTH / 2, body_low)
+            for side, x in (("left", left), ("right", right)):
+                reach = self.head(x, high, 1)
+                self.stub(x, reach, track_y[("top", segment.ends[side])])
 
         # Mark the row's implants in one piece each
         top_poly = body_high + HEAD
-        bottom_poly = body_low - HEAD
         for layer, margin in (("urpm", URPM), ("npc", NPC), ("psdm", PSDM)):
-            canvas.rect(layer, self.row_left - margin, bottom_poly - margin, self.row_right + margin, top_poly + margin)
+            canvas.rect(layer, self.row_left - margin, bend_low - margin, self.row_right + margin, top_poly + margin)
 
         # Draw the tracks on met2
-        for end in ("bottom", "top"):
-            for net, low, high in spans[end]:
-                ty = track_y[(end, net)]
-                canvas.rect("met2", low - 0.185, ty - TRACK / 2, high + 0.185, ty + TRACK / 2)
+        for net, low, high in spans:
+            ty = track_y[("top", net)]
+            canvas.rect("met2", low - 0.185, ty - TRACK / 2, high + 0.185, ty + TRACK / 2)
 
         # Tie the substrate to VSS beside the row
         self.tap(tap_x, track_y[("top", "VSS")])
 
-        # Place the capacitors above the top tracks
+        # Place the capacitors above the tracks
         cap_low = snap(tracks_top + 2.5)
         self.capacitors(cap_low, risers, track_y)
 

@@ -102,7 +102,7 @@ def test_divider_as_drawn():
     print("checking the drawn divider")
     ports, segments = ldo_model.read_divider((ROOT / "netlist" / "ldo_divider.sp").read_text())
     upper, lower = ldo_model.divider_legs(ports, segments)
-    assert (len(upper), len(lower)) == (36, 36)
+    assert (len(upper), len(lower)) == (12, 12)
     assert ldo_model.divider_ratio(upper, lower) == pytest.approx(0.5, abs=1e-12)
     assert ldo_model.divider_ratio(lower, upper) == pytest.approx(0.5, abs=1e-12)
 
@@ -120,8 +120,8 @@ def test_divider_mismatch_sigma():
     print("checking the divider ratio sigma")
     ports, segments = ldo_model.read_divider((ROOT / "netlist" / "ldo_divider.sp").read_text())
     upper, lower = ldo_model.divider_legs(ports, segments)
-    # 0.0464 / sqrt(0.35 um x 155 um) a segment, over sqrt(36) a leg, times sqrt(2) / 4 for the ratio
-    expected = 0.0464 / math.sqrt(0.35 * 155) / math.sqrt(36) * math.sqrt(2) / 4
+    # 0.0464 / sqrt(0.35 um x 465 um) a segment, over sqrt(12) a leg, times sqrt(2) / 4 for the ratio
+    expected = 0.0464 / math.sqrt(0.35 * 465) / math.sqrt(12) * math.sqrt(2) / 4
     assert ldo_model.divider_ratio_sigma(upper, lower, 0.0464) == pytest.approx(expected, rel=1e-3)
     drawn = ldo_model.draw_divider_ratios(upper, lower, 0.0464, np.random.default_rng(1), 20000)
     assert drawn.mean() == pytest.approx(0.5, abs=2e-5)
@@ -264,14 +264,14 @@ def test_check_passes_clean_and_fails_short(tmp_path):
 def test_check_holds_the_divider_to_its_budget_line(tmp_path, capsys):
     print("checking that a segment 45 um short fails the divider's budget line, in either leg")
     drawn = (ROOT / "netlist" / "ldo_divider.sp").read_text()
-    for name, sign in (("xtop18", -1), ("xbottom18", 1)):
+    for name, sign in (("xtop6", -1), ("xbottom6", 1)):
         line = next(line for line in drawn.split("\n") if line.startswith(name + " "))
         netlist = tmp_path / f"{name}.sp"
-        netlist.write_text(drawn.replace(line, line.replace("l=155", "l=110")))
+        netlist.write_text(drawn.replace(line, line.replace("l=465", "l=420")))
         result = ldo_model.check(netlist_path=netlist)
-        full = ldo_model.segment_resistance(ldo_model.Segment("a", "A", "B", 0.35, 155))
-        cut = ldo_model.segment_resistance(ldo_model.Segment("b", "A", "B", 0.35, 110))
-        shortened, whole = 35 * full + cut, 36 * full
+        full = ldo_model.segment_resistance(ldo_model.Segment("a", "A", "B", 0.35, 465))
+        cut = ldo_model.segment_resistance(ldo_model.Segment("b", "A", "B", 0.35, 420))
+        shortened, whole = 11 * full + cut, 12 * full
         ratio = whole / (shortened + whole) if sign < 0 else shortened / (shortened + whole)
         assert result["divider_mv"] == pytest.approx(1000 * (0.6 / ratio - 1.2), rel=1e-6)
         assert 3.0 < sign * result["divider_mv"] < 6.0
