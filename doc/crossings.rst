@@ -110,7 +110,7 @@ because the load-step settling has the least margin of the loop's rows.
      - Reason
    * - ldo_bias
      - bias, loop
-     - The bias bench (about 1 s) prints the bias current. The loop bench (about 11 s a run) shows the gain and bandwidth that the bias sets.
+     - The bias bench (about 1 s) prints the bias current. The loop bench (14 s to 25 s a run) shows the gain and bandwidth that the bias sets.
    * - ldo_erramp
      - loop
      - Phase margin with the DAC at codes 0, 32 and 63.
@@ -122,12 +122,13 @@ because the load-step settling has the least margin of the loop's rows.
      - The capacitive divider sets the feedback above a few kilohertz.
    * - ldo_calsw
      - calibration
-     - The only bench that switches CAL (about 60 s a run).
+     - The only bench that switches CAL (181 s to 255 s a run).
    * - ldo_sense
      - calibration
      - The only bench that presets and reads SENSE.
 
-The load-step bench takes about 99 s a run. The offset and supply-rejection benches add nothing for these
+The load-step bench takes 282 s to 389 s a run. These times are of the run in Results below, six runs at a time
+on eight cores, with the pass device and the divider extracted. The offset and supply-rejection benches add nothing for these
 blocks that the loop and calibration benches do not show, and are not run here.
 
 Rows
@@ -245,15 +246,17 @@ The bias bench shows that the resistance and the bias current move as they shoul
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` on 2026-12-24, 02:18 to 02:48 UTC, on the netlists,
-layout script and logic of the commit "Shorten the brown-out bench: a 10 us optran step and a narrower 1 mV
-window", while other simulations shared the machine. ldo_erramp is simulated as its extracted layout, as in the
-sign-off, and the other blocks as schematic netlists with estimated wire loads. The calibration logic is
-co-simulated in Icarus. The phase margin is the worst of codes 0, 32 and 63. The quiescent current has the
-specification's limit at the typical corner only, so it is printed here and judged nowhere. The overshoot, the
-highest VOUT above 1.2 V from the fall of CAL to the load step at 650 us, and the time after the ramp from which
-BOD stays low, are read from each calibration run's log and have no row here. The run's verdict was SIGNOFF
-PARTIAL (``--only spec``), with every row met, in 1580 s of its spec check.
+Every figure below comes from one run of ``signoff run bench/crossings.toml --only spec -j 6`` (the command that
+``make crossings`` runs, with six runs at a time instead of two) on 2026-12-24, 06:10 to 06:32 UTC, on the
+netlists, layout scripts and logic of the commit "Fold the divider into twelve segments a leg, so that the system
+benches stay fast, retrim its bottom capacitor, and regenerate the model's record". ldo_erramp, ldo_pass and
+ldo_divider are simulated as extracted from their layouts, as in the sign-off, and the other blocks as schematic
+netlists with estimated wire loads. The calibration logic is co-simulated in Icarus. The phase margin is the worst
+of codes 0, 32 and 63. The quiescent current has the specification's limit at the typical corner only, so it is
+printed here and judged nowhere. The overshoot, the highest VOUT above 1.2 V from the fall of CAL to the load step
+at 650 us, and the time after the ramp from which BOD stays low, are read from each calibration run's log and
+have no row here. The run's verdict was SIGNOFF PARTIAL (``--only spec``), with every row met, in 1298 s of its
+spec check.
 
 .. list-table::
    :header-rows: 1
@@ -265,148 +268,148 @@ PARTIAL (``--only spec``), with every row met, in 1580 s of its spec check.
      - Result
    * - ss_1v50_0C
      - loop
-     - phase margin 83.0 deg at 1 uA, 100.7 deg at 50 uA
+     - phase margin 84.5 deg at 1 uA, 102.0 deg at 50 uA
      - pass
    * - ss_1v50_0C
      - load_step
-     - excursion 141.2 mV, settling 32.8 us
+     - excursion 143.3 mV, settling 34.5 us
      - pass
    * - ss_1v50_0C
      - calibration
-     - output error 2.03 mV, residual offset 0.69 mV, start-up 393.9 us, overshoot 21.1 mV, code 30, quiescent 0.293 uA, BOD low 96.1 us after the ramp
+     - output error 2.83 mV, residual offset 0.68 mV, start-up 409.7 us, overshoot 13.1 mV, code 30, quiescent 0.289 uA, BOD low 96.1 us after the ramp
      - pass
    * - ss_1v50_0C
      - calibration, 1 uA
-     - start-up 408.7 us, overshoot 33.77 mV, code 30
+     - start-up 411.5 us, overshoot 26.04 mV, code 30
      - pass
    * - ff_1v50_70C
      - loop
-     - phase margin 71.4 deg at 1 uA, 91.6 deg at 50 uA
+     - phase margin 73.3 deg at 1 uA, 93.3 deg at 50 uA
      - pass
    * - ff_1v50_70C
      - load_step
-     - excursion 166.5 mV, settling 20.5 us
+     - excursion 168.6 mV, settling 21.8 us
      - pass
    * - ff_1v50_70C
      - calibration
-     - output error 1.60 mV, residual offset 0.45 mV, start-up 371.0 us, overshoot 25.9 mV, code 31, quiescent 0.458 uA, BOD low 42.4 us after the ramp
+     - output error 2.64 mV, residual offset 0.45 mV, start-up 369.7 us, overshoot 16.4 mV, code 31, quiescent 0.453 uA, BOD low 42.4 us after the ramp
      - pass
    * - ff_1v50_70C
      - calibration, 1 uA
-     - start-up 384.6 us, overshoot 50.54 mV, code 31
+     - start-up 385.9 us, overshoot 40.70 mV, code 31
      - pass
    * - ss_1v50_0C_rc_low
      - loop
-     - phase margin 72.0 deg at 1 uA, 91.9 deg at 50 uA
+     - phase margin 74.0 deg at 1 uA, 93.7 deg at 50 uA
      - pass
    * - ss_1v50_0C_rc_low
      - load_step
-     - excursion 140.5 mV, settling 18.7 us
+     - excursion 142.5 mV, settling 20.0 us
      - pass
    * - ss_1v50_0C_rc_low
      - calibration
-     - output error 1.72 mV, residual offset 0.25 mV, start-up 380.9 us, overshoot 40.1 mV, code 31, quiescent 0.389 uA, BOD low 68.7 us after the ramp
+     - output error 2.68 mV, residual offset 0.25 mV, start-up 380.7 us, overshoot 30.7 mV, code 31, quiescent 0.384 uA, BOD low 68.7 us after the ramp
      - pass
    * - ss_1v50_0C_rc_low
      - calibration, 1 uA
-     - start-up 393.1 us, overshoot 55.94 mV, code 31
+     - start-up 394.5 us, overshoot 46.64 mV, code 31
      - pass
    * - ff_1v95_70C_rc_high
      - loop
-     - phase margin 69.1 deg at 1 uA, 93.9 deg at 50 uA
+     - phase margin 69.8 deg at 1 uA, 94.3 deg at 50 uA
      - pass
    * - ff_1v95_70C_rc_high
      - load_step
-     - excursion 171.2 mV, settling 27.9 us
+     - excursion 173.5 mV, settling 29.2 us
      - pass
    * - ff_1v95_70C_rc_high
      - calibration
-     - output error 3.70 mV, residual offset 0.13 mV, start-up 386.3 us, overshoot -0.3 mV, code 32, quiescent 0.519 uA, BOD low 37.3 us after the ramp
+     - output error 4.13 mV, residual offset 0.12 mV, start-up 395.5 us, overshoot -1.4 mV, code 32, quiescent 0.516 uA, BOD low 37.3 us after the ramp
      - pass
    * - ff_1v95_70C_rc_high
      - calibration, 1 uA
-     - start-up 380.8 us, overshoot 11.81 mV, code 32
+     - start-up 395.1 us, overshoot 3.30 mV, code 32
      - pass
    * - ss_1v50_0C_res_long
      - loop
-     - phase margin 84.3 deg at 1 uA, 101.1 deg at 50 uA
+     - phase margin 85.8 deg at 1 uA, 102.4 deg at 50 uA
      - pass
    * - ss_1v50_0C_res_long
      - load_step
-     - excursion 143.2 mV, settling 35.9 us
+     - excursion 145.3 mV, settling 37.8 us
      - pass
    * - ss_1v50_0C_res_long
      - calibration
-     - output error 2.32 mV, residual offset 0.69 mV, start-up 398.1 us, overshoot 20.5 mV, code 30, quiescent 0.267 uA, BOD low 105.1 us after the ramp
+     - output error 3.14 mV, residual offset 0.68 mV, start-up 416.0 us, overshoot 12.5 mV, code 30, quiescent 0.264 uA, BOD low 105.1 us after the ramp
      - listed
    * - ss_1v50_0C_res_long
      - calibration, 1 uA
-     - start-up 413.2 us, overshoot 32.29 mV, code 30
+     - start-up 416.4 us, overshoot 24.57 mV, code 30
      - pass
    * - ss_1v50_0C_res_short
      - loop
-     - phase margin 81.3 deg at 1 uA, 100.3 deg at 50 uA
+     - phase margin 82.8 deg at 1 uA, 101.7 deg at 50 uA
      - pass
    * - ss_1v50_0C_res_short
      - load_step
-     - excursion 139.0 mV, settling 29.7 us
+     - excursion 141.0 mV, settling 31.2 us
      - pass
    * - ss_1v50_0C_res_short
      - calibration
-     - output error 1.70 mV, residual offset 0.69 mV, start-up 389.8 us, overshoot 21.7 mV, code 30, quiescent 0.323 uA, BOD low 86.9 us after the ramp
+     - output error 2.49 mV, residual offset 0.68 mV, start-up 403.5 us, overshoot 13.7 mV, code 30, quiescent 0.319 uA, BOD low 86.9 us after the ramp
      - pass
    * - ss_1v50_0C_res_short
      - calibration, 1 uA
-     - start-up 404.1 us, overshoot 35.44 mV, code 30
+     - start-up 406.6 us, overshoot 27.69 mV, code 30
      - pass
    * - ff_1v95_70C
      - loop
-     - phase margin 62.6 deg at 1 uA, 90.3 deg at 50 uA
+     - phase margin 63.9 deg at 1 uA, 91.2 deg at 50 uA
      - pass
    * - ff_1v95_70C
      - load_step
-     - excursion 169.8 mV, settling 19.1 us
+     - excursion 172.0 mV, settling 18.6 us
      - pass
    * - ff_1v95_70C
      - calibration
-     - output error 2.54 mV, residual offset 0.13 mV, start-up 368.9 us, overshoot 4.2 mV, code 32, quiescent 0.680 uA, BOD low 23.6 us after the ramp
+     - output error 3.54 mV, residual offset 0.12 mV, start-up 375.7 us, overshoot -0.5 mV, code 32, quiescent 0.673 uA, BOD low 23.6 us after the ramp
      - pass
    * - ff_1v95_70C
      - calibration, 1 uA
-     - start-up 375.5 us, overshoot 50.15 mV, code 32
+     - start-up 375.7 us, overshoot 39.95 mV, code 32
      - pass
    * - ff_1v95_70C_res_long
      - loop
-     - phase margin 63.6 deg at 1 uA, 90.4 deg at 50 uA
+     - phase margin 64.7 deg at 1 uA, 91.3 deg at 50 uA
      - pass
    * - ff_1v95_70C_res_long
      - load_step
-     - excursion 171.7 mV, settling 19.1 us
+     - excursion 174.1 mV, settling 18.9 us
      - pass
    * - ff_1v95_70C_res_long
      - calibration
-     - output error 2.95 mV, residual offset 0.13 mV, start-up 371.2 us, overshoot 2.8 mV, code 32, quiescent 0.625 uA, BOD low 27.0 us after the ramp
+     - output error 3.92 mV, residual offset 0.13 mV, start-up 378.7 us, overshoot -0.6 mV, code 32, quiescent 0.619 uA, BOD low 27.0 us after the ramp
      - pass
    * - ff_1v95_70C_res_long
      - calibration, 1 uA
-     - start-up 376.7 us, overshoot 47.96 mV, code 32
+     - start-up 377.0 us, overshoot 37.80 mV, code 32
      - pass
    * - ff_1v95_70C_res_short
      - loop
-     - phase margin 61.6 deg at 1 uA, 90.2 deg at 50 uA
+     - phase margin 62.9 deg at 1 uA, 91.1 deg at 50 uA
      - pass
    * - ff_1v95_70C_res_short
      - load_step
-     - excursion 167.6 mV, settling 19.2 us
+     - excursion 169.8 mV, settling 18.7 us
      - pass
    * - ff_1v95_70C_res_short
      - calibration
-     - output error 3.14 mV, residual offset 0.59 mV, start-up 366.1 us, overshoot 11.6 mV, code 31, quiescent 0.748 uA, BOD low 20.1 us after the ramp
+     - output error 4.15 mV, residual offset 0.59 mV, start-up 371.5 us, overshoot 1.7 mV, code 31, quiescent 0.741 uA, BOD low 20.1 us after the ramp
      - pass
    * - ff_1v95_70C_res_short
      - calibration, 1 uA
-     - start-up 375.0 us, overshoot 60.03 mV, code 31
-     - listed
+     - start-up 375.2 us, overshoot 49.94 mV, code 31
+     - pass
 
 
 The limits are the specification's: phase margin at least 45 degrees, load-step excursion at most 250 mV and
@@ -415,20 +418,23 @@ The plan's targets are start-up at most 450 us at both loads and settling at mos
 the overshoot to 60 mV and the brown-out flag's release to 100 us after the ramp at its three corners.
 
 Every row of the specification and every start-up and settling target was met, and every calibration run ended
-at code 30, 31 or 32. The least margins are the start-up at ss_1v50_0C_res_long (413.3 us with 1 uA from the
-start, 36.7 us from the plan's 450 us), the load-step settling there (35.9 us) and the phase margin at
-ff_1v95_70C_res_short, 1 uA (61.6 degrees). Two of the project's own targets are missed at a crossing, and both
-stand in ``signoff/pending``:
+at code 30, 31 or 32. The least margins are the load-step settling at ss_1v50_0C_res_long (37.8 us, 2.2 us from
+the plan's 40 us), the start-up there (416.4 us with 1 uA from the start, 33.6 us from the plan's 450 us) and the
+phase margin at ff_1v95_70C_res_short, 1 uA (62.9 degrees). The overshoot after the hand-over with 1 uA from the
+start is highest at ff_1v95_70C_res_short, 49.9 mV against the 60 mV. One of the project's own targets is missed
+at a crossing, and stands in ``signoff/pending``:
 
-* The overshoot after the hand-over at ff_1v95_70C_res_short with 1 uA from the start is 60.03 mV, against the
-  plan's 60 mV. With the compensation resistor 10% short and the fast corner's bias, the amplifier's current
-  bursts after the hand-over step GATE further than at the sign-off corner (50.1 mV there). It was 27.3 mV on the
-  circuits before the pass device moved to 0.5 um and the resistor to 1.2 MOhm (Design notes, ldo_pass).
 * At ss_1v50_0C_res_long BOD stays low only from 105.1 us after the ramp, against the project's 100 us. The
-  longer bias resistor slows PBIAS, which the flag waits for (96.1 us at ss_1v50_0C).
+  longer bias resistor slows PBIAS, which the flag waits for (96.1 us at ss_1v50_0C). The flag and the bias are
+  schematics in both runs, and the figure is the same as before the pass device and the divider were drawn.
+
+The run before, on the commit "Shorten the brown-out bench: a 10 us optran step and a narrower 1 mV window", with
+only ldo_erramp extracted and the pass device and divider as schematics, also missed the overshoot at
+ff_1v95_70C_res_short with 1 uA from the start, 60.03 mV against 60 mV. With the drawn divider and its retrimmed
+bottom capacitor the hand-over leaves VOUT lower (Design notes, ldo_divider), and that overshoot is 49.9 mV.
 
 The lost temperature coefficient moves the resistors the way of ss_1v50_0C_res_long and ff_1v95_70C_res_short,
-so both misses lie where the real resistor is expected at the ends of the temperature range.
+where the real resistor is expected at the ends of the temperature range, and the miss lies at the first of them.
 
 An earlier run of ``make crossings``, on commit acd9cb7, before the mirror equaliser, the smaller boost and the
 resistor in series with the compensation, met every row of the specification but left start-up at 479.9 us at

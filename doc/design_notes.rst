@@ -589,6 +589,40 @@ At ss_1v50_0C and 50 uA GATE leaves 0.355 V of headroom, above the 0.2 V at whic
 model changes bin at 0.6 um, where GATE rises by about another 0.1 V. GATE at 1 uA sits 0.47 V below VOUT at
 ff_1v95_70C, so VOUT rests near 0.55 V while the pull-down holds GATE during the search.
 
+Layout
+~~~~~~
+
+layout/ldo_pass.py draws the block into build/gds/ldo_pass.gds. The thirty fingers share one diffusion, drains
+on the even columns, inside the thick-oxide (hvi), native (lvtn and the native marker) and nsdm layers that Magic
+reads as nfet_03v3_nvt. A contacted poly strap joins the gates under the fingers, and two met2 bars of 4.2 um
+strap the drains and the sources. Substrate taps below and above the device are VSS. The resistor is four
+straight segments of 41 um joined on met1, with both heads at the GATE end, so that GATE runs about 4 um from
+the strap. The two MIM units sit on one met3 plate, tied to VSS through a met2 pad, and their top plates are
+joined on met4 and reach the resistor through a via stack. Magic extracts the segments as res_xhigh_po_0p35,
+four of 41 um give 1.2086 MOhm at tt against 1.2094 MOhm for the schematic's one device (an ngspice operating
+point of each), and LVS merges them into one.
+
+The figures below come from ``signoff run signoff/ldo_pass.toml -j 2`` on 2026-12-24, on the layout as
+committed, with the other blocks as schematic in the loop bench. The verdict was SIGNOFF PASS.
+
+=============================================== ==================================================================
+Check                                           Result
+=============================================== ==================================================================
+DRC (the kit's KLayout deck, Magic's full rules) no violation
+LVS                                             match: 30 fingers, 4 resistor segments and 2 MIM units merge
+                                                into the schematic's three devices, 4 ports
+Area                                            86.4 um by 57.8 um, 5,000 um2
+Extracted wiring capacitance                    405 fF: 36 fF on GATE and 317 fF from CZ to VSS
+pass_phase_margin, 1 uA and 50 uA, 3 codes      71.5 degrees at ff_1v95_70C and 1 uA to 114.3 degrees
+Planted fault cc_wrong_node                     caught by pass_phase_margin, -19.9 to 46.8 degrees, in 107 s
+=============================================== ==================================================================
+
+Most of the capacitance on CZ is the met4 over the met3 plate beside each MIM's own capacitance, which Magic
+counts in full. It adds 4.5% to the 7.1 pF, so the extracted loop is slightly more damped than the drawn one.
+With the pass device and the divider drawn, the system's loop bench gives 66.2 degrees at ff_1v95_70C and 1 uA
+(scratch ``signoff sim`` of signoff/ldo.toml, before the divider's final sizing), against 62.6 degrees with the
+schematic.
+
 Failures met
 ~~~~~~~~~~~~
 
@@ -620,20 +654,46 @@ Failures met
      tt_1v80_27C and ss_1v50_0C with 1 uA from the start gives 33.0 mV and 33.7 mV of overshoot and starts
      up in 384.7 us and 408.7 us. This value was taken.
 * At the crossing ff_1v95_70C with every res_xhigh_po 10% short and 1 uA from the start, the overshoot after
-  the hand-over is 60.03 mV with 1.2 MOhm (``make crossings``, 2026-12-24), against the plan's 60 mV, because the
-  short resistors raise the bias and with it the amplifier's current bursts. It is not mended yet and stands in
-  ``signoff/pending``. The attempts above show that a shorter resistor lowers the bursts' step on GATE, and
-  its cost in phase margin at ff_1v95_70C and 1 uA (62.6 degrees now) would have to be measured.
+  the hand-over was 60.03 mV with 1.2 MOhm (``make crossings``, 2026-12-24, pass device and divider as
+  schematics), against the plan's 60 mV, because the short resistors raise the bias and with it the amplifier's
+  current bursts. The resistor was left as it was. With the drawn divider and its bottom capacitor retrimmed
+  against the extracted capacitance at FB, the hand-over leaves VOUT lower, and the same crossing gives 49.9 mV
+  (``signoff run bench/crossings.toml --only spec -j 6``, 2026-12-24, pass device, divider and amplifier
+  extracted). The row left ``signoff/pending``.
 
 ldo_divider
 -----------
 
-Each leg is twelve res_xhigh_po segments of w = 0.35 um, l = 357 um (1500 um2 a leg), so the two legs can
-interleave in one common-centroid row and every segment takes its own mismatch draw. C_top is 2.5 pF and
-C_bottom 2.31 pF, which is C_top less the 0.14 pF that the resistors and the switches put on FB. The larger input
-pair adds 0.59 pF at FB, which is left out of the trim on purpose (see the failures below), so the transfer from
-VOUT to FB falls from 0.5 at DC to about 0.45 above a few kilohertz. The ratio at tt is 0.500079 and the divider
-draws 19.0 nA.
+Each leg is 12 res_xhigh_po segments of w = 0.35 um, l = 465 um (1953 um2 and 41.1 MOhm a leg), and the divider
+draws 14.6 nA at 1.2 V. Each segment is drawn as two columns of 232 um joined by a bend at the bottom, with both
+heads at the top, and Magic extracts it as one device of l = 465 um. The two legs interleave in one row, ABBA
+repeated, with a folded dummy at each end, so that both legs share their centroid and every segment takes its
+own mismatch draw. C_top is 2.48 pF (35.21 um by
+35.21 um) and C_bottom 2.21 pF (33.2 um by 33.2 um). The amplifier input adds 0.59 pF at FB, which is left out of
+the trim on purpose (see the failures below), so the transfer from VOUT to FB falls from 0.5 at DC to about 0.45
+above a few kilohertz.
+
+Sizing for mismatch
+~~~~~~~~~~~~~~~~~~~
+
+The kit draws each segment's body with a sigma of 0.0464 / sqrt(w l) in the models that signoff simulates, so
+the divider's sigma at VOUT falls with the square root of the resistor area. At the kit's width of 0.35 um the
+area grows only with the resistance, and a width between 0.35 um and 0.69 um is not one that the kit allows.
+Each figure below is the sigma at VOUT of the divider alone with VOUT held at 1.2 V.
+
+======================================= ========== ============ ===================================================
+Legs                                    Poly a leg Sigma        Run
+======================================= ========== ============ ===================================================
+12 x 0.35 um x 357 um (31.6 MOhm)       1500 um2   1.056 mV     200 samples at tt, schematic, scratch runs
+12 x 0.43 um x 469 um (31.6 MOhm)       2422 um2   0.831 mV     200 samples at tt, schematic, scratch runs
+36 x 0.35 um x 155 um (41.1 MOhm)       1953 um2   0.825 mV     ``make divider-spread``, 30 samples, extracted
+12 x 0.35 um x 465 um, folded (built)   1953 um2   0.727 mV     ``make divider-spread``, 30 samples, extracted
+======================================= ========== ============ ===================================================
+
+``make divider-spread`` (2026-12-24) gives the same sigma at every corner, since the samples draw the same
+relative mismatch at each. Scaled from the 200-sample figure of the first row, the sigma to expect is 0.93 mV,
+and the 30-sample figures lie below it by chance. The sizing costs 906 um2 of poly over the first divider, and
+the drawn divider is 80.4 um by 278.6 um (22,405 um2).
 
 Failures met
 ~~~~~~~~~~~~
@@ -648,6 +708,60 @@ Failures met
   time constant of about 100 us. C_bottom went back to 2.31 pF, for which the charge that the input brings
   matches what the divider needs at 1.2 V, and start-up became 392 us (single nominal calibration runs of the
   schematic, signoff sim).
+* The first drawn divider had segments of w = 0.43 um, which the DRC decks accept but the kit does not allow,
+  since res_xhigh_po is made only in fixed widths. It went to 0.35 um.
+* Larger resistors hold FB back while VOUT rises after the hand-over, because the poly's capacitance to the
+  substrate, 0.106 fF/um2 and 0.050 fF/um of edge at tt, must charge through the legs. Each attempt below is one
+  calibration run at ss_1v50_0C and 50 uA with `signoff sim`, the pass device and the divider extracted. The
+  first divider's legs at 31.6 MOhm with the first trim of C_bottom gave 1.99 mV of output error, a start-up of
+  396.0 us and 24.7 mV of overshoot after the hand-over.
+
+  1. Legs of 36 x 0.35 um x 180 um (47.8 MOhm, 0.86 mV sigma expected), C_bottom balanced against C_top with
+     the extracted capacitance at FB (34.75 um): 15.4 mV, 554.3 us and 57.1 mV, and 537.1 us with 1 uA from
+     the start. Start-up missed the specification's 500 us.
+  2. The same legs with C_bottom 50 fF smaller: 12.0 mV, 511.4 us and 48.4 mV.
+  3. Legs of 36 x 0.69 um x 278.2 um (31.6 MOhm, 0.49 mV sigma expected, 26,606 um2 drawn), balanced: 28.5 mV,
+     386.5 us and 130.5 mV. With the first trim of C_bottom, 23.7 mV, 597.8 us and 111.3 mV.
+  4. Legs of 36 x 0.35 um x 155 um (41.1 MOhm), with C_bottom swept: 34.75 um gave 11.5 mV, 510.2 us and 51.6 mV;
+     33.86 um gave 4.48 mV, 397.4 us and 31.0 mV; 33.2 um gave 2.77 mV, 406.0 us and 15.9 mV; 32.5 um gave
+     5.74 mV, 446.3 us and 0.1 mV, where VOUT came up from below.
+  5. The 72 straight segments of attempt 4 made every system bench slow: in a whole ``.ci/run`` a calibration
+     run took 390 s to 500 s, against 82 s to 135 s before, and single runs took 227 s against 99 s for the
+     schematic divider side by side, since each res_xhigh_po is a subcircuit with voltage-dependent elements.
+     The same resistance was folded into 12 segments a leg, which gave 139 s to 156 s, and C_bottom was swept
+     again: 34.0 um gave 4.60 mV, 397.5 us and 31.4 mV; 33.6 um gave 2.64 mV, 395.5 us and 22.2 mV; 33.2 um
+     gave 2.83 mV, 409.7 us and 13.1 mV; 32.8 um gave 4.50 mV, 432.2 us and 4.0 mV. 33.2 um was taken, since the
+     lower overshoot leaves margin at the fast corner with 1 uA, where the overshoot is highest.
+
+Relaxation after the load step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the amplifier input left out of the trim, the fast ratio of the divider in closed loop is about 0.45, and
+the charge that the load step at 650 us puts on FB relaxes through the legs. A copy of the calibration run at
+each corner with 50 uA, with VIN held and the run lengthened to 1.6 ms (``signoff sim`` run folders, extracted
+amplifier, pass device and divider), gives VOUT below its final level at 1 uA by the figures below. They are the
+budget's line for the relaxation, against its 1.5 mV.
+
+=========== ================ ================ ===================================
+Corner      750 us           850 us           largest from 750 us to 850 us
+=========== ================ ================ ===================================
+tt_1v80_27C 0.82 mV          0.32 mV          0.86 mV
+ss_1v50_0C  1.24 mV          0.67 mV          1.24 mV
+ff_1v95_70C 0.51 mV          0.15 mV          0.54 mV
+=========== ================ ================ ===================================
+
+The decay takes about 105 us at tt_1v80_27C, 80 us at ff_1v95_70C and 160 us at ss_1v50_0C, where the resistors
+and capacitors are both high, and VOUT is within 0.05 mV of its final level by 1.2 ms at every corner.
+
+The divider holds two lines of the output-error budget:
+
+=================================== ====== ========================================================================
+Line                                Budget Measured
+=================================== ====== ========================================================================
+Divider mismatch, 3 sigma at VOUT   3 mV   2.2 mV from 30 samples (``make divider-spread``), 2.8 mV from the
+                                           200-sample sigma scaled to the drawn area
+Relaxation after the load step      1.5 mV 1.24 mV at ss_1v50_0C (the table above)
+=================================== ====== ========================================================================
 
 ldo_calsw
 ---------
