@@ -27,8 +27,9 @@ xdut VIN 0 VREF VOUT 0 0 CMP 0 0 0 0 0 T5 BOD ldo_top
 xbodin BOD 0 0 VIN VIN BODIN sky130_fd_sc_hd__inv_1
 
 .control
-* One slow transient a load, each from an operating point found by a transient (optran) in 10 us steps,
-* which gives the same figures as 1 us steps within 2 uV in a third of the time. The flag's
+* One slow transient a load, each from an operating point found by a transient (optran) in 5 us steps.
+* Steps of 10 us gave the same figures as 1 us steps within 2 uV, but with the pass device and divider
+* drawn they took the pass device's resistor out of the kit model's range at ss_1v50_0C sample 4. The flag's
 * thresholds come from its own static sweeps, since a .dc sweep of the whole regulator does not converge:
 * each point falls back to a whole operating-point search, which takes seconds and can take a
 * res_xhigh_po expression out of the kit model's range.
@@ -39,7 +40,7 @@ set wr_vecnames
 save v(VIN) v(VOUT) v(BOD)
 foreach load 1u 50u
   alter iload dc = $load
-  optran 0 0 0 10u 1m 0
+  optran 0 0 0 5u 1m 0
   tran 1u $&stop 0 5u
   wrdata supply_{$load}.txt v(VIN) v(VOUT) v(BOD)
   destroy all

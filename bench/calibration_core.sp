@@ -40,7 +40,11 @@ xbodin BOD 0 0 VIN VIN BODIN sky130_fd_sc_hd__inv_1
 
 .control
 save v(VIN) v(VOUT) v(VREF) v(xdut.inn) i(vin) i(v.xload.vmeter) i(v.xlogic.vmeter) v(CAL) v(DONE) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(xlogic.unknown) v(BOD)
-tran 100n 1000u
+* Steps of at most 200 ns; ngspice takes the print step as the longest step when none is given.
+* Against 100 ns, ss_1v50_0C sample 1 ended on the same code (34) and within 1.1 uV in output error
+* and 0.04 uV in residual offset, in about two thirds of the time. At 300 ns and 500 ns its decision
+* at trial code 34 turned and it ended on code 32.
+tran 100n 1000u 0 200n
 
 * start-up: last entry into the 15 mV band before the load step
 let err = abs(v(VOUT) - 1.2)

@@ -22,7 +22,10 @@ xdut VIN 0 VREF VOUT 0 0 CMP T0 T1 T2 T3 T4 T5 BOD ldo_top
 * guess can drive a res_xhigh_po segment out of the kit model's range ("out of range for sqrt").
 optran 0 0 0 1u 1m 0
 save v(VOUT)
-tran 20n 600u
+* Steps of at most 100 ns: against 20 ns (the print step, which ngspice takes as the longest step
+* when none is given) the excursion at ss_1v50_0C moved by 0.06 mV and the settling by 2 ns, in a
+* fifth of the time.
+tran 20n 600u 0 100n
 
 * settled levels around each step
 meas tran v_light avg v(VOUT) from=180u to=200u

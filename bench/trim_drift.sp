@@ -21,11 +21,13 @@ xdut VIN 0 VREF VOUT CAL 0 CMP T0 T1 T2 T3 T4 T5 BOD ldo_top
 
 .control
 * Find every operating point by a 1 ms transient from a zero state (optran) with Gear steps of at
-* most 20 us, about 0.5 s each. An op does not start from the last solution, since Newton restarts
+* most 5 us, about 1 s each. An op does not start from the last solution, since Newton restarts
 * every transistor from its default bias, and from there it fails on about half of these ops. Gmin
-* and source stepping can drive a res_xhigh_po segment out of the kit model's range.
+* and source stepping can drive a res_xhigh_po segment out of the kit model's range. With the pass
+* device and divider drawn, steps of 20 us and 10 us also took the flag's resistor out of that range
+* in one op of ff_1v95_70C sample 6, and 5 us did not; on sample 1 the residuals moved by under 10 nV.
 save v(VIN) v(VREF) v(xdut.inn) v(CMP)
-optran 0 0 0 20u 1m 0
+optran 0 0 0 5u 1m 0
 option method=gear
 let vhigh = @vin[dc]
 set vhigh = $&vhigh

@@ -835,8 +835,8 @@ Testbenches
   stops being stable. The same deck with the flag's own feedback closed, run without signoff's HSPICE
   compatibility, gave 1.39115 V and 1.42175 V at tt_1v80_27C, within 0.1 mV. The second deck,
   ``bench/brownout.sp``, is the whole regulator at code 32 with VIN falling at 2 mV/us from the corner's
-  supply to 1.1 V, one transient a load from its own operating point (optran in 10 us steps, which gave the
-  same figures as 1 us steps within 2 uV at tt_1v80_27C and ss_1v50_0C), and gives VOUT against VIN. VOUT has no
+  supply to 1.1 V, one transient a load from its own operating point (optran in 5 us steps; 10 us steps gave the
+  same figures as 1 us steps within 2 uV at tt_1v80_27C and ss_1v50_0C, but see Operating points), and gives VOUT against VIN. VOUT has no
   hysteresis and follows VIN at that rate. A .dc sweep of the whole regulator was tried first and does not
   serve: each point falls back to a whole operating-point search (about 2.5 s a point with gmin stepping), and
   the search prints the res_xhigh_po "out of range for sqrt" error that voids a run. In calibration mode, with
@@ -1418,6 +1418,41 @@ Operating points
   20 us, about 0.5 s. Its residual offsets agreed within 0.02 uV, and every SENSE level of the search within
   6 uV, with the solutions that dynamic gmin stepping found for the same states (scratch copies of the tt run).
   A run takes 11 s to 14 s. Gmin stepping itself is not used, for the reason given above.
+* In the first whole sign-off run with the pass device and the divider drawn, one op of the trim drift bench
+  (ff_1v95_70C sample 6, 20 us steps) and the operating point of the brown-out bench's supply deck
+  (ss_1v50_0C sample 4, 10 us steps) printed "out of range for sqrt" in a res_xhigh_po segment, the flag's
+  resistor in the first and the pass device's compensation resistor in the second, and both runs were void.
+  Both reproduced in scratch copies of their run folders with signoff's start-up file. A 100 us supply ramp
+  in the optran removed the error but moved the trim drift residuals by 12 mV to 25 mV, since the nodes had
+  not settled by its end, so it was not kept. Steps of 5 us removed it in both, and moved the residuals of
+  ff_1v95_70C sample 1 by 2 nV. Both benches now take 5 us steps, and all 24 trim drift runs and 27 brown-out
+  runs gave values (`signoff sim` of the two benches at every corner).
+
+Longest time step
+~~~~~~~~~~~~~~~~~
+
+ngspice takes a transient's print step as its longest step when none is given, so the calibration deck
+(``tran 100n 1000u``) never stepped more than 100 ns and the load-step deck (``tran 20n 600u``) never more than
+20 ns. With the pass device and divider drawn, the first whole sign-off run on a fresh clone summed to 189.5
+minutes of simulation across the four configurations, against the project's 145 core-minutes (Run times). The
+decks now give the longest step:
+
+======================= ======= ============================================================================
+Deck                    Longest Against the earlier step (scratch copies of the sign-off run folders, and
+                        step    ``signoff sim`` of the benches at every corner)
+======================= ======= ============================================================================
+calibration_core.sp     200 ns  all 30 calibration runs end on the same code; output error within 7 uV,
+                                residual offset within 0.1 uV, start-up within 0.03 us, overshoot within
+                                0.22 mV; the three transistor-view runs within 6 uV; 44 against 71 minutes
+load_step.sp            100 ns  excursion within 0.06 mV and settling within 2 ns at ss_1v50_0C; 2.6
+                                against 8.7 minutes
+======================= ======= ============================================================================
+
+Failed attempt: a 500 ns step in the calibration deck took 60% of the time at tt_1v80_27C, but ss_1v50_0C
+sample 1 ended on code 32 instead of 34 (2.05 mV against 3.72 mV of output error), and so did a 300 ns step. Its
+decision at trial code 34 turned, which at that sample lies about one trim step from balance. Steps of 200 ns,
+100 ns and 50 ns all end on code 34 (3.716 mV, 3.717 mV and 3.719 mV), so 200 ns was kept. At 200 ns the load
+step's excursion moved by 0.9 mV, so that deck keeps 100 ns.
 
 Model
 -----

@@ -496,10 +496,13 @@ def test_model_run_known_answer(tmp_path):
     assert (check["predicted_code"], check["transistor_code"], check["gap_mv"]) == (32, 31, 0.5)
     assert isinstance(check["transistor_code"], int)
     runs = {"model": {"started": "2026-12-23 10:00:00 UTC"}, "offset": {}}
-    built = record.build_record(parameters, noise, band, check, [1.0, -1.0, 3.0, -3.0], runs, {"algorithm": "sha256"})
+    built = record.build_record(parameters, noise, band, check, [1.0, -1.0, 3.0, -3.0], runs, {"algorithm": "sha256"},
+                                CASES / "model_divider_extracted.sp")
     assert built["untrimmed_offset"]["mean_mv"] == 0.25
     assert built["parameters"]["weights_mv"] == pytest.approx(list(ldo_model.unit_weights(0.5)))
-    assert built["drawn_ratio"] == pytest.approx(0.5)
+    top = ldo_model.segment_resistance(ldo_model.Segment("a", "A", "B", 0.35, 100))
+    half = ldo_model.segment_resistance(ldo_model.Segment("b", "A", "B", 0.35, 50))
+    assert built["drawn_ratio"] == pytest.approx(2 * top / (3 * top + half), rel=1e-9)
     assert "make model-record" in built["generated"] and "2026-12-23" in built["run"]
 
 
