@@ -151,10 +151,10 @@ must tolerate this level.
 
    Start-up and calibration at tt_1v80_27C with 50 uA of load, then 1 uA from 650 us and VIN moved to 1.5 V at
    850 us. The dotted line marks DONE, at 396.8 us, and the search ends at code 31. VOUT is within 15 mV of
-   1.2 V 380.6 us after the end of the ramp. The spike of the trim code at the first decision lasts under 1 ns,
+   1.2 V 389.2 us after the end of the ramp. The spike of the trim code at the first decision lasts under 1 ns,
    while T4 rises and T5 falls. Drawn by ``doc/plots/calibration.py``
    (``make plots``) from a rerun of the calibration testbench through ``signoff sim``, nominal sample, extracted
-   ldo_erramp with the other blocks as schematics.
+   ldo_erramp, ldo_pass and ldo_divider with the other blocks as schematics.
 
 Reset and re-calibration
 ------------------------
@@ -255,10 +255,10 @@ both edges of CAL, so VREF and FB are not joined.
 Results
 -------
 
-The figures in the table come from one whole sign-off run (``signoff run`` on both configurations through
-``.ci/run`` on a fresh clone) on 2026-12-24, at the commit "Shorten the brown-out bench: a 10 us optran step and a
-narrower 1 mV window". Each system testbench in that run simulates ldo_erramp as extracted from its layout
-(Magic, capacitance only) and the other blocks as schematics with estimated wire loads. The calibration testbench
+The figures in the table come from one whole sign-off run (``signoff run`` on each of the four configurations
+through ``.ci/run`` on a fresh clone) on 2026-12-24, at the commit "Give the calibration and load-step decks their longest step, take the operating points of the trim drift and brown-out benches in 5 us steps, regenerate the model's record, and read the record test's divider from a test case". Each system testbench in that run
+simulates ldo_erramp, ldo_pass and ldo_divider as extracted from their layouts (Magic, capacitance only) and the
+other blocks as schematics with estimated wire loads. The calibration testbench
 co-simulates the logic in Icarus, and the calibration_cells testbench simulates it as the kit's standard cells in
 transistors. Each cell is the worst of the runs at that corner, and the cells marked "samples" are the worst of
 the fixed-seed mismatch samples. The limits marked as project rows are the plan's own targets, stricter than the
@@ -277,51 +277,51 @@ yield below.
      - Testbench
    * - Output error after calibration, mV
      - 15 max
-     - 2.86
-     - 2.03
-     - 2.54
+     - 3.32
+     - 2.83
+     - 3.55
      - calibration
    * - Output error, 8 samples, mV
      - 15 max
-     - 3.61
-     - 3.96
-     - 4.36
+     - 4.90
+     - 4.98
+     - 6.15
      - calibration
    * - Residual input offset, 8 samples, mV
      - 2 max
      - 0.54
-     - 0.79
+     - 0.78
      - 0.51
      - calibration
    * - Residual offset after a 0 C to 70 C swing, 8 samples, mV (project row)
      - 2 max
      - 0.59
-     - 0.43
+     - 0.42
      - 0.53
      - trim_drift
    * - Quiescent current, logic co-simulated, uA
      - 1 max at tt
-     - 0.466
-     - 0.293
-     - 0.680
+     - 0.462
+     - 0.289
+     - 0.673
      - calibration
    * - Quiescent current, logic as transistors, uA (project row)
      - 1 max at tt
-     - 0.467
-     - 0.293
-     - 0.691
+     - 0.463
+     - 0.290
+     - 0.684
      - calibration_cells
    * - Output error, logic as transistors, mV (project row)
      - 15 max
-     - 2.86
-     - 2.03
-     - 2.55
+     - 3.32
+     - 2.83
+     - 3.54
      - calibration_cells
    * - Residual input offset, logic as transistors, mV (project row)
      - 2 max
      - 0.43
-     - 0.69
-     - 0.13
+     - 0.68
+     - 0.12
      - calibration_cells
    * - Final trim code, logic co-simulated and as transistors
      - none
@@ -337,39 +337,39 @@ yield below.
      - calibration_cells
    * - Start-up to within 15 mV, 50 uA, us (project row 450 max)
      - 500 max
-     - 381
-     - 394
-     - 369
+     - 389
+     - 410
+     - 376
      - calibration
    * - Start-up to within 15 mV, 1 uA from the start, us (project rows 500 and 450 max)
      - 500 max
-     - 385
-     - 409
+     - 386
+     - 412
      - 376
      - calibration
    * - Overshoot after the hand-over, 50 uA and 1 uA, mV (project rows)
      - 60 max
-     - 15.2, 33.1
-     - 21.1, 33.8
-     - 4.2, 50.2
+     - 6.0, 25.4
+     - 13.1, 26.0
+     - -0.5, 40.2
      - calibration
    * - Load-step excursion, 1 to 50 to 1 uA, mV
      - 250 max
-     - 151
-     - 141
-     - 170
+     - 153
+     - 143
+     - 171
      - load_step
    * - Load-step settling to within 10 mV, us (project row 40 max)
      - 50 max
-     - 21.6
-     - 32.8
-     - 19.1
+     - 22.8
+     - 34.5
+     - 18.6
      - load_step
    * - Phase margin, 1 uA and 50 uA, codes 0, 32 and 63, degrees (project row 55 min at ff, 1 uA)
      - 45 min
-     - 71.2
-     - 83.0
-     - 62.6
+     - 72.3
+     - 84.5
+     - 63.9
      - loop
    * - Comparator, 0.1 step after a 16-step swing, CMP off its rail, V (project row)
      - 0.15 max
@@ -379,13 +379,13 @@ yield below.
      - comparator
    * - Model against transistors on the output error, 4 samples, mV
      - 3 max
-     - 1.37
-     - 1.00
-     - 1.00
+     - 2.81
+     - 2.15
+     - 1.86
      - model
    * - Supply rejection at 10 kHz, 50 uA, dB (stretch)
      - 30 min
-     - 33.7
+     - 33.5
      - not run
      - not run
      - psrr
@@ -397,9 +397,9 @@ yield below.
      - offset
    * - Brown-out: VOUT's drop when BOD rises, 8 samples, mV
      - 15 max
-     - 0.15
-     - 2.04
-     - -0.03
+     - -0.24
+     - 2.09
+     - -0.61
      - brownout
    * - Brown-out: VIN at which BOD falls, 8 samples, V
      - 1.5 max
@@ -409,9 +409,9 @@ yield below.
      - brownout
    * - Brown-out: falling threshold above VOUT's band exit, 8 samples, mV (project row)
      - 50 min
-     - 171
+     - 170
      - 151
-     - 175
+     - 173
      - brownout
    * - Brown-out: hysteresis, 8 samples, mV (project row)
      - 10 min
@@ -421,9 +421,9 @@ yield below.
      - brownout
    * - Brown-out: BOD's rise above VOUT's band exit, VIN falling at 2 mV/us, mV (project row)
      - 0 min
-     - 84.8
-     - 54.7
-     - 107.1
+     - 85.3
+     - 54.1
+     - 107.7
      - brownout
    * - Brown-out: BOD low for good after the ramp's end, us (project row)
      - 100 max
@@ -439,10 +439,22 @@ yield below.
      - calibration
    * - Trim step between adjacent codes, mV
      - 0 to 1
-     - 0.441 to 0.474
+     - 0.439 to 0.476
      - 0.376 to 0.531
-     - 0.457 to 0.486
+     - 0.460 to 0.484
      - trim_sweep
+   * - Phase margin, ldo_pass's own configuration, 1 uA and 50 uA, degrees
+     - 45 min
+     - 79.2
+     - 94.0
+     - 71.5
+     - loop (ldo_pass)
+   * - Output error from the drawn divider's ratio, 8 samples, mV (divider_error_held)
+     - 3 max
+     - 1.04
+     - 1.04
+     - 1.04
+     - divider
 
 The output error is the largest deviation from 1.2 V at 50 uA, then at 1 uA, then at 1 uA after VIN moves to the
 far end of its range. The quiescent current is the supply current less the load, averaged over 100 us at 1 uA
@@ -460,10 +472,15 @@ The calibration logic's Icarus testbench found 0 failures in its 897 cases and i
 and the stock OpenROAD flow routed the logic with 0 violations and a worst slack of 0.184 ns (hold) over the slow
 and fast Liberty corners with a 5% derate.
 
-The verdict of that run was SIGNOFF PASS on both configurations: every row of the regulator's configuration,
-the stretch row included, and every row of the amplifier's configuration was met, and every planted fault was
-caught. ``signoff/pending`` lists the feedback divider's and the pass device's own rows, since those blocks are not
-drawn yet, a question about the amplifier's cascode bias that has not been checked, and two of the project's targets missed at a crossing outside CI (Crossings document).
+The run took 1320 s and ended green. ``signoff/ldo.toml``, ``signoff/ldo_erramp.toml`` and
+``signoff/ldo_pass.toml`` each ended SIGNOFF PASS: every row was met, the stretch row included, and every planted
+fault was caught. ``signoff/ldo_divider.toml`` ended SIGNOFF OPEN and is not signed off: the sign-off tool refuses
+the locked row divider_error, since the divider testbench has no supply to set and the locked limits give the row
+no reason to say so. That row stays in ``signoff/pending`` with a reason that starts with "tool:", and the
+project row divider_error_held holds the same figure to the same 3 mV on the same samples (met, 1.04 mV at worst;
+both planted divider faults caught). ``signoff/pending`` also lists the project's run-time figure, missed (179.9
+core-minutes of simulation against 145, Run times document), a question about the amplifier's cascode bias that
+has not been checked, and a project target missed at a crossing outside CI (Crossings document).
 
 Model and yield
 ~~~~~~~~~~~~~~~
@@ -471,13 +488,13 @@ Model and yield
 The Python model (model/ldo_model.py) predicts the calibrated output error from the untrimmed offset, the six bit
 weights of the DAC, the divider ratio and the load and line terms, and runs the search as the logic does. Its
 row holds it against the transistors of the same mismatch sample within 3 mV, and the worst gap in the run above
-was 1.37 mV (tt_1v80_27C, sample 3).
+was 2.81 mV (tt_1v80_27C, sample 3, where the transistors' search ended on code 27 and the model's on 28).
 
 Drawn over 10,000 mismatch seeds (``make model-seeds``, model only, with the block figures of the record that
 ``make model-record`` wrote on 2026-12-24 from one model-bench run at tt_1v80_27C, the untrimmed-offset sigma of
 30 offset-testbench samples (0.85 mV) and the kit's mismatch coefficients for the DAC units and the divider
-segments), the output error has a mean of 2.56 mV and a sigma of 0.88 mV, 99.73% of the draws stay below
-5.47 mV, and none exceeds 15 mV. The residual offset after a 0 C to 70 C swing is 1.00 mV at 3 sigma, against the
+segments), the output error has a mean of 3.00 mV and a sigma of 0.86 mV, 99.73% of the draws stay below
+5.64 mV, and none exceeds 15 mV. The residual offset after a 0 C to 70 C swing is 1.00 mV at 3 sigma, against the
 specification's 2 mV. The record carries a digest of the netlists, decks and scripts it came from, and the seed
 draw refuses it once any of them changes.
 
@@ -491,7 +508,7 @@ Output noise
 ~~~~~~~~~~~~
 
 The output noise, integrated from ngspice's .noise spectrum at tt_1v80_27C, 1 uA and trim code 32, with the
-resistors' noise on, is 190 uV rms from 10 Hz to 100 kHz (the model's record, nominal sample). It is an
+resistors' noise on, is 188 uV rms from 10 Hz to 100 kHz (the model's record, nominal sample). It is an
 estimate: ngspice has no periodic noise analysis, its devices are silent in transient, and the calibration logic
 is idle in the closed loop that the spectrum describes.
 
@@ -502,24 +519,24 @@ rerun with a copy of its deck that writes the waveforms.
    :alt: VOUT during load steps from 1 uA to 50 uA and back
 
    VOUT during the load steps, 1 uA to 50 uA at 200 us and back at 400 us, each in 100 ns. From 1 uA to 50 uA
-   the excursion is 150.9 mV and VOUT is back within 10 mV in 21.6 us. From 50 uA to 1 uA the excursion is
-   103.1 mV and the settling 13.4 us. Drawn by ``doc/plots/load_step.py`` (``make plots``) from a rerun of the load_step testbench at tt_1v80_27C, trim code
-   32, extracted ldo_erramp with the other blocks as schematics.
+   the excursion is 152.7 mV and VOUT is back within 10 mV in 22.8 us. From 50 uA to 1 uA the excursion is
+   103.9 mV and the settling 13.5 us. Drawn by ``doc/plots/load_step.py`` (``make plots``) from a rerun of the load_step testbench at tt_1v80_27C, trim code
+   32, extracted ldo_erramp, ldo_pass and ldo_divider with the other blocks as schematics.
 
 .. figure:: loop_gain.png
    :alt: Loop gain and phase at 1 uA and 50 uA
 
    Loop gain and phase at trim code 32, 1 uA and 50 uA of load. The dotted lines mark the unity-gain
-   frequencies. At 1 uA the phase margin is 71.2 degrees at 33.5 kHz, and at 50 uA 95.2 degrees at 42.3 kHz.
+   frequencies. At 1 uA the phase margin is 72.3 degrees at 33.4 kHz, and at 50 uA 96.1 degrees at 42.5 kHz.
    Drawn by ``doc/plots/loop_gain.py`` (``make plots``) from a rerun of the loop testbench at tt_1v80_27C,
-   extracted ldo_erramp with the other blocks as schematics.
+   extracted ldo_erramp, ldo_pass and ldo_divider with the other blocks as schematics.
 
 .. figure:: psrr.png
    :alt: Supply rejection from VIN to VOUT at 50 uA
 
-   Supply rejection from VIN to VOUT at 50 uA: 33.74 dB at 10 kHz, against the stretch row's 30 dB. Drawn by
+   Supply rejection from VIN to VOUT at 50 uA: 33.49 dB at 10 kHz, against the stretch row's 30 dB. Drawn by
    ``doc/plots/psrr.py`` (``make plots``) from a rerun of the psrr testbench at tt_1v80_27C, trim code 32,
-   extracted ldo_erramp with the other blocks as schematics.
+   extracted ldo_erramp, ldo_pass and ldo_divider with the other blocks as schematics.
 
 Layout
 ------
@@ -532,9 +549,57 @@ Layout
    from the bottom: the trim DAC array in its ring of dummies, the steering switches, the NMOS mirrors and the
    PMOS mirrors.
 
-The amplifier is the only drawn block. It is DRC-clean in the kit's KLayout deck and in Magic's full rules and
-matches its schematic in LVS (187 devices, 14 ports), in the whole sign-off run above. The other blocks are
-schematics.
+.. figure:: ldo_pass_layout.png
+   :alt: Layout of ldo_pass
+
+   ldo_pass as drawn by ``layout/ldo_pass.py``, 86 um by 58 um. Bottom left: the thirty fingers of the native
+   follower in their thick-oxide area, with the gate strap below them and the drain and source straps across
+   them. Bottom right: the compensation resistor in four segments. Top: the two MIM units on one met3 plate.
+
+.. figure:: ldo_divider_layout.png
+   :alt: Layout of ldo_divider
+
+   ldo_divider as drawn by ``layout/ldo_divider.py``, 80 um by 279 um. Bottom: the 24 resistor segments of the
+   two legs, each folded once, interleaved in one row with a folded dummy at each end, and their joins on met2
+   above them. Top: the upper and lower MIM capacitors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 14 12 8 20 20
+
+   * - Block
+     - Size and area
+     - Devices extracted
+     - DRC
+     - LVS
+     - Own row, worst
+     - Verdict of its configuration
+   * - ldo_erramp
+     - 232 um by 156 um, 36,219 um2
+     - 244
+     - 0 errors
+     - match
+     - trim_step 0.376 mV to 0.531 mV (0 to 1)
+     - SIGNOFF PASS; dac_wrong_half caught
+   * - ldo_pass
+     - 86.4 um by 57.8 um, 5,000 um2
+     - 36 (30 fingers, 4 resistor segments, 2 MIM units)
+     - 0 errors
+     - match
+     - pass_phase_margin 71.5 degrees at ff_1v95_70C, 1 uA (45 min)
+     - SIGNOFF PASS; cc_wrong_node caught
+   * - ldo_divider
+     - 80.4 um by 278.6 um, 22,405 um2
+     - 28 (24 segments, 2 dummies, 2 MIM units)
+     - 0 errors
+     - match
+     - divider_error_held 1.04 mV (3 max)
+     - SIGNOFF OPEN on the tool row only; divider_short caught
+
+The figures are from the whole sign-off run of the Results section: DRC in the kit's KLayout deck and Magic's
+full rules, LVS by Magic and netgen, the rows simulated on the extracted layout.
+
+The other blocks (ldo_bias, ldo_calsw, ldo_sense and ldo_brownout) are schematics.
 
 Known limits
 ------------
@@ -549,10 +614,11 @@ nominal resistance at 0 C and 70 C. The divider's ratio does not depend on it, s
 the bias current and with it the loop's bandwidth do.
 
 In its place, each block's shortest testbench was run with every res_xhigh_po 10% long and 10% short at
-ss_1v50_0C and ff_1v95_70C (``make crossings``, on 2026-12-24, on the circuits of the table's run, extracted
-ldo_erramp). Every row of the specification was met. The lost coefficient moves the resistor the way of the long
-case at 0 C and the short case at 70 C, and there the least margins were a start-up of 413.3 us at ss_1v50_0C
-with 1 uA from the start, a load-step settling of 35.9 us at ss_1v50_0C and a phase margin of 61.6 degrees at
-ff_1v95_70C and 1 uA. Two of the project's own targets were missed there: VOUT rose 60.03 mV above 1.2 V after the
-hand-over at ff_1v95_70C with 1 uA and the resistors short, against 60 mV, and BOD stayed high until 105.1 us
-after the ramp at ss_1v50_0C with the resistors long, against 100 us. The Crossings document gives every case.
+ss_1v50_0C and ff_1v95_70C (``signoff run bench/crossings.toml --only spec -j 6``, the command of ``make
+crossings``, on 2026-12-24, on the circuits of the table's run, with ldo_erramp, ldo_pass and ldo_divider
+extracted). Every row of the specification was met. The lost coefficient moves the resistor the way of the long
+case at 0 C and the short case at 70 C, and there the least margins were a start-up of 416.4 us at ss_1v50_0C
+with 1 uA from the start, a load-step settling of 37.8 us at ss_1v50_0C and a phase margin of 62.9 degrees at
+ff_1v95_70C and 1 uA. VOUT rose at most 49.9 mV above 1.2 V after the hand-over, at ff_1v95_70C with 1 uA and the
+resistors short. One of the project's own targets was missed there: BOD stayed high until 105.1 us after the ramp
+at ss_1v50_0C with the resistors long, against 100 us. The Crossings document gives every case.

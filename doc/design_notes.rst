@@ -608,7 +608,7 @@ committed, with the other blocks as schematic in the loop bench. The verdict was
 =============================================== ==================================================================
 Check                                           Result
 =============================================== ==================================================================
-DRC (the kit's KLayout deck, Magic's full rules) no violation
+DRC (the kit's KLayout deck, Magic's rules)     no violation
 LVS                                             match: 30 fingers, 4 resistor segments and 2 MIM units merge
                                                 into the schematic's three devices, 4 ports
 Area                                            86.4 um by 57.8 um, 5,000 um2
@@ -619,9 +619,9 @@ Planted fault cc_wrong_node                     caught by pass_phase_margin, -19
 
 Most of the capacitance on CZ is the met4 over the met3 plate beside each MIM's own capacitance, which Magic
 counts in full. It adds 4.5% to the 7.1 pF, so the extracted loop is slightly more damped than the drawn one.
-With the pass device and the divider drawn, the system's loop bench gives 66.2 degrees at ff_1v95_70C and 1 uA
-(scratch ``signoff sim`` of signoff/ldo.toml, before the divider's final sizing), against 62.6 degrees with the
-schematic.
+With the pass device and the divider drawn, the system's loop bench gives 63.9 degrees at ff_1v95_70C and 1 uA
+(phase_margin_light in the whole CI run of 2026-12-24, extracted ldo_erramp, ldo_pass and ldo_divider), against
+62.6 degrees with the schematic, and the plan's 55 degrees holds.
 
 Failures met
 ~~~~~~~~~~~~
@@ -1454,6 +1454,23 @@ decision at trial code 34 turned, which at that sample lies about one trim step 
 100 ns and 50 ns all end on code 34 (3.716 mV, 3.717 mV and 3.719 mV), so 200 ns was kept. At 200 ns the load
 step's excursion moved by 0.9 mV, so that deck keeps 100 ns.
 
+The whole CI run on a fresh clone at the commit with these steps (2026-12-24, 1320 s by its own time line) summed
+to 179.9 minutes of simulation, against 189.5 before, and still misses the project's 145 core-minutes. Fourteen
+simulations share the 8 cores while the block configurations run, so each run then takes longer than alone: an
+estimate that counts each run only for its share of the cores at every moment gives 151.4. The attempts on the
+run time:
+
+1. The pass device's 30 fingers merged into one kit instance with m = 30 (a scratch netlist of the extracted
+   ldo_pass). The first timings suggested the fingers cost a quarter of a calibration run, but the merged and the
+   drawn netlist then took 153 s each side by side, and the same deck alone took 125 s and 98 s on two tries: the
+   machine's speed varies more than the difference. Dropped.
+2. A 500 ns longest step in the calibration deck (above): a trim code changed. Not kept.
+3. The longest steps in the table above, with 5 us operating-point steps in the trim drift and brown-out benches
+   (Operating points), which cost back about 6 minutes: 179.9 core-minutes. Kept.
+
+The row stays unmet in the pending list with this figure. The CI time line, 1320 s, stays within its 30
+minutes.
+
 Model
 -----
 
@@ -1593,6 +1610,11 @@ nominal sample found code 31 on the transistors and predicted 31, with a gap of 
 ldo_top, so the other blocks keep their mismatch draws, and the sigma matches the record before to two digits
 (0.85 mV).
 
+With the pass device and the divider drawn, and the calibration deck's longest step at 200 ns (Longest time
+step), the record that ``make model-record`` wrote on 2026-12-24 gives an untrimmed offset of -0.046 mV, a sigma
+of 0.848 mV over the 30 offset samples, 187.8 uV rms of output noise and a drawn divider ratio of 0.5 as
+extracted. The nominal sample found code 31 on the transistors and predicted 31, with a gap of 0.018 mV.
+
 Seeds for the datasheet
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1602,28 +1624,29 @@ record in model/block_parameters.json (The record, above): one run of the model 
 mismatch off (the tt header with MC_MM_SWITCH=0), on the extracted ldo_erramp and the other blocks as schematic.
 The sigmas are drawn as follows:
 
-* Untrimmed offset: the record's -0.10 mV as the mean, with the sigma of its 30 offset-bench samples at
-  tt_1v80_27C (1.04 mV).
+* Untrimmed offset: the record's -0.046 mV as the mean, with the sigma of its 30 offset-bench samples at
+  tt_1v80_27C (0.848 mV).
 * Trim DAC: each of the 63 units with the kit's nfet_01v8 threshold coefficient (3.356 mV um) over its 26 um2,
   turned into current with a slope factor of 1.3 (1.96%), on the record's mean step. The unit area is read from
   the instances XDU<bit>_<index> of netlist/ldo_erramp.sp, continued lines included. The draw stops unless
   there are exactly 2^k units for bit k, all of one gate area.
 * Divider: every segment with the kit's body coefficient, as above.
 
-The load and line terms are the record's. The figures come from the model:
+The load and line terms are the record's. The figures come from the model, drawn from the record of
+2026-12-24 above:
 
 =================================================== ==========================
 Figure (10,000 draws)                               Model
 =================================================== ==========================
-Output error, mean and sigma                        2.64 mV, 0.85 mV
-Output error that 99.73% of draws stay below        5.45 mV
-Largest output error                                6.60 mV
+Output error, mean and sigma                        3.00 mV, 0.86 mV
+Output error that 99.73% of draws stay below        5.64 mV
+Largest output error                                6.75 mV
 Yield against 15 mV                                 100% (no draw above 15 mV)
-Residual offset after the swing, 99.73% (3 sigma)   1.17 mV
-Largest residual offset after the swing             1.43 mV
-Residual offset at the trim temperature, 99.73%     0.53 mV
-Trim codes found                                    23 to 40
-Output noise, 10 Hz to 100 kHz, 1 uA (the record)   133 uV rms
+Residual offset after the swing, 99.73% (3 sigma)   1.00 mV
+Largest residual offset after the swing             1.20 mV
+Residual offset at the trim temperature, 99.73%     0.52 mV
+Trim codes found                                    24 to 39
+Output noise, 10 Hz to 100 kHz, 1 uA (the record)   188 uV rms
 =================================================== ==========================
 
 The residual after the swing stays below the specification's 2 mV at 3 sigma. The lowest errors sit near
