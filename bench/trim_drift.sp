@@ -21,7 +21,7 @@ xdut VIN 0 VREF VOUT CAL 0 CMP T0 T1 T2 T3 T4 T5 BOD ldo_top
 
 .control
 * Find every operating point by a 1 ms transient from a zero state (optran) with Gear steps of at
-* most 5 us, about 1 s each. An op does not start from the last solution, since Newton restarts
+* most 5 us, 2 s to 4 s each on a shared machine. An op does not start from the last solution, since Newton restarts
 * every transistor from its default bias, and from there it fails on about half of these ops. Gmin
 * and source stepping can drive a res_xhigh_po segment out of the kit model's range. With the pass
 * device and divider drawn, steps of 20 us and 10 us also took the flag's resistor out of that range

@@ -1615,6 +1615,11 @@ step), the record that ``make model-record`` wrote on 2026-12-24 gives an untrim
 of 0.848 mV over the 30 offset samples, 187.8 uV rms of output noise and a drawn divider ratio of 0.5 as
 extracted. The nominal sample found code 31 on the transistors and predicted 31, with a gap of 0.018 mV.
 
+Failure met: the known-answer test of the record's builder read the drawn ratio from build/extracted/ldo_divider.spice,
+which only ``make model-record`` and ``make model-check`` extract, so it passed in a working tree and failed in
+the first whole CI run on a fresh clone (FileNotFoundError). The builder now takes the extracted divider's path,
+and the test gives it tests/cases/model_divider_extracted.sp, whose ratio the divider test already knows.
+
 Seeds for the datasheet
 ~~~~~~~~~~~~~~~~~~~~~~~
 

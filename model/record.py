@@ -123,9 +123,8 @@ def untrimmed_offset(mean_mv, samples_mv):
             "samples_mv": list(samples_mv)}
 
 
-def build_record(parameters, noise, band, check, samples, runs, files, divider_path=None):
+def build_record(parameters, noise, band, check, samples, runs, files, divider_path=ldo_model.DIVIDER_EXTRACTED):
     """The record's content; the drawn ratio is read from the extracted divider at divider_path."""
-    divider_path = divider_path or ldo_model.DIVIDER_EXTRACTED
     values = {name: (np.round(value, 6).tolist() if isinstance(value, (list, tuple)) else round(value, 6))
               for name, value in vars(parameters).items()}
     ports, segments = ldo_model.read_divider(Path(divider_path).read_text())

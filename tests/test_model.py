@@ -500,9 +500,7 @@ def test_model_run_known_answer(tmp_path):
                                 CASES / "model_divider_extracted.sp")
     assert built["untrimmed_offset"]["mean_mv"] == 0.25
     assert built["parameters"]["weights_mv"] == pytest.approx(list(ldo_model.unit_weights(0.5)))
-    top = ldo_model.segment_resistance(ldo_model.Segment("a", "A", "B", 0.35, 100))
-    half = ldo_model.segment_resistance(ldo_model.Segment("b", "A", "B", 0.35, 50))
-    assert built["drawn_ratio"] == pytest.approx(2 * top / (3 * top + half), rel=1e-9)
+    assert built["drawn_ratio"] == pytest.approx(case_divider_ratio(), rel=1e-9)
     assert "make model-record" in built["generated"] and "2026-12-23" in built["run"]
 
 
@@ -525,15 +523,26 @@ def test_model_run_must_be_nominal_and_whole(tmp_path):
         record.read_model_run(tmp_path / "none")
 
 
+def case_divider_legs():
+    """Known answer for tests/cases/model_divider_extracted.sp: each leg's resistance, upper and lower."""
+    top = ldo_model.segment_resistance(ldo_model.Segment("a", "A", "B", 0.35, 100))
+    half = ldo_model.segment_resistance(ldo_model.Segment("b", "A", "B", 0.35, 50))
+    return 2 * top, top + half
+
+
+def case_divider_ratio():
+    upper, lower = case_divider_legs()
+    return upper / (upper + lower)
+
+
 def test_divider_read_from_extraction():
     print("checking the divider read in extraction's form, dummies left out")
     ports, segments = ldo_model.read_divider((CASES / "model_divider_extracted.sp").read_text())
     upper, lower = ldo_model.divider_legs(ports, segments)
     assert (len(upper), len(lower)) == (2, 2)
-    top = ldo_model.segment_resistance(ldo_model.Segment("a", "A", "B", 0.35, 100))
-    half = ldo_model.segment_resistance(ldo_model.Segment("b", "A", "B", 0.35, 50))
-    assert ldo_model.divider_ratio(upper, lower) == pytest.approx(2 * top / (3 * top + half), rel=1e-9)
-    assert ldo_model.divider_ratio(lower, upper) == pytest.approx((top + half) / (3 * top + half), rel=1e-9)
+    upper_ohm, lower_ohm = case_divider_legs()
+    assert ldo_model.divider_ratio(upper, lower) == pytest.approx(upper_ohm / (upper_ohm + lower_ohm), rel=1e-9)
+    assert ldo_model.divider_ratio(lower, upper) == pytest.approx(lower_ohm / (upper_ohm + lower_ohm), rel=1e-9)
 
 
 def test_check_fails_without_the_extracted_divider(tmp_path, capsys):
