@@ -472,7 +472,8 @@ The calibration logic's Icarus testbench found 0 failures in its 897 cases and i
 and the stock OpenROAD flow routed the logic with 0 violations and a worst slack of 0.184 ns (hold) over the slow
 and fast Liberty corners with a 5% derate.
 
-The run took 1320 s and ended green. ``signoff/ldo.toml``, ``signoff/ldo_erramp.toml`` and
+The run took 1320 s and ended green; a second run of the same circuits on a fresh clone took 1743 s, with the same verdicts and
+figures at this table's precision, on a slower machine day (Run times document). ``signoff/ldo.toml``, ``signoff/ldo_erramp.toml`` and
 ``signoff/ldo_pass.toml`` each ended SIGNOFF PASS: every row was met, the stretch row included, and every planted
 fault was caught. ``signoff/ldo_divider.toml`` ended SIGNOFF OPEN and is not signed off: the sign-off tool refuses
 the locked row divider_error, since the divider testbench has no supply to set and the locked limits give the row

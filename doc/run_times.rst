@@ -14,6 +14,13 @@ block configurations with 2 jobs each finished within the first 10 minutes. Buil
 minute. While the block configurations run, fourteen simulations share the 8 cores, so each run in that time is
 slower than alone.
 
+A second `.ci/run` on a fresh clone beside main, at the commit "Share the test case's divider ratio between the
+two model tests, ...", whose circuits and benches simulate the same (its changes are to comments, tests and
+documents), took 1743 s by its own time line, 57 s inside the 30 minutes, with the same verdicts and the same
+figures at the README's precision. Its runs took about 30% longer each (calibration 117 s to 208 s, 82.7 core-minutes), and its simulation
+summed to 228.8 core-minutes, 195.8 by share of the cores. The machine's speed varies from run to run by that
+much, so the 30-minute time line has little margin, and the tables below are from the faster run.
+
 Total
 -----
 

@@ -37,7 +37,9 @@ labels these runs "on the schematic". Each cell is the worst of the runs at that
 the worst of the fixed-seed mismatch samples. Rows marked as the plan's targets are project rows, stricter than
 the specification's limits, which stay as they are.
 
-The run took 1320 s by its own time line and ended green. `signoff/ldo.toml`, `signoff/ldo_erramp.toml` and
+The run took 1320 s by its own time line and ended green. A second run on a fresh clone of the same circuits, at
+the next commit, took 1743 s (57 s inside CI's 30 minutes) with the same verdicts and the same figures at this table's precision, since this
+machine's speed varies by about 30% from run to run (Run times). `signoff/ldo.toml`, `signoff/ldo_erramp.toml` and
 `signoff/ldo_pass.toml` each ended SIGNOFF PASS, with every planted fault caught. `signoff/ldo_divider.toml` ended
 SIGNOFF OPEN, and so is not signed off: the sign-off tool refuses the locked row divider_error, since the divider
 bench has no supply to set and the locked limits give the row no reason to say so. That row stays in
