@@ -383,7 +383,7 @@ yield below.
      - 2.15
      - 1.86
      - model
-   * - Supply rejection at 10 kHz, 50 uA, dB (stretch)
+   * - Supply rejection at 10 kHz, 50 uA, trim code 32, dB (stretch)
      - 30 min
      - 33.5
      - not run
@@ -475,11 +475,10 @@ and fast Liberty corners with a 5% derate.
 The run took 1320 s and ended green; a second run of the same circuits on a fresh clone took 1743 s, with the same verdicts and
 figures at this table's precision, on a slower machine day (Run times document). ``signoff/ldo.toml``, ``signoff/ldo_erramp.toml`` and
 ``signoff/ldo_pass.toml`` each ended SIGNOFF PASS: every row was met, the stretch row included, and every planted
-fault was caught. ``signoff/ldo_divider.toml`` ended SIGNOFF OPEN and is not signed off: the sign-off tool refuses
-the locked row divider_error, since the divider testbench has no supply to set and the locked limits give the row
-no reason to say so. That row stays in ``signoff/pending`` with a reason that starts with "tool:", and the
-project row divider_error_held holds the same figure to the same 3 mV on the same samples (met, 1.04 mV at worst;
-both planted divider faults caught). ``signoff/pending`` also lists the project's run-time figure, missed (179.9
+fault was caught. ``signoff/ldo_divider.toml``, whose locked limits give the row divider_error its reason, was
+run whole on its own on the same circuits (``signoff run``, 2026-12-24) and ended SIGNOFF PASS: divider_error and
+the project row divider_error_held, the same figure to the same 3 mV on the same samples, were met at 1.04 mV at
+worst, and both planted divider faults were caught. ``signoff/pending`` also lists the project's run-time figure, missed (179.9
 core-minutes of simulation against 145, Run times document), a question about the amplifier's cascode bias that
 has not been checked, and a project target missed at a crossing outside CI (Crossings document).
 
@@ -537,7 +536,8 @@ rerun with a copy of its deck that writes the waveforms.
 
    Supply rejection from VIN to VOUT at 50 uA: 33.49 dB at 10 kHz, against the stretch row's 30 dB. Drawn by
    ``doc/plots/psrr.py`` (``make plots``) from a rerun of the psrr testbench at tt_1v80_27C, trim code 32,
-   extracted ldo_erramp, ldo_pass and ldo_divider with the other blocks as schematics.
+   extracted ldo_erramp, ldo_pass and ldo_divider with the other blocks as schematics. The rejection depends on
+   the trim code, and only code 32 was simulated.
 
 Layout
 ------
@@ -594,8 +594,8 @@ Layout
      - 28 (24 segments, 2 dummies, 2 MIM units)
      - 0 errors
      - match
-     - divider_error_held 1.04 mV (3 max)
-     - SIGNOFF OPEN on the tool row only; divider_short caught
+     - divider_error and divider_error_held 1.04 mV (3 max)
+     - SIGNOFF PASS in its rerun alone; divider_short caught
 
 The figures are from the whole sign-off run of the Results section: DRC in the kit's KLayout deck and Magic's
 full rules, LVS by Magic and netgen, the rows simulated on the extracted layout.

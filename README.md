@@ -40,12 +40,11 @@ the specification's limits, which stay as they are.
 The run took 1320 s by its own time line and ended green. A second run on a fresh clone of the same circuits, at
 the next commit, took 1743 s (57 s inside CI's 30 minutes) with the same verdicts and the same figures at this table's precision, since this
 machine's speed varies by about 30% from run to run (Run times). `signoff/ldo.toml`, `signoff/ldo_erramp.toml` and
-`signoff/ldo_pass.toml` each ended SIGNOFF PASS, with every planted fault caught. `signoff/ldo_divider.toml` ended
-SIGNOFF OPEN, and so is not signed off: the sign-off tool refuses the locked row divider_error, since the divider
-bench has no supply to set and the locked limits give the row no reason to say so. That row stays in
-`signoff/pending` with a reason that starts with "tool:", and the project row divider_error_held in the same
-configuration holds the same figure to the same 3 mV on the same samples; it was met (1.04 mV at worst), and the
-configuration's two planted faults were caught. `signoff/pending` also holds the project's run-time figure (179.9
+`signoff/ldo_pass.toml` each ended SIGNOFF PASS, with every planted fault caught. `signoff/ldo_divider.toml`,
+whose locked limits give the row divider_error its reason, was run whole on its own on the same circuits
+(`signoff run`, 2026-12-24) and ended SIGNOFF PASS: divider_error and the project row divider_error_held, the
+same figure to the same 3 mV on the same samples, were met at 1.04 mV at worst, and the configuration's two
+planted faults were caught. `signoff/pending` also holds the project's run-time figure (179.9
 core-minutes of simulation against 145, Run times) and two items outside CI.
 
 | Figure | Limit | tt 1.8 V 27 C | ss 1.5 V 0 C | ff 1.95 V 70 C |
@@ -68,7 +67,7 @@ core-minutes of simulation against 145, Run times) and two items outside CI.
 | Phase margin, 1 uA and 50 uA, codes 0, 32, 63, degrees | at least 45; plan's target 55 at ff, 1 uA | 72.3 | 84.5 | 63.9 |
 | Comparator, 0.1 step after a 16-step swing, CMP off its rail, V (project row) | at most 0.15 | not run | 0.0003 | not run |
 | Model against transistors on the output error, 4 samples, mV | at most 3 | 2.81 | 2.15 | 1.86 |
-| PSRR at 10 kHz, 50 uA, dB (stretch) | at least 30 | 33.5 | not run | not run |
+| Supply rejection at 10 kHz, 50 uA, trim code 32, dB (stretch) | at least 30 | 33.5 | not run | not run |
 | Untrimmed offset, 8 samples, mV (no limit) | none | -1.72 to 0.88 | not run | not run |
 | Brown-out: VOUT's drop when BOD rises, 8 samples, mV | at most 15 | -0.24 | 2.09 | -0.61 |
 | Brown-out: VIN at which BOD falls, 8 samples, V | at most 1.5 | 1.442 | 1.442 | 1.442 |
@@ -124,7 +123,7 @@ counts from the netlist that Magic extracted and the system benches simulate):
 |---|---|---|---|---|---|---|
 | ldo_erramp | 232 um by 156 um, 36,219 um2 | 244 | 0 errors (KLayout deck and Magic) | match | trim_step 0.376 mV to 0.531 mV (0 to 1 mV) | SIGNOFF PASS; dac_wrong_half caught by trim_step |
 | ldo_pass | 86.4 um by 57.8 um, 5,000 um2 | 36 (30 fingers, 4 resistor segments, 2 MIM units) | 0 errors | match | pass_phase_margin 71.5 degrees at ff_1v95_70C, 1 uA (at least 45) | SIGNOFF PASS; cc_wrong_node caught by pass_phase_margin (-20.5 degrees) |
-| ldo_divider | 80.4 um by 278.6 um, 22,405 um2 | 28 (24 segments, 2 dummies, 2 MIM units) | 0 errors | match | divider_error_held 1.04 mV (at most 3) | SIGNOFF OPEN on the tool row only; divider_short caught by divider_error_held (5.87 mV) and by `make model-check` |
+| ldo_divider | 80.4 um by 278.6 um, 22,405 um2 | 28 (24 segments, 2 dummies, 2 MIM units) | 0 errors | match | divider_error and divider_error_held 1.04 mV (at most 3) | SIGNOFF PASS in its rerun alone; divider_short caught by divider_error_held (5.87 mV) and by `make model-check` |
 
 The figures are from the extracted layout where they come from a simulation; area, devices, DRC and LVS from the
 layout itself.
